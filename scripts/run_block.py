@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Run a hand-written block deck at one corner of the specification, outside signoff."""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+CORNER_FILES = {"MOSlv": "mos_{process}", "MOShv": "mos_{process}", "RES": "res_{res}", "CAP": "cap_{cap}", "HBT": "hbt_{hbt}"}
+
+
+def corners():
+    limits = tomllib.loads((ROOT / "signoff/ratnotch.limits.toml").read_text())
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def header(corner, mismatch=False):
+    """The kit's model sections, temperature and supplies of one corner, as signoff writes them."""
+    values = {"res": "typ", "cap": "typ", "hbt": "typ"} | corner
+    end = "_mismatch" if mismatch else ""
+    lines = [f".lib {MODELS}/corner{name}.lib {section.format(**values)}{end}" for name, section in CORNER_FILES.items()]
+    dio = corner["process"] if corner["process"] in ("ss", "ff") else "tt"
+    lines += [f".lib {MODELS}/cornerDIO.lib dio_{dio}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    osdi = sorted((pdk / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi '{path}'" for path in osdi)]
+    lines.append(f"setcs sourcepath = ( $sourcepath {MODELS} {pdk}/libs.ref/sg13g2_stdcell/spice )")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--folder", type=Path, help="run folder (default build/blocks/DECK/CORNER)")
+    args = parser.parse_args()
+
+    corner = corners()[args.corner]
+    folder = args.folder or ROOT / "build/blocks" / args.deck.stem / args.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(corner))
+    (folder / ".spiceinit").write_text(spiceinit())
+    text = args.deck.resolve().read_text().replace("$ROOT", str(ROOT))
+    deck = folder / args.deck.name
+    deck.write_text(text)
+    environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)}
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    sys.stdout.write(done.stdout)
+    failed = done.returncode != 0 or any(word in done.stdout for word in ("Error", "error:", "Timestep too small"))
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
