@@ -1,0 +1,192 @@
+// Start-up calibration of the notch's Q-enhancement DAC.
+// A successive-approximation search kicks the quenched trap at each trial code and takes the comparator's
+// verdict on growth, MSB first, to find the largest code that still decays. One above it is c_osc, the
+// lowest oscillating code; the back-off c_cal = round((c_osc + p)(1 - k)) - p is then kicked once more to
+// verify that it decays, and held. The comparator must read "decays" whenever the trap is quiet (the end of
+// the wait and every quench); one busy reading repeats the step, a second ends the search with cal_err.
+module cal_sar #(
+  parameter int unsigned WAIT_CYCLES = 10,
+  parameter int unsigned PEDESTAL    = 0,    // p, fixed unit cells below code 0
+  parameter int unsigned KEEP_Q8     = 230   // round(256 (1 - k))
+) (
+  input  logic       clk,
+  input  logic       rst_n,    // asynchronous, low until both rails are valid
+  input  logic       grows,    // comparator, latched on the previous rising edge
+  output logic [4:0] code,
+  output logic       kick,     // sink on; its falling edge kicks the trap
+  output logic       track,    // hold switch closed
+  output logic       cal_done,
+  output logic       cal_err
+);
+
+  typedef enum logic [2:0] {
+    WAIT, QUENCH, KICK, RELEASE, GROW1, GROW2, READ, LOCKED
+  } phase_t;
+
+  phase_t     phase;
+  logic [1:0] reset_sync;
+  logic [3:0] count;
+  logic [2:0] bit_index;    // bit under trial; 0 to 4, 5 before the first trial
+  logic [4:0] found;        // largest code seen to decay so far
+  logic [4:0] cal_code;
+  logic       verify;       // the trial in flight is the verify kick
+  logic       decision_due; // the comparator's next reading is a trial's verdict
+  logic       busy_seen;
+
+  // synchronous release of the asynchronous reset
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  wire run = reset_sync[1];
+
+  // back-off with saturation at both ends
+  function automatic logic [4:0] back_off(input logic [4:0] decays_at);
+    logic [15:0] scaled;
+    logic [15:0] level;
+    scaled = (16'(decays_at) + 16'd1 + 16'(PEDESTAL)) * 16'(KEEP_Q8) + 16'd128;
+    level  = scaled >> 8;
+    if (level <= 16'(PEDESTAL))          return 5'd0;
+    else if (level - 16'(PEDESTAL) > 31) return 5'd31;
+    else                                 return 5'(level - 16'(PEDESTAL));
+  endfunction
+
+  wire [4:0] trial_code  = verify ? cal_code : (found | (5'd1 << bit_index));
+  wire [4:0] found_next  = grows ? found : trial_code;
+  wire       search_done = decision_due && !verify && bit_index == 3'd0;
+
+  phase_t     phase_d;
+  logic [3:0] count_d;
+  logic [2:0] bit_index_d;
+  logic [4:0] found_d, cal_code_d, code_d;
+  logic       verify_d, decision_due_d, busy_seen_d, cal_done_d, cal_err_d;
+
+  always_comb begin
+    phase_d        = phase;
+    count_d        = count;
+    bit_index_d    = bit_index;
+    found_d        = found;
+    cal_code_d     = cal_code;
+    verify_d       = verify;
+    decision_due_d = decision_due;
+    busy_seen_d    = busy_seen;
+    cal_done_d     = cal_done;
+    cal_err_d      = cal_err;
+    code_d         = code;
+
+    unique case (phase)
+      WAIT: begin
+        count_d = count + 4'd1;
+        if (count == 4'(WAIT_CYCLES - 1)) begin
+          count_d = '0;
+          if (grows && busy_seen) begin
+            phase_d   = LOCKED;
+            cal_err_d = 1'b1;
+          end else if (grows) begin
+            busy_seen_d = 1'b1;
+          end else begin
+            phase_d = QUENCH;
+          end
+        end
+      end
+
+      // the previous trial's verdict is read here, one edge after the comparator took it
+      QUENCH: begin
+        phase_d        = KICK;
+        decision_due_d = 1'b0;
+        if (decision_due) begin
+          found_d = found_next;
+          if (bit_index != 3'd0) bit_index_d = bit_index - 3'd1;
+          if (search_done) begin
+            if (found_next == 5'd31) begin
+              phase_d   = LOCKED;
+              code_d    = 5'd31;
+              cal_err_d = 1'b1;
+            end else begin
+              cal_code_d = back_off(found_next);
+              verify_d   = 1'b1;
+            end
+          end
+        end
+      end
+
+      // the reading of the quench cycle: the trap must have been quiet
+      KICK: begin
+        phase_d = RELEASE;
+        code_d  = trial_code;
+        if (grows) begin
+          code_d = '0;
+          if (busy_seen) begin
+            phase_d   = LOCKED;
+            cal_err_d = 1'b1;
+          end else begin
+            phase_d     = QUENCH;
+            busy_seen_d = 1'b1;
+          end
+        end
+      end
+
+      RELEASE: phase_d = GROW1;
+      GROW1:   phase_d = GROW2;
+
+      GROW2: begin
+        decision_due_d = 1'b1;
+        if (verify) begin
+          phase_d = READ;
+        end else begin
+          phase_d = QUENCH;
+          code_d  = '0;
+        end
+      end
+
+      // the verify kick rings down at c_cal, which stays unless it grew
+      READ: begin
+        phase_d = LOCKED;
+        if (grows) begin
+          cal_err_d = 1'b1;
+          code_d    = (cal_code == 5'd0) ? 5'd0 : cal_code - 5'd1;
+        end
+      end
+
+      LOCKED: cal_done_d = 1'b1;
+
+      default: phase_d = LOCKED;
+    endcase
+
+    if (phase_d == LOCKED) cal_done_d = 1'b1;
+  end
+
+  // registered strobes, so that no decoding glitch reaches the hold switch or the kick
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase        <= WAIT;
+      count        <= '0;
+      bit_index    <= 3'd4;
+      found        <= '0;
+      cal_code     <= '0;
+      verify       <= 1'b0;
+      decision_due <= 1'b0;
+      busy_seen    <= 1'b0;
+      cal_done     <= 1'b0;
+      cal_err      <= 1'b0;
+      code         <= '0;
+      kick         <= 1'b0;
+      track        <= 1'b1;
+    end else if (run) begin
+      phase        <= phase_d;
+      count        <= count_d;
+      bit_index    <= bit_index_d;
+      found        <= found_d;
+      cal_code     <= cal_code_d;
+      verify       <= verify_d;
+      decision_due <= decision_due_d;
+      busy_seen    <= busy_seen_d;
+      cal_done     <= cal_done_d;
+      cal_err      <= cal_err_d;
+      code         <= code_d;
+      kick         <= (phase_d == KICK);
+      track        <= (phase_d == WAIT) || (phase_d == KICK) || (phase_d == LOCKED);
+    end
+  end
+
+endmodule
