@@ -1,0 +1,49 @@
+* lna block: match, gain, noise figure with trap-like load and buffer
+.include header.spice
+.include $ROOT/cells/coil.spice
+.include $ROOT/cells/lna.spice
+.include $ROOT/cells/buffer.spice
+
+vsup vdd 0 {vdd}
+ilna 0 iblna 100u
+ibuf 0 ibbuf 50u
+vin s1 0 dc 0 ac 1
+rs s1 rfin 50
+xlna rfin a iblna vdd 0 lna
+
+* trap at 5.8 GHz: 2 nH coil with 0.24 pF
+xln a b coil l=2n
+xcn a b cap_cmim w=12.65u l=12.65u
+* b loading: 70 fF and 100 fF
+xcb1 b 0 cap_cmim w=6.83u l=6.83u
+xcb2 b 0 cap_cmim w=8.16u l=8.16u
+xbuf b rfout ibbuf vdd 0 buffer
+rl rfout 0 50
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+let icc = -i(vsup)
+print icc v(xlna.bq) v(xlna.c1) v(xlna.cas) v(a)
+let ilna = @q.xlna.xq1.qnpn13g2[ic]
+print ilna
+
+ac lin 81 4e9 12e9
+let s11_db = db(2*v(rfin) - 1)
+let gain_db = db(v(a)/v(rfin))
+let s21_db = db(2*v(rfout))
+meas ac s11_db_5g8 find s11_db at=5.8e9
+meas ac gain_a_db_5g8 find gain_db at=5.8e9
+meas ac s21_db_5g8 find s21_db at=5.8e9
+meas ac s21_db_7g3 find s21_db at=7.3e9
+meas ac s21_max max s21_db
+meas ac s11_min min s11_db
+meas ac gain_max max gain_db
+
+noise v(rfout) vin lin 3 5.7e9 5.9e9
+setplot noise1
+let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*(273.15+27)*50))
+print nf_db
+.endc
+.end

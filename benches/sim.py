@@ -1,0 +1,106 @@
+"""Decks for the command benches: models and cells from signoff, or from the kit when run by hand."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import run_block  # noqa: E402
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+COSIM = ROOT / "build/rtl/cal_sar_cosim.so"
+LEAF_CELLS = ["coil", "lna", "tank", "qcell", "kick", "buffer", "detector", "comparator", "bias"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Setup:
+    """Where a bench's decks run, and the model and cell lines that open each deck."""
+
+    def __init__(self, name, corner="typ"):
+        if "SIGNOFF_HEADER" in os.environ:
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vdd_lv = float(os.environ["SIGNOFF_VDD_LV"])
+            self.environment = dict(os.environ)
+        else:
+            self.corner = corner
+            values = run_block.corners()[corner]
+            self.folder = ROOT / "build/benches" / name / corner
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(run_block.header(values))
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text("".join((ROOT / f"cells/{cell}.spice").read_text() for cell in LEAF_CELLS))
+            (self.folder / ".spiceinit").write_text(run_block.spiceinit())
+            self.vdd = values["vdd"]
+            self.vdd_lv = values["params"]["vdd_lv"]
+            self.environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(self.folder)}
+        if not self.netlist.read_text().strip():
+            raise SimulationError(f"empty netlist {self.netlist}")
+
+    def opening(self, title):
+        """Title line, models, cells and the top level."""
+        return "\n".join([
+            f"* {title}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {STDCELLS}",
+            f".include {ROOT}/cells/ratnotch.spice",
+            ".option method=gear reltol=1e-4",
+            "",
+        ])
+
+    def run(self, name, deck):
+        """Run one deck in the bench folder; any error or failed measure raises."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment,
+                              capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        bad = [line for line in log.splitlines()
+               if re.search(r"\berror\b|timestep too small|failed!|singular matrix", line, re.IGNORECASE)
+               and "errors" not in line.lower()]
+        if done.returncode != 0 or bad:
+            raise SimulationError(f"{name}: ngspice exit {done.returncode}: {' | '.join(bad[:5])}")
+        return log
+
+    def table(self, name):
+        return read_table(self.folder / name)
+
+
+def read_table(path):
+    """A wrdata file as columns: time (or frequency) first, then one column per vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing result {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"unreadable result {path}: {error}") from error
+    if data.size == 0 or not np.all(np.isfinite(data)):
+        raise SimulationError(f"empty or non-finite result {path}")
+    # wrdata repeats the scale before every vector
+    return np.column_stack([data[:, 0]] + [data[:, k] for k in range(1, data.shape[1], 2)])
+
+
+def measures(log):
+    """Values of .meas lines in an ngspice log."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found

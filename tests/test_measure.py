@@ -1,0 +1,123 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import sim  # noqa: E402
+
+
+def two_tones(first=0.3, second=0.01, stop=40e-9):
+    time = np.arange(0, stop, 1e-12)
+    values = first * np.sin(2 * np.pi * 5.8e9 * time) + second * np.cos(2 * np.pi * 7.3e9 * time + 0.4) + 0.7
+    return time, values
+
+
+def test_tone_amplitudes_of_two_tones():
+    time, values = two_tones()
+    assert measure.tone_amplitude(time, values, 5.8e9, 10e-9, 30e-9) == pytest.approx(0.3, rel=0.01)
+    assert measure.tone_amplitude(time, values, 7.3e9, 10e-9, 30e-9) == pytest.approx(0.01, rel=0.02)
+
+
+def test_tone_amplitudes_in_the_other_order():
+    time, values = two_tones(first=0.01, second=0.3)
+    assert measure.tone_amplitude(time, values, 5.8e9, 10e-9, 30e-9) == pytest.approx(0.01, rel=0.02)
+    assert measure.tone_amplitude(time, values, 7.3e9, 10e-9, 30e-9) == pytest.approx(0.3, rel=0.01)
+
+
+def test_tone_window_outside_waveform_fails():
+    time, values = two_tones(stop=20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, values, 5.8e9, 10e-9, 30e-9)
+
+
+def test_garbled_waveform_fails():
+    time, values = two_tones(stop=5e-9)
+    values[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, values, 5.8e9, 1e-9, 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time[::-1], values, 5.8e9, 1e-9, 4e-9)
+
+
+def decaying_ring(tau, kicked=10e-9, stop=120e-9, amplitude=8e-3):
+    time = np.arange(0, stop, 2e-12)
+    after = np.clip(time - kicked, 0, None)
+    values = np.where(time >= kicked, amplitude * np.exp(-after / tau) * np.sin(2 * np.pi * 7.3e9 * after), 0.0)
+    return time, values + 1.5
+
+
+def test_ring_time_of_a_known_decay():
+    time, values = decaying_ring(tau=5e-9)
+    found = measure.ring_time(time, values, 1 / 7.3e9, 10e-9, 120e-9)
+    assert found == pytest.approx(5e-9 * np.log(100), abs=0.3e-9)
+
+
+def test_ring_time_follows_the_slower_decay():
+    fast = measure.ring_time(*decaying_ring(tau=2e-9), 1 / 7.3e9, 10e-9, 120e-9)
+    slow = measure.ring_time(*decaying_ring(tau=8e-9), 1 / 7.3e9, 10e-9, 120e-9)
+    assert slow > 3.5 * fast
+
+
+def test_growing_ring_never_settles():
+    time, values = decaying_ring(tau=-20e-9, stop=60e-9)
+    assert measure.ring_time(time, values, 1 / 7.3e9, 10e-9, 60e-9) == np.inf
+
+
+def test_crossing_direction():
+    time = np.linspace(0, 10e-9, 101)
+    values = np.where(time < 5e-9, time / 5e-9, 2 - time / 5e-9) * 1.2
+    assert measure.crossing(time, values, 0.6) == pytest.approx(2.5e-9, rel=1e-3)
+    assert measure.crossing(time, values, 0.6, rising=False) == pytest.approx(7.5e-9, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, values, 0.6, after=3e-9)
+
+
+def test_mean_power_of_two_rails():
+    time = np.linspace(0, 100e-9, 1001)
+    power = measure.mean_power(time, [np.full_like(time, 2e-3), np.full_like(time, 1e-3)], [1.5, 1.2], 10e-9, 90e-9)
+    assert power == pytest.approx(4.2e-3, rel=1e-6)
+
+
+def test_mu_in_both_orientations():
+    assert measure.mu(0.0, 0.1, 2.0, 0.5) == pytest.approx(1 / 0.7, rel=1e-9)
+    assert measure.mu(0.5, 0.1, 2.0, 0.0) == pytest.approx(2.5, rel=1e-9)
+    assert measure.mu(0.0, 0.0, 2.0, 1.2) < 1
+
+
+def test_noise_figure_of_a_noise_doubling_amplifier():
+    kelvin = 300.15
+    density = np.sqrt(2 * 4 * measure.BOLTZMANN * kelvin * 50)
+    assert measure.noise_figure_db(density, 50, kelvin) == pytest.approx(3.0103, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(-density, 50, kelvin)
+
+
+def test_best_trim_in_both_orders():
+    assert measure.best_trim({3: 25.0, 4: 38.0, 5: 31.0}) == 4
+    assert measure.best_trim({5: 38.0, 4: 25.0, 3: 31.0}) == 5
+    with pytest.raises(measure.MeasureError):
+        measure.best_trim({})
+    with pytest.raises(measure.MeasureError):
+        measure.best_trim({4: float("nan")})
+
+
+def test_code_from_levels():
+    assert measure.code_from_levels([1.2, 0.0, 0.0, 0.0, 1.19], 1.2) == 17
+    assert measure.code_from_levels([0.0, 1.2, 1.2, 0.01, 0.0], 1.2) == 12
+    with pytest.raises(measure.MeasureError):
+        measure.code_from_levels([1.2, 0.6, 0.0, 0.0, 0.0], 1.2)
+
+
+def test_wrdata_tables(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 0 2\n1 3 1 4\n")
+    assert sim.read_table(good).tolist() == [[0, 1, 2], [1, 3, 4]]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0 2\n1 x 1 4\n")
+    with pytest.raises(sim.SimulationError):
+        sim.read_table(garbled)
+    with pytest.raises(sim.SimulationError):
+        sim.read_table(tmp_path / "missing.txt")
