@@ -36,39 +36,65 @@ def tone_amplitude(time, values, frequency, start, stop, step=None):
     return 2 * abs(np.mean((sampled - sampled.mean()) * phasor))
 
 
-def envelope(time, values, period, start, stop):
-    """Half the peak-to-peak swing in consecutive windows of one period: (window centres, envelope)."""
+def envelope(time, values, frequency, start, stop, periods=4):
+    """Amplitude at one frequency in consecutive windows of a few periods: (window centres, envelope).
+
+    A lock-in rather than a peak detector, so that clock edges and steps between windows do not count as ring.
+    """
     time, values = _checked(time, values)
-    edges = np.arange(start, stop - period / 2, period)
+    width = periods / frequency
+    edges = np.arange(start, stop - width, width)
     if edges.size < 2:
-        raise MeasureError("window shorter than two periods")
-    grid = np.linspace(0, period, 33)
-    swing = np.array([np.ptp(np.interp(edge + grid, time, values)) / 2 for edge in edges])
-    return edges + period / 2, swing
+        raise MeasureError("window shorter than two lock-in windows")
+    grid = np.linspace(0, width, 16 * periods, endpoint=False)
+    phasor = np.exp(-2j * np.pi * frequency * grid)
+    swing = []
+    for edge in edges:
+        sampled = np.interp(edge + grid, time, values)
+        swing.append(2 * abs(np.mean((sampled - sampled.mean()) * phasor)))
+    return edges + width / 2, np.array(swing)
 
 
-def ring_time(time, values, period, kicked, stop, fall_db=40.0):
+def ring_time(time, values, frequency, kicked, stop, fall_db=40.0):
     """Time from the kick until the envelope stays below its peak by fall_db; inf when it never does."""
-    centres, swing = envelope(time, values, period, kicked, stop)
+    centres, swing = envelope(time, values, frequency, kicked, stop)
     peak = swing.max()
     if peak <= 0:
         raise MeasureError("no ring after the kick")
     limit = peak * 10 ** (-fall_db / 20)
-    above = np.nonzero(swing > limit)[0]
-    if above[-1] == swing.size - 1:
+    high = swing > limit
+    # a lone window above the limit after the fall is an edge elsewhere on the chip, not ring
+    first_low = np.argmin(high)
+    lone = np.zeros_like(high)
+    lone[1:-1] = high[1:-1] & ~high[:-2] & ~high[2:]
+    lone[:first_low] = False
+    above = np.nonzero(high & ~lone)[0]
+    if not high.any() or above[-1] == swing.size - 1 or not (~high).any():
         return np.inf
-    return centres[above[-1] + 1] - kicked
+    last = above[-1]
+    if swing[last + 1] <= 0:
+        return centres[last + 1] - kicked
+    share = np.log(swing[last] / limit) / np.log(swing[last] / swing[last + 1])
+    return centres[last] + share * (centres[last + 1] - centres[last]) - kicked
 
 
-def crossing(time, values, level, rising=True, after=0.0):
-    """First time after `after` that values cross level in the given direction, by linear interpolation."""
+def crossings(time, values, level, rising=True):
+    """Every time that values cross level in the given direction, by linear interpolation."""
     time, values = _checked(time, values)
     sign = 1 if rising else -1
     below = sign * (values - level) < 0
-    for k in np.nonzero(below[:-1] & ~below[1:] & (time[1:] > after))[0]:
-        fraction = (level - values[k]) / (values[k + 1] - values[k])
-        return time[k] + fraction * (time[k + 1] - time[k])
-    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+    found = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (level - values[found]) / (values[found + 1] - values[found])
+    return time[found] + fraction * (time[found + 1] - time[found])
+
+
+def crossing(time, values, level, rising=True, after=0.0):
+    """First crossing after `after`."""
+    found = crossings(time, values, level, rising)
+    found = found[found > after]
+    if found.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+    return found[0]
 
 
 def mean_power(time, currents, volts, start, stop):

@@ -80,6 +80,9 @@ class Setup:
     def table(self, name):
         return read_table(self.folder / name)
 
+    def complex_table(self, name, count):
+        return read_complex_table(self.folder / name, count)
+
 
 def read_table(path):
     """A wrdata file as columns: time (or frequency) first, then one column per vector."""
@@ -94,6 +97,20 @@ def read_table(path):
         raise SimulationError(f"empty or non-finite result {path}")
     # wrdata repeats the scale before every vector
     return np.column_stack([data[:, 0]] + [data[:, k] for k in range(1, data.shape[1], 2)])
+
+
+def read_complex_table(path, count):
+    """A wrdata file of `count` complex vectors: (scale, [vector, ...])."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing result {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"unreadable result {path}: {error}") from error
+    if data.shape[1] != 3 * count or not np.all(np.isfinite(data)):
+        raise SimulationError(f"expected {count} complex vectors in {path}, found {data.shape[1]} columns")
+    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
 
 
 def measures(log):

@@ -51,6 +51,12 @@ def main():
     (folder / "header.spice").write_text(header(corner))
     (folder / ".spiceinit").write_text(spiceinit())
     text = args.deck.resolve().read_text().replace("$ROOT", str(ROOT))
+    if "header.spice" not in text:
+        # a signoff deck: models and cells come from outside it
+        title, rest = text.split("\n", 1)
+        cells = "".join(f".include {path}\n" for path in sorted((ROOT / "cells").glob("*.spice"))
+                        if path.stem != "ratnotch")
+        text = f"{title}\n.include header.spice\n{cells}{rest}"
     deck = folder / args.deck.name
     deck.write_text(text)
     environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)}

@@ -51,19 +51,32 @@ def decaying_ring(tau, kicked=10e-9, stop=120e-9, amplitude=8e-3):
 
 def test_ring_time_of_a_known_decay():
     time, values = decaying_ring(tau=5e-9)
-    found = measure.ring_time(time, values, 1 / 7.3e9, 10e-9, 120e-9)
-    assert found == pytest.approx(5e-9 * np.log(100), abs=0.3e-9)
+    found = measure.ring_time(time, values, 7.3e9, 10e-9, 120e-9)
+    assert found == pytest.approx(5e-9 * np.log(100), abs=0.6e-9)
 
 
 def test_ring_time_follows_the_slower_decay():
-    fast = measure.ring_time(*decaying_ring(tau=2e-9), 1 / 7.3e9, 10e-9, 120e-9)
-    slow = measure.ring_time(*decaying_ring(tau=8e-9), 1 / 7.3e9, 10e-9, 120e-9)
+    fast = measure.ring_time(*decaying_ring(tau=2e-9), 7.3e9, 10e-9, 120e-9)
+    slow = measure.ring_time(*decaying_ring(tau=8e-9), 7.3e9, 10e-9, 120e-9)
     assert slow > 3.5 * fast
+
+
+def test_ring_time_ignores_a_step():
+    time, values = decaying_ring(tau=3e-9)
+    values = values + np.where(time > 60e-9, 0.02, 0.0)
+    assert measure.ring_time(time, values, 7.3e9, 10e-9, 120e-9) == pytest.approx(3e-9 * np.log(100), abs=0.6e-9)
+
+
+def test_ring_time_counts_a_second_ring():
+    time, values = decaying_ring(tau=3e-9)
+    late = np.clip(time - 50e-9, 0, None)
+    values = values + np.where(time > 50e-9, 4e-3 * np.exp(-late / 3e-9) * np.sin(2 * np.pi * 7.3e9 * late), 0.0)
+    assert measure.ring_time(time, values, 7.3e9, 10e-9, 120e-9) > 50e-9
 
 
 def test_growing_ring_never_settles():
     time, values = decaying_ring(tau=-20e-9, stop=60e-9)
-    assert measure.ring_time(time, values, 1 / 7.3e9, 10e-9, 60e-9) == np.inf
+    assert measure.ring_time(time, values, 7.3e9, 10e-9, 60e-9) == np.inf
 
 
 def test_crossing_direction():
@@ -121,3 +134,14 @@ def test_wrdata_tables(tmp_path):
         sim.read_table(garbled)
     with pytest.raises(sim.SimulationError):
         sim.read_table(tmp_path / "missing.txt")
+
+
+def test_complex_wrdata_tables(tmp_path):
+    good = tmp_path / "s.txt"
+    good.write_text("1e9 0.5 -0.1 1e9 2 0\n2e9 0.4 0.2 2e9 -1 3\n")
+    scale, (first, second) = sim.read_complex_table(good, 2)
+    assert scale.tolist() == [1e9, 2e9]
+    assert first.tolist() == [0.5 - 0.1j, 0.4 + 0.2j]
+    assert second.tolist() == [2, -1 + 3j]
+    with pytest.raises(sim.SimulationError):
+        sim.read_complex_table(good, 3)

@@ -28,6 +28,8 @@ let icc = -i(vsup)
 print icc v(xlna.bq) v(xlna.c1) v(xlna.cas) v(a)
 let ilna = @q.xlna.xq1.qnpn13g2[ic]
 print ilna
+let vbc_q1 = v(xlna.bq) - v(xlna.c1)
+print vbc_q1
 
 ac lin 81 4e9 12e9
 let s11_db = db(2*v(rfin) - 1)
@@ -45,5 +47,11 @@ noise v(rfout) vin lin 3 5.7e9 5.9e9
 setplot noise1
 let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*(273.15+27)*50))
 print nf_db
+
+* poly resistors must show up in the noise
+noise v(rfout) vin lin 1 5.8e9 5.8e9 1
+setplot noise3
+print onoise_total
+print all
 .endc
 .end

@@ -1,0 +1,123 @@
+"""Frequency trim as a production tester chooses it, and the calibration run that it repeats.
+
+Calibrate at the middle trim, hold that code, take S21 at 5.8 and 7.3 GHz at all eight trims, keep the trim
+with the largest difference, and calibrate again there.
+"""
+
+import measure
+from sim import COSIM, SimulationError
+
+MIDDLE_TRIM = 4
+CLOCK_NS = 10.0
+RAMP_NS = 10.0
+VALID_NS = 30.0          # rst_n rises here: both rails settled
+CAL_STOP_NS = 540.0
+SIGNAL = 5.8e9
+IMAGE = 7.3e9
+
+
+def bits(value):
+    return [(value >> shift) & 1 for shift in (2, 1, 0)] if value < 8 else None
+
+
+def supplies(setup, ramp_ns=RAMP_NS):
+    return "\n".join([
+        f"vsupply vdd_src 0 pwl(0 0 {ramp_ns}n {{vdd}})",
+        "rsupply vdd_src vdd 0.2",
+        f"vsupply_lv vdd_lv_src 0 pwl(0 0 {ramp_ns}n {{vdd_lv}})",
+        "rsupply_lv vdd_lv_src vdd_lv 0.2",
+    ])
+
+
+def trim_sources(trim, name="trim"):
+    return "\n".join(f"v{name}{bit} {name}_src{bit} 0 {{{level}*vdd_lv}}\nr{name}{bit} {name}_src{bit} {name}{bit} 200"
+                     for bit, level in zip((2, 1, 0), bits(trim)))
+
+
+def calibration_circuit(setup, trim, extra=""):
+    """The whole IP from a cold start: supplies ramp, clock, rst_n at supply-valid, quiet input."""
+    return "\n".join([
+        f'.model cal_sar_logic d_cosim simulation="{COSIM}" delay=10p',
+        supplies(setup),
+        f"vclock clk_src 0 pulse(0 {{vdd_lv}} {CLOCK_NS / 2}n 50p 50p {CLOCK_NS / 2 - 0.05}n {CLOCK_NS}n)",
+        "rclock clk_src clk 100",
+        f"vreset rst_src 0 pwl(0 0 {VALID_NS}n 0 {VALID_NS + 0.1}n {{vdd_lv}})",
+        "rreset rst_src rst_n 200",
+        trim_sources(trim),
+        extra or "vin rfin_src 0 0\nrin rfin_src rfin 50",
+        "rload rfout 0 50",
+        "xip rfin rfout clk rst_n trim2 trim1 trim0 cal_done cal_err code4 code3 code2 code1 code0 vdd vdd_lv 0 ratnotch",
+        "cload_done cal_done 0 10f\ncload_err cal_err 0 10f",
+        "",
+    ])
+
+
+def calibrate(setup, trim, name=None):
+    """Locked code, flags and lock time of one calibration transient."""
+    if not COSIM.is_file():
+        raise SimulationError(f"missing {COSIM}: run make rtl")
+    name = name or f"calibrate_trim{trim}"
+    deck = setup.opening(f"calibration at trim {trim}") + calibration_circuit(setup, trim) + f"""
+.control
+save v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 10p {CAL_STOP_NS}n 0 5p
+wrdata {name}.txt v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end
+"""
+    setup.run(name, deck)
+    table = setup.table(f"{name}.txt")
+    time, done, error = table[:, 0], table[:, 1], table[:, 2]
+    final = table[-1]
+    locked = measure.crossing(time, done, 0.5 * setup.vdd_lv) if done[-1] > 0.5 * setup.vdd_lv else float("inf")
+    return {
+        "code": measure.code_from_levels(final[3:8], setup.vdd_lv),
+        "done": bool(final[1] > 0.5 * setup.vdd_lv),
+        "error": bool(final[2] > 0.5 * setup.vdd_lv),
+        "lock_ns": (locked - VALID_NS * 1e-9) * 1e9,
+    }
+
+
+def held_code_circuit(setup, code, trim):
+    """The core with its logic inputs held: the code on the DAC drivers, kick off, hold closed, clock low."""
+    levels = [(code >> shift) & 1 for shift in (4, 3, 2, 1, 0)]
+    lines = [f"vsupply vdd 0 {{vdd}}", f"vsupply_lv vdd_lv 0 {{vdd_lv}}", trim_sources(trim)]
+    for bit, level in zip((4, 3, 2, 1, 0), levels):
+        lines.append(f"vset{bit} set_src{bit} 0 {{{level}*vdd_lv}}\nrset{bit} set_src{bit} set{bit} 200")
+    lines += [
+        "vkick set_kick 0 0", "vtrack set_track 0 {vdd_lv}", "vclk set_clk 0 0",
+        "xcore rfin rfout trim2 trim1 trim0 set4 set3 set2 set1 set0 set_kick set_track set_clk grows vdd vdd_lv 0"
+        " ratnotch_core",
+        "cload_grows grows 0 5f",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def rejection_at_trims(setup, code, trims=range(8)):
+    """S21(5.8 GHz) - S21(7.3 GHz) in dB at each trim, with the code held."""
+    rejection = {}
+    for trim in trims:
+        name = f"held{code}_trim{trim}"
+        deck = setup.opening(f"code {code} held at trim {trim}") + held_code_circuit(setup, code, trim) + f"""
+vin rfin_src 0 dc 0 ac 1
+rin rfin_src rfin 50
+rload rfout 0 50
+.control
+ac lin 2 {SIGNAL} {IMAGE}
+wrdata {name}.txt vm(rfout)
+.endc
+.end
+"""
+        setup.run(name, deck)
+        table = setup.table(f"{name}.txt")
+        rejection[trim] = measure.db(table[0, 1] / table[1, 1])
+    return rejection
+
+
+def choose(setup):
+    """The trim rule; returns the chosen trim, its calibration and the rejection at every trim."""
+    first = calibrate(setup, MIDDLE_TRIM)
+    rejection = rejection_at_trims(setup, first["code"])
+    trim = measure.best_trim(rejection)
+    final = first if trim == MIDDLE_TRIM else calibrate(setup, trim)
+    return trim, final, rejection

@@ -1,0 +1,31 @@
+* bias: PTAT reference and current outputs
+.subckt bias ib_lna ib_buf ib_dac ib_det ib_kick vdd vss
+
+* PTAT core, 20 uA
+* The core runs at 20 uA, so the self-heating network is off (selft=0) in every HBT here.
+xq1 nbase nbase vss vss npn13G2 Nx=1 selft=0
+xq2 ncoll nbase nemit vss npn13G2 Nx=8 selft=0
+xr nemit vss vss rppd w=2u l=21.2u
+xm1 ncoll ncoll vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=5p ad=5p ps=24u pd=24u
+xm2 nbase ncoll vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=5p ad=5p ps=24u pd=24u
+
+* start-up
+* A quarter-unit copy of the core current lifts nsense over a ~1 uA pull-down and turns the kick off.
+xmcopy nsense ncoll vdd vdd sg13_hv_pmos w=2.5u l=0.5u ng=1 as=1.25p ad=1.25p ps=7u pd=7u
+xmpull nsense vdd vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u
+xmkick nbase nsense vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+
+* outputs, 10 uA per 5 um unit
+xmlna ib_lna ncoll vdd vdd sg13_hv_pmos w=50u l=0.5u ng=10 as=25p ad=25p ps=120u pd=120u
+xmbuf ib_buf ncoll vdd vdd sg13_hv_pmos w=25u l=0.5u ng=5 as=12.5p ad=12.5p ps=60u pd=60u
+xmdac ib_dac ncoll vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=5p ad=5p ps=24u pd=24u
+xmdet ib_det ncoll vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=5p ad=5p ps=24u pd=24u
+xmkickout ib_kick ncoll vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=5p ad=5p ps=24u pd=24u
+
+* bias lines, wire
+xwlna ib_lna vss cap_cmim w=5u l=5u
+xwbuf ib_buf vss cap_cmim w=5u l=5u
+xwdac ib_dac vss cap_cmim w=5u l=5u
+xwdet ib_det vss cap_cmim w=5u l=5u
+xwkick ib_kick vss cap_cmim w=5u l=5u
+.ends bias
