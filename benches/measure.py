@@ -145,3 +145,12 @@ def code_from_levels(levels, vdd_lv):
             raise MeasureError(f"code bit at {level:.3f} V is not a logic level")
         code = 2 * code + (level >= 0.5 * vdd_lv)
     return code
+
+
+def iip3_dbm(tone_dbm, fundamentals, products):
+    """Input intercept from one two-tone level: the weaker fundamental against the stronger product."""
+    if min(fundamentals) <= 0 or min(products) <= 0:
+        raise MeasureError("tone amplitudes must be positive")
+    fundamental = min(fundamentals)
+    product = max(products)
+    return tone_dbm + db(fundamental / product) / 2

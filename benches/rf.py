@@ -25,7 +25,7 @@ def s_parameters(setup, code, trim, name):
     """S at 5.8 and 7.3 GHz, across 0.1 to 20 GHz, and finely around the notch."""
     deck = setup.opening(f"S-parameters at code {code}, trim {trim}") + ports(setup, code, trim) + f"""
 .control
-sp lin 2 {trimming.SIGNAL} {trimming.IMAGE}
+sp lin 3 {trimming.SIGNAL} {2 * trimming.IMAGE - trimming.SIGNAL}
 wrdata {name}_spot.txt S_1_1 S_2_1 S_1_2 S_2_2
 sp dec 40 0.1e9 20e9
 wrdata {name}_wide.txt S_1_1 S_2_1 S_1_2 S_2_2

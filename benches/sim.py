@@ -50,15 +50,19 @@ class Setup:
         if not self.netlist.read_text().strip():
             raise SimulationError(f"empty netlist {self.netlist}")
 
-    def opening(self, title):
-        """Title line, models, cells and the top level."""
+    def opening(self, title, method="gear"):
+        """Title line, models, cells and the top level.
+
+        Transients of the trap take the trapezoidal rule: gear damps a 7.3 GHz ring by about one DAC code
+        at a 5 ps step, which moves the threshold that the calibration finds.
+        """
         return "\n".join([
             f"* {title}",
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {STDCELLS}",
             f".include {ROOT}/cells/ratnotch.spice",
-            ".option method=gear reltol=1e-4",
+            f".option method={method} reltol=1e-4",
             "",
         ])
 

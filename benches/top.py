@@ -31,11 +31,11 @@ def whole_run(setup, trim, lock_ns, dbm=TONE_DBM):
         f"vimage tone_mid 0 sin(0 {emf:.6g} {trimming.IMAGE} {tones}n)",
         "rin rfin_src rfin 50",
     ])
-    deck = setup.opening("ratnotch from a cold start") + trimming.calibration_circuit(setup, trim, sources) + f"""
+    deck = setup.opening("ratnotch from a cold start", method="trap") + trimming.calibration_circuit(setup, trim, sources) + f"""
 .control
-save v(rfout) v(cal_done) v(cal_err) v(xip.xcore.a) v(xip.xcore.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv)
-tran 10p {stop}n 0 4p
-wrdata top.txt v(rfout) v(cal_done) v(cal_err) v(xip.xcore.a)-v(xip.xcore.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv)
+save v(rfout) v(cal_done) v(cal_err) v(xip.a) v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv)
+tran 10p {stop}n 0 10p
+wrdata top.txt v(rfout) v(cal_done) v(cal_err) v(xip.a)-v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv)
 .endc
 .end
 """

@@ -57,10 +57,10 @@ def calibrate(setup, trim, name=None):
     if not COSIM.is_file():
         raise SimulationError(f"missing {COSIM}: run make rtl")
     name = name or f"calibrate_trim{trim}"
-    deck = setup.opening(f"calibration at trim {trim}") + calibration_circuit(setup, trim) + f"""
+    deck = setup.opening(f"calibration at trim {trim}", method="trap") + calibration_circuit(setup, trim) + f"""
 .control
 save v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 10p {CAL_STOP_NS}n 0 5p
+tran 10p {CAL_STOP_NS}n 0 10p
 wrdata {name}.txt v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end
@@ -86,7 +86,7 @@ def held_code_circuit(setup, code, trim):
         lines.append(f"vset{bit} set_src{bit} 0 {{{level}*vdd_lv}}\nrset{bit} set_src{bit} set{bit} 200")
     lines += [
         "vkick set_kick 0 0", "vtrack set_track 0 {vdd_lv}", "vclk set_clk 0 0",
-        "xcore rfin rfout trim2 trim1 trim0 set4 set3 set2 set1 set0 set_kick set_track set_clk grows vdd vdd_lv 0"
+        "xcore rfin rfout a b trim2 trim1 trim0 set4 set3 set2 set1 set0 set_kick set_track set_clk grows vdd vdd_lv 0"
         " ratnotch_core",
         "cload_grows grows 0 5f",
     ]
@@ -103,7 +103,7 @@ vin rfin_src 0 dc 0 ac 1
 rin rfin_src rfin 50
 rload rfout 0 50
 .control
-ac lin 2 {SIGNAL} {IMAGE}
+ac lin 3 {SIGNAL} {2 * IMAGE - SIGNAL}
 wrdata {name}.txt vm(rfout)
 .endc
 .end

@@ -1,7 +1,7 @@
 * ratnotch top level: analog core with its standard-cell drivers, and the calibration logic
 
-* core: every analog block, and the kit standard cells between them and the logic
-.subckt ratnotch_core rfin rfout trim2 trim1 trim0 set4 set3 set2 set1 set0 set_kick set_track set_clk
+* core: every analog block, and the kit standard cells between them and the logic; a and b are the trap's ends
+.subckt ratnotch_core rfin rfout a b trim2 trim1 trim0 set4 set3 set2 set1 set0 set_kick set_track set_clk
 + grows vdd vdd_lv vss
 
 * RF path
@@ -54,7 +54,7 @@ xw_ib_kick ib_kick vss cap_cmim w=5u l=5u
 * whole IP: the core and the logic; the model cal_sar_logic (d_cosim on the built search) comes with the deck
 .subckt ratnotch rfin rfout clk rst_n trim2 trim1 trim0 cal_done cal_err code4 code3 code2 code1 code0
 + vdd vdd_lv vss
-xcore rfin rfout trim2 trim1 trim0 set4 set3 set2 set1 set0 set_kick set_track clk_logic clk_logic
+xcore rfin rfout a b trim2 trim1 trim0 set4 set3 set2 set1 set0 set_kick set_track clk_logic
 + grows vdd vdd_lv vss ratnotch_core
 
 * pad-side receivers

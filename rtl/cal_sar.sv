@@ -6,8 +6,9 @@
 // the wait and every quench); one busy reading repeats the step, a second ends the search with cal_err.
 module cal_sar #(
   parameter int unsigned WAIT_CYCLES = 10,
-  parameter int unsigned PEDESTAL    = 0,    // p, fixed unit cells below code 0
-  parameter int unsigned KEEP_Q8     = 230   // round(256 (1 - k))
+  // p is the DAC's always-on unit; k = 0.71 puts c_cal one code below the deepest notch at typ
+  parameter int unsigned PEDESTAL    = 1,
+  parameter int unsigned KEEP_Q8     = 75    // round(256 (1 - k))
 ) (
   input  logic       clk,
   input  logic       rst_n,    // asynchronous, low until both rails are valid

@@ -33,7 +33,7 @@ def header(corner, mismatch=False):
 def spiceinit():
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     osdi = sorted((pdk / "libs.tech/ngspice/osdi").glob("*.osdi"))
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi '{path}'" for path in osdi)]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", *(f"osdi '{path}'" for path in osdi)]
     lines.append(f"setcs sourcepath = ( $sourcepath {MODELS} {pdk}/libs.ref/sg13g2_stdcell/spice )")
     return "\n".join(lines) + "\n"
 

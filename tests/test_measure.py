@@ -145,3 +145,12 @@ def test_complex_wrdata_tables(tmp_path):
     assert second.tolist() == [2, -1 + 3j]
     with pytest.raises(sim.SimulationError):
         sim.read_complex_table(good, 3)
+
+
+def test_iip3_from_known_tones():
+    # 60 dB between fundamental and product at -30 dBm puts the intercept 30 dB higher
+    assert measure.iip3_dbm(-30, [1.0, 1.0], [1e-3, 1e-3]) == pytest.approx(0.0)
+    assert measure.iip3_dbm(-30, [1.0, 0.5], [1e-3, 2e-3]) == pytest.approx(-30 + 20 * np.log10(250) / 2)
+    assert measure.iip3_dbm(-30, [0.5, 1.0], [2e-3, 1e-3]) == pytest.approx(-30 + 20 * np.log10(250) / 2)
+    with pytest.raises(measure.MeasureError):
+        measure.iip3_dbm(-30, [1.0, 1.0], [0.0, 1e-3])

@@ -37,12 +37,12 @@ set num_threads=1
 op
 print v(env) v(held) v(ib) v(xdut.coll1p) v(xdut.coll2p) v(xdut.tail1) v(xdut.tail2) v(xdut.followp)
 print -i(vvlv) i(vib)
-ac lin 3 6g 8g
+ac lin 3 6.3g 8.3g
 let gain1 = mag(v(xdut.coll1p) - v(xdut.coll1n))
 let gain2 = mag(v(xdut.coll2p) - v(xdut.coll2n))
 let gainf = mag(v(xdut.followp) - v(xdut.followm))
-let gain3 = mag(v(xdut.coll3p) - v(xdut.coll3n))
-print db(gain1) db(gain2) db(gain3) db(gainf)
+
+print db(gain1) db(gain2) db(gainf)
 tran 2p 75n
 meas tran quiet find v(env) at=14.9n
 meas tran held0 find v(held) at=14.9n
@@ -57,6 +57,11 @@ meas tran envtrack find v(env) at=69.9n
 meas tran heldtrack find v(held) at=69.9n
 meas tran held3 find v(held) at=74n
 meas tran env3b find v(env) at=74n
+meas tran fpp pp v(xdut.followp) from=25n to=30n
+meas tran c3pp pp v(xdut.coll3p) from=25n to=30n
+meas tran b3pp pp v(xdut.base3p) from=25n to=30n
+meas tran b1pp pp v(xdut.base1p) from=25n to=30n
+meas tran fpp8 pp v(xdut.followp) from=55n to=60n
 let rise20 = (env20 - quiet)*1000
 let rise20_3ns = (env3 - quiet)*1000
 let fall5ns = (envoff - quiet)*1000

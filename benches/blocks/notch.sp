@@ -15,6 +15,7 @@ xll a vdd coil l=1.5n
 xca a 0 cap_cmim w=15.2u l=15.2u
 xra a vdd 0 rppd w=2u l=15u
 xcb b 0 cap_cmim w=10.6u l=10.6u
+* 1 A into A, so vm(b) reads in ohms
 iin 0 a dc 0 ac 1
 
 xtank a b t2 t1 t0 0 tank
@@ -67,12 +68,10 @@ set num_threads=1
 op
 let lv = v(vdd_lv)
 set lvs = $&lv
-print v(xq.tail) v(xq.dac) v(xq.gcas) i(vvdd) i(vvlv)
+print v(xq.tail) v(xq.dac) v(xq.gcas) v(xq.xu00.mid) v(xq.xu01.mid) i(vvdd) i(vvlv)
 
-* trim sweep at a code near the deepest notch
-set code = 18
-alter vc4 dc = $lvs
-alter vc1 dc = $lvs
+* trim sweep at code 4, near the deepest notch
+alter vc2 dc = $lvs
 foreach trim 0 1 2 3 4 5 6 7
   let x2 = floor($trim/4)*$lvs
   let x1 = (floor($trim/2) - 2*floor($trim/4))*$lvs
@@ -114,7 +113,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 
 * growth after the kick, around the threshold
-foreach code 99
+foreach code 24 25 26 27 28
   let x4 = floor($code/16)*$lvs
   let x3 = (floor($code/8) - 2*floor($code/16))*$lvs
   let x2 = (floor($code/4) - 2*floor($code/8))*$lvs
@@ -127,7 +126,7 @@ foreach code 99
   alter vc0 dc = $&x0
   tran 2p 30n 0 10p
   let vab = v(a) - v(b)
-  meas tran early pp vab from=6n to=8n
+  meas tran early pp vab from=12n to=14n
   meas tran late pp vab from=28n to=30n
   echo grow $code early $&early late $&late
 end

@@ -1,0 +1,56 @@
+* comparator block bench: offset by slow ramp, decision delay at 1 mV overdrive
+.include header.spice
+.include sg13g2_stdcell.spice
+.include $ROOT/cells/comparator.spice
+.option method=gear reltol=1e-4
+.param cm=0.35 start=0.015 slope=0.125e6
+
+vvlv vdd_lv 0 {vdd_lv}
+
+* run controls, changed between runs by alter
+vrampon rampon 0 1
+vlevel level 0 0
+
+* inp like env (follower and its cap), inn like held (a floating cap behind the switch)
+binp inpsrc 0 v = {cm} + v(rampon)*({start} + {slope}*time) + (1-v(rampon))*(v(level) - 0.006*u(13n-time))
+vinn innsrc 0 {cm}
+rinp inpsrc inp 1k
+xcinp inp 0 cap_cmim w=16u l=16u
+rinn innsrc inn 10k
+xcinn inn 0 cap_cmim w=14u l=14u
+
+* clock from a standard cell, 250 MHz, rising at 2 ns + k*4 ns
+vclk clkin 0 pulse(0 {vdd_lv} 1.97n 40p 40p 1.96n 4n)
+rclk clkin clkr 150
+xclk clk clkr vdd_lv 0 sg13g2_buf_1
+
+xdut inp inn clk out vdd_lv 0 comparator
+xload outbuf out vdd_lv 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+tran 5p 240n
+meas tran tfirst when v(out)=0.6 rise=1
+let edge = floor((tfirst - 2n)/4n)*4n + 2n
+let voff_mv = (0.015 + 0.125e6*edge)*1000 - 0.25
+print voff_mv
+meas tran kick_max max v(inn) from=10n to=240n
+meas tran kick_min min v(inn) from=10n to=240n
+let kick_mv = (kick_max - kick_min)*1000
+print kick_mv
+meas tran icomp avg i(vvlv) from=2n to=42n
+alter vrampon dc=0
+let above = voff_mv/1000 + 0.001
+alter vlevel dc=$&above
+tran 5p 18n
+meas tran tclk when v(clk)=0.6 rise=4
+meas tran tdec when v(out)=0.6 rise=1
+let delay_ps = (tdec - tclk)*1e12
+print delay_ps
+let below = voff_mv/1000 - 0.001
+alter vlevel dc=$&below
+tran 5p 18n
+meas tran outlow max v(out) from=14n to=18n
+print outlow
+.endc
+.end

@@ -1,0 +1,66 @@
+* detector: preamp, envelope follower and track/hold for the trap calibration
+.subckt detector a b track env held ib vdd_lv vss
+
+* base bias replica
+xqref ib ib tailref vss npn13G2 Nx=1 selft=0
+xrref tailref vss vss rppd w=0.5u l=19u
+xcvb ib vss cap_cmim w=10u l=10u
+
+* input coupling, small and equal to load the trap little
+xcina a base1p cap_cmim w=3.8u l=3.8u
+xcinb b base1n cap_cmim w=3.8u l=3.8u
+xrb1p ib base1p vss rppd w=0.5u l=19u
+xrb1n ib base1n vss rppd w=0.5u l=19u
+
+* stage 1, 0.27 mA
+xq1p coll1p base1p tail1 vss npn13G2 Nx=1 selft=0
+xq1n coll1n base1n tail1 vss npn13G2 Nx=1 selft=0
+xrt1 tail1 vss vss rppd w=2u l=3.8u
+xrl1p vdd_lv coll1p vss rppd w=1u l=3u
+xrl1n vdd_lv coll1n vss rppd w=1u l=3u
+
+* interstage coupling
+xcc2p coll1p base2p cap_cmim w=5.7u l=5.7u
+xcc2n coll1n base2n cap_cmim w=5.7u l=5.7u
+xrb2p ib base2p vss rppd w=0.5u l=19u
+xrb2n ib base2n vss rppd w=0.5u l=19u
+
+* stage 2, 0.33 mA
+xq2p coll2p base2p tail2 vss npn13G2 Nx=1 selft=0
+xq2n coll2n base2n tail2 vss npn13G2 Nx=1 selft=0
+xrt2 tail2 vss vss rppd w=2u l=3u
+xrl2p vdd_lv coll2p vss rppd w=1u l=2.6u
+xrl2n vdd_lv coll2n vss rppd w=1u l=2.6u
+
+* interstage coupling
+xcc3p coll2p base3p cap_cmim w=5.7u l=5.7u
+xcc3n coll2n base3n cap_cmim w=5.7u l=5.7u
+xrb3p ib base3p vss rppd w=0.5u l=19u
+xrb3n ib base3n vss rppd w=0.5u l=19u
+
+* stage 3, 0.6 mA
+xq3p coll3p base3p tail3 vss npn13G2 Nx=1
+xq3n coll3n base3n tail3 vss npn13G2 Nx=1
+xrt3 tail3 vss vss rppd w=4u l=2.2u
+xrl3p vdd_lv coll3p vss rppd w=2u l=4.2u
+xrl3n vdd_lv coll3n vss rppd w=2u l=4.2u
+
+* follower bias, 0.96 of vdd_lv
+xrefa vdd_lv vfollow vss rhigh w=0.5u l=1.7u
+xrefb vfollow vss vss rhigh w=0.5u l=42u
+xcef vfollow vss cap_cmim w=10u l=10u
+xcc4p coll3p followp cap_cmim w=5.7u l=5.7u
+xcc4n coll3n followm cap_cmim w=5.7u l=5.7u
+xrfp vfollow followp vss rhigh w=0.5u l=20u
+xrfn vfollow followm vss rhigh w=0.5u l=20u
+
+* envelope followers, full wave
+xqfp vdd_lv followp env vss npn13G2 Nx=1 selft=0
+xqfn vdd_lv followm env vss npn13G2 Nx=1 selft=0
+xcenv env vss cap_cmim w=16u l=16u
+xrdis env vss vss rppd w=0.5u l=12u
+
+* track and hold
+xnhold env track held vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xchold held vss cap_cmim w=14u l=14u
+.ends detector

@@ -1,0 +1,20 @@
+* tank: 7.3 GHz image trap with 3-bit capacitor trim
+.subckt tank a b trim2 trim1 trim0 vss
+xln a b coil l=2n
+xcn a b cap_cmim w=11.6u l=11.6u $ trim 4 at 7.3 GHz
+
+* trim bank, about 115 MHz per step
+xbit0 a b trim0 vss tank_branch wc=3.65u wsw=6u
+xbit1 a b trim1 vss tank_branch wc=5.15u wsw=12u
+xbit2 a b trim2 vss tank_branch wc=7.3u wsw=24u
+.ends tank
+
+.subckt tank_branch a b on vss wc=4u wsw=10u
+xca a pa cap_cmim w={wc} l={wc}
+xcb b pb cap_cmim w={wc} l={wc}
+* Ron far below the branch reactance
+xsw pa on pb vss sg13_lv_nmos w={wsw} l=0.13u ng={wsw/2e-6} as={wsw*0.2u} ad={wsw*0.2u} ps={1.5*wsw} pd={1.5*wsw}
+* plates to vss, 50 kohm
+xra pa vss vss rppd w=0.5u l=96u
+xrb pb vss vss rppd w=0.5u l=96u
+.ends tank_branch
