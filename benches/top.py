@@ -34,13 +34,19 @@ def whole_run(setup, trim, lock_ns, dbm=TONE_DBM):
     deck = setup.opening("ratnotch from a cold start", method="trap") + trimming.calibration_circuit(setup, trim, sources) + f"""
 .control
 save v(rfout) v(cal_done) v(cal_err) v(xip.a) v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv)
-tran 10p {stop}n 0 10p
+tran 10p {stop + 1}n 0 10p
 wrdata top.txt v(rfout) v(cal_done) v(cal_err) v(xip.a)-v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv)
 .endc
 .end
 """
     setup.run("top", deck)
-    table = setup.table("top.txt")
+    return analyse(setup, setup.table("top.txt"), lock_ns, dbm)
+
+
+def analyse(setup, table, lock_ns, dbm=TONE_DBM):
+    valid = trimming.VALID_NS
+    tones = valid + lock_ns + IDLE_NS
+    emf = tone_volts(dbm)
     time, rfout, done, error, trap, kick, i_vdd, i_lv = table.T
     half = 0.5 * setup.vdd_lv
     locked = measure.crossing(time, done, half)
