@@ -9,7 +9,7 @@ CORNER ?= typ
 
 COSIM := build/rtl/cal_sar_cosim.so
 
-.PHONY: setup rtl test top rf bias iip3 signoff reject44 codesweep clean
+.PHONY: setup rtl test top rf bias iip3 signoff reject44 codesweep plots clean
 
 setup: $(VENV)/done
 
@@ -55,3 +55,7 @@ codesweep: setup rtl
 
 clean:
 	rm -rf build
+
+# datasheet plots from the typical rf and top runs
+plots:
+	$(PYTHON) doc/plots/make_plots.py

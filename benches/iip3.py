@@ -48,6 +48,7 @@ def main():
     trim, calibration, _ = trimming.choose(setup)
     print(f"trim = {trim}")
     print(f"code = {calibration['code']}")
+    print(f"c_osc = {calibration['c_osc']}")
     print(f"iip3_dbm = {two_tones(setup, calibration['code'], trim):.4g}")
 
 

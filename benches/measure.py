@@ -154,3 +154,28 @@ def iip3_dbm(tone_dbm, fundamentals, products):
     fundamental = min(fundamentals)
     product = max(products)
     return tone_dbm + db(fundamental / product) / 2
+
+
+def trials(codes, verdicts, growth_cycles=3):
+    """The search's trials from per-cycle samples (mid-cycle code, and the comparator's latched verdict).
+
+    A trial is a run of cycles at one non-zero code; its verdict is latched in the cycle after its growth.
+    Returns [(code, grew)], and the lowest growing code (32 when none grew).
+    """
+    codes = list(codes)
+    verdicts = list(verdicts)
+    if len(codes) != len(verdicts):
+        raise MeasureError("one verdict per cycle is needed")
+    found = []
+    cycle = 0
+    while cycle < len(codes):
+        if codes[cycle] == 0 or (cycle and codes[cycle - 1] == codes[cycle]):
+            cycle += 1
+            continue
+        read = cycle + growth_cycles
+        if read >= len(codes):
+            raise MeasureError(f"trial at code {codes[cycle]} has no verdict")
+        found.append((codes[cycle], bool(verdicts[read])))
+        cycle += 1
+    growing = [code for code, grew in found if grew]
+    return found, min(growing) if growing else 32

@@ -80,6 +80,7 @@ def main():
             figures[f"mu_min_plus{step}"] = s_parameters(setup, code + step, trim, f"sp_plus{step}")["mu_min"]
     print(f"trim = {trim}")
     print(f"code = {code}")
+    print(f"c_osc = {calibration['c_osc']}")
     print(f"cal_err = {int(calibration['error'])}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

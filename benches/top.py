@@ -81,6 +81,7 @@ def main():
     figures = whole_run(setup, trim, calibration["lock_ns"], args.dbm)
     print(f"trim = {trim}")
     print(f"code = {calibration['code']}")
+    print(f"c_osc = {calibration['c_osc']}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

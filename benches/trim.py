@@ -4,6 +4,8 @@ Calibrate at the middle trim, hold that code, take S21 at 5.8 and 7.3 GHz at all
 with the largest difference, and calibrate again there.
 """
 
+import numpy as np
+
 import measure
 from sim import COSIM, SimulationError
 
@@ -59,9 +61,9 @@ def calibrate(setup, trim, name=None):
     name = name or f"calibrate_trim{trim}"
     deck = setup.opening(f"calibration at trim {trim}", method="trap") + calibration_circuit(setup, trim) + f"""
 .control
-save v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.grows)
 tran 10p {CAL_STOP_NS}n 0 10p
-wrdata {name}.txt v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata {name}.txt v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.grows)
 .endc
 .end
 """
@@ -70,7 +72,14 @@ wrdata {name}.txt v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(c
     time, done, error = table[:, 0], table[:, 1], table[:, 2]
     final = table[-1]
     locked = measure.crossing(time, done, 0.5 * setup.vdd_lv) if done[-1] > 0.5 * setup.vdd_lv else float("inf")
+    middles = np.arange(CLOCK_NS, min(locked, time[-1]) * 1e9, CLOCK_NS) * 1e-9
+    codes = [measure.code_from_levels([np.interp(t, time, table[:, column]) for column in range(3, 8)], setup.vdd_lv)
+             for t in middles]
+    verdicts = np.interp(middles, time, table[:, 8]) > 0.5 * setup.vdd_lv
+    sequence, lowest = measure.trials(codes, verdicts)
     return {
+        "trials": sequence,
+        "c_osc": lowest,
         "code": measure.code_from_levels(final[3:8], setup.vdd_lv),
         "done": bool(final[1] > 0.5 * setup.vdd_lv),
         "error": bool(final[2] > 0.5 * setup.vdd_lv),

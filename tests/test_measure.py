@@ -154,3 +154,42 @@ def test_iip3_from_known_tones():
     assert measure.iip3_dbm(-30, [0.5, 1.0], [2e-3, 1e-3]) == pytest.approx(-30 + 20 * np.log10(250) / 2)
     with pytest.raises(measure.MeasureError):
         measure.iip3_dbm(-30, [1.0, 1.0], [0.0, 1e-3])
+
+
+def search_cycles(threshold):
+    """Per-cycle code and verdict of the search against a tank that grows from `threshold` up."""
+    codes = [0] * 12
+    found = 0
+    for bit in (16, 8, 4, 2, 1):
+        trial = found | bit
+        codes += [0, 0, trial, trial, trial]
+        found = found if trial >= threshold else trial
+    codes += [0, 0, 0]
+    # each verdict is latched in the cycle after the trial's last growth cycle
+    verdicts = [0] * len(codes)
+    for start in [k for k in range(len(codes)) if codes[k] and codes[k - 1] != codes[k]]:
+        verdicts[start + 3] = int(codes[start] >= threshold)
+    return codes, verdicts
+
+
+def test_trials_find_the_lowest_growing_code():
+    for threshold in (1, 11, 16, 17, 31):
+        codes, verdicts = search_cycles(threshold)
+        sequence, lowest = measure.trials(codes, verdicts)
+        assert lowest == threshold
+        assert len(sequence) == 5
+
+
+def test_trials_with_no_growing_code():
+    codes, verdicts = search_cycles(40)
+    sequence, lowest = measure.trials(codes, verdicts)
+    assert lowest == 32
+    assert [code for code, _ in sequence] == [16, 24, 28, 30, 31]
+
+
+def test_trials_without_verdicts_fail():
+    codes, verdicts = search_cycles(11)
+    with pytest.raises(measure.MeasureError):
+        measure.trials(codes, verdicts[:-4])
+    with pytest.raises(measure.MeasureError):
+        measure.trials(codes[:-3], verdicts[:-3])

@@ -38,3 +38,30 @@ A first check of the deliberate offset stepped the input 1 mV either side of it,
 Kickback from the latch onto the high-impedance input (10 kohm with 294 fF, about 3 ns) had not recovered by
 the next clock edge, so the real difference was about 5 mV larger than applied. The offset is now taken from a
 slow ramp; the kickback itself is still open (see the review table).
+
+## Passive trap with negative conductance
+An early trap bench showed a false series resonance and negative conductance between 6.9 and 9 GHz. Its two
+copies of the circuit shared their trim and code nets behind one 200 ohm resistor each, so the 1 A AC drive
+into the first copy coupled through the switch gates into the second. Each copy now has its own resistors.
+
+## First notch at 8.8 GHz
+The trim branches and the pair brought less capacitance than estimated. CN grew from about 125 fF to 200 fF
+and the trim capacitors were scaled for about 115 MHz per step.
+
+## No code grew with a 6.7 uA DAC unit
+With the trap loaded by the LNA's output network, the loss to cancel is about twice the trap's own. The unit
+was raised to 19.5 uA (W/L 8/1 with 2 um switches and a 20 um cascode, to keep them saturated).
+
+## Numerical damping moved the calibrated code
+Calibration transients with gear integration at a 5 ps step took 7.3 minutes and locked one code higher than
+with the trapezoidal rule. Gear damps a 7.3 GHz ring by roughly one DAC step at that step size, which the
+search reads as trap loss. Transients of the trap now use the trapezoidal rule at a 10 ps step, which gave the
+same code at 5 ps and 10 ps and takes 3.3 minutes.
+
+## Two-point AC sweeps returned one point
+`ac lin 2 5.8e9 7.3e9` (and the same `sp`) gave only the first frequency in ngspice 45. The sweeps now take
+three points, 5.8, 7.3 and 8.8 GHz, and use the first two.
+
+## vlnggen took no Verilator options
+`ngspice vlnggen --top-module ...` failed because ngspice reads the option as its own. The two SystemVerilog
+files are joined into one `.v` file under build/, whose name also names the library.

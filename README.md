@@ -1,0 +1,109 @@
+# ratnotch
+
+ratnotch is a 5.8 GHz low-noise amplifier for the receive path of a heterodyne 5 GHz WLAN radio on IHP SG13G2,
+with an on-chip notch at the 7.3 GHz image. The notch is a parallel LC trap in series with the LNA output. A
+cross-coupled npn13G2 pair across the trap cancels its loss, and a 5-bit current DAC sets the pair's tail current.
+At start-up a successive-approximation search (SystemVerilog, run in ngspice through d_cosim and Verilator) kicks
+the trap at trial codes, finds the lowest code at which its envelope grows, and backs off from it. A 3-bit
+capacitor trim centres the trap on 7.3 GHz once per part.
+
+```
+        vdd 1.35-1.65 V                                              vdd_lv 1.08-1.32 V
+rfin -> lna --A--+--[ tank: LN || CN || trim bank ]--+--B--> buffer -> rfout (50 ohm)
+    Lb, Le,   LL |                                   |
+    Q1/Q2        +---------- qcell pair -------------+
+    mirror       |               | tail DAC          |
+                 +--> detector: preamp (A-B) -> envelope follower -> hold ---> comparator --+
+                      qcell DAC <-- code[4:0] -- cal_sar (d_cosim) <-- clk, rst_n <---------+
+                      kick -> B <-- kick, track --'
+bias (PTAT with start-up) -> lna mirror, buffer, DAC unit current, detector, kick
+```
+
+This is the first cut: every block is transistor-level schematic and works at the typical corner. Corners,
+mismatch, the drawn core, the Python model, the logic's own benches and its flow follow; what is not met or
+not built yet is listed in `signoff/pending`, which CI prints.
+
+## Results at typical
+
+Schematic (no layout), typical corner (tt, vdd 1.5 V, vdd_lv 1.2 V, 27 C). Each figure names the run that
+made it; a run is a command of this repository at the commit that carries this table.
+
+| Figure | Value | Specification | Run |
+|---|---|---|---|
+| Gain S21 at 5.8 GHz | 19.1 dB | at least 10 dB | `make rf` |
+| S11 at 5.8 GHz | -16.8 dB | at most -10 dB | `make rf` |
+| Image rejection S21(5.8) - S21(7.3), trimmed and calibrated | 32.2 dB | at least 30 dB | `make rf` |
+| Noise figure at 5.8 GHz (.noise, locked code) | 2.26 dB | at most 5.0 dB | `make rf` |
+| Least mu, 0.1 to 20 GHz, at c_cal, c_cal + 1, c_cal + 2 | 1.017, 1.017, 1.017 | at least 1 | `make rf` |
+| Chosen trim, notch offset from 7.3 GHz | 3, +60 MHz | | `make rf` |
+| Locked code c_cal | 3 | | `make rf`, `make top` |
+| Lock after supply-valid | 425 ns | at most 600 ns | `make top` |
+| Ring-down by 40 dB after the verify kick | 2.8 ns | at most 100 ns | `make top` |
+| Transient image rejection, -50 dBm tones | 35.1 dB | at least 30 dB | `make top` |
+| Power of both rails after lock | 12.6 mW | at most 20 mW | `make top` |
+| Bias start-up, 10 ns and 10 us ramps | 15.0 ns, 0 ns | at most 80 ns | `make bias` |
+| Deepest-notch code, small-signal threshold code | 4, 11 | | `make codesweep` |
+| Codes with at least 30 dB, 30 dB band at the deepest code | 2, 170 MHz | | `make codesweep` |
+
+The noise figure comes from .noise with the code held, so it leaves out the noise that the clocked comparator
+and logic would add if they ran; after lock they are idle.
+
+CPU time on one core at typical: one rf run 7 min 54 s, one top run 12 min 39 s (each includes its own trim
+search, two calibration transients of 540 ns).
+
+## Using it
+
+Two commands do all the set-up on a fresh machine and run the work:
+
+| Command | What it does |
+|---|---|
+| `make top` | the main job: builds the logic library, then the top bench at typical (trim, cold start, calibration, ring-down, idle power, two -50 dBm tones) |
+| `make test` | the tests of the measurement code |
+
+Other targets: `make rf`, `make bias`, `make iip3`, `make codesweep` (per-code sweep and the search against the
+small-signal threshold), `make reject44` (transient rejection at -44 dBm tones), `make signoff`. Each takes
+`CORNER=slow_cold` and the like.
+
+### Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off (`signoff run signoff/ratnotch.toml`); only a last line of SIGNOFF PASS is signed off |
+| ngspice 45 with XSPICE d_cosim | every simulation |
+| Verilator, with ngspice's vlnggen script | builds the search into the library that d_cosim loads |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models and standard cells |
+| Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest | benches, measurements and tests (`requirements.txt`) |
+
+CI (`.ci/run`) installs what it uses, builds the logic, runs `make test`, then `signoff run` on every
+configuration in `signoff/`, and prints `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Domain | Use |
+|---|---|---|---|
+| rfin | in | RF | 50 ohm input, DC-blocked on chip. Must carry no signal until cal_done rises |
+| rfout | out | RF | 50 ohm output of the buffer, DC-blocked |
+| vdd | supply | 1.35 to 1.65 V | LNA, trap, pair, buffer, bias |
+| vdd_lv | supply | 1.08 to 1.32 V | DAC, detector, comparator, kick, logic |
+| vss | ground | | |
+| clk | in | vdd_lv | 100 MHz calibration clock |
+| rst_n | in | vdd_lv | low until both rails are valid; its rising edge starts the calibration |
+| trim[2:0] | in | vdd_lv | static frequency trim |
+| cal_done, cal_err | out | vdd_lv | lock and failure flags |
+| code[4:0] | out | vdd_lv | locked DAC code, for test |
+
+A steady tone on rfin during calibration looks like growth at codes just below the threshold and can shift the
+locked code by a few steps without raising cal_err, so the input must be quiet until cal_done. cal_err rises
+for a comparator that reads "grows" on a quiet trap twice (stuck, or a burst), for no growing code, and for a
+verify kick that grows.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| `cells/` | one SPICE subcircuit per block, and the top level `ratnotch.spice` |
+| `rtl/` | the calibration search and its d_cosim wrapper |
+| `benches/` | command benches (`rf.py`, `top.py`, `iip3.py`), the trim script, the bias deck, block decks in `blocks/` |
+| `tests/` | tests of the measurement code; planted faults in `tests/faults/` |
+| `doc/` | design review table, design failures, recorded runs |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
