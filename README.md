@@ -92,10 +92,10 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | cal_done, cal_err | out | vdd_lv | lock and failure flags |
 | code[4:0] | out | vdd_lv | locked DAC code, for test |
 
-A steady tone on rfin during calibration looks like growth at codes just below the threshold and can shift the
-locked code by a few steps without raising cal_err, so the input must be quiet until cal_done. cal_err rises
-for a comparator that reads "grows" on a quiet trap twice (stuck, or a burst), for no growing code, and for a
-verify kick that grows.
+The input must be quiet until cal_done. A steady tone at rfin during calibration can look like growth at the
+codes just below the threshold and shift the locked code without raising cal_err; the largest level that
+leaves the code in place has not been simulated yet. cal_err rises when the comparator reads "grows" on a quiet
+trap twice (stuck, or a burst), when no code grows, and when the verify kick grows.
 
 ## Layout of the repository
 
