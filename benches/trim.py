@@ -56,10 +56,16 @@ def calibration_circuit(setup, trim, extra=""):
 
 def calibrate(setup, trim, name=None):
     """Locked code, flags and lock time of one calibration transient."""
+    name = name or f"calibrate_trim{trim}"
+    deck = setup.opening(f"calibration at trim {trim}", method="trap") + calibration_circuit(setup, trim)
+    return calibrate_deck(setup, deck, name)
+
+
+def calibrate_deck(setup, circuit, name):
+    """Run a calibration circuit to CAL_STOP_NS and read its trials, code, flags and lock time."""
     if not COSIM.is_file():
         raise SimulationError(f"missing {COSIM}: run make rtl")
-    name = name or f"calibrate_trim{trim}"
-    deck = setup.opening(f"calibration at trim {trim}", method="trap") + calibration_circuit(setup, trim) + f"""
+    deck = circuit + f"""
 .control
 save v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.grows)
 tran 10p {CAL_STOP_NS}n 0 10p

@@ -8,21 +8,22 @@ xclkp clkb clk vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 * tail, on while clk is high
 xtail tail clkb vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* input pair, inn side narrower for the deliberate offset
-xinp x1 inp tail vdd_lv sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Voff about 25 mV
-xinn x2 inn tail vdd_lv sg13_lv_pmos w=1.6u l=0.3u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* input pair, inn side narrower for the deliberate offset; 2.4 um2 and 1.9 um2 keep the mismatch part of the
+* offset near 4 mV (one sigma, make offset), W/L as at 2u/0.3u so the current and the offset stay
+xinp x1 inp tail vdd_lv sg13_lv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ Voff about 15 mV with its kickback
+xinn x2 inn tail vdd_lv sg13_lv_pmos w=3.2u l=0.6u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
 
-* regeneration
-xlatp1 o1 o2 x1 vdd_lv sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlatp2 o2 o1 x2 vdd_lv sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlatn1 o1 o2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlatn2 o2 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* regeneration; 0.26 um long, since latch mismatch at 0.13 um added as much offset as the pair
+xlatp1 o1 o2 x1 vdd_lv sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlatp2 o2 o1 x2 vdd_lv sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlatn1 o1 o2 vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlatn2 o2 o1 vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* reset low while clk is low
-xrst1 o1 clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrst2 o2 clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrst3 x1 clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrst4 x2 clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* reset low while clk is low; the same area as the latch NMOS, whose charge they take at release
+xrst1 o1 clkb vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrst2 o2 clkb vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrst3 x1 clkb vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrst4 x2 clkb vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output inverters, high while reset
 xinvn1 set1 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -22,8 +22,9 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - Judge growth on one detector: a three-stage npn13G2 preamplifier (21 dB at 7.3 GHz), an emitter
        follower, a held sample of the quenched envelope, and a comparison 30 ns after the kick.
      - ``make codesweep`` at trim 3 (``doc/runs/codesweep_typ.txt``): the search finds c_osc = 12 against a
-       small-signal threshold code of 11, within one code. slow_cold, fast_cold and the 8 mismatch samples are
-       not run yet.
+       small-signal threshold code of 11, within one code. ``make mismatch``: the 8 mismatch samples at typical
+       find c_osc from 11 to 15 and lock at code 3 or 4 (``doc/runs/mismatch_typ.txt``); their own thresholds,
+       and slow_cold and fast_cold, are not run yet.
    * - R2
      - The 30 dB band of the notch is narrower than a trim step, and trimming by the S21 minimum at a fixed
        code misplaces it.
@@ -57,8 +58,9 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - Tones of -40 dBm put enough 5.8 GHz swing across the pair to cut gneg and the rejection.
      - major
      - Gain to A of 19 dB, tones of -50 dBm in the top bench.
-     - ``make top``: 35.1 dB at -50 dBm. ``make reject44`` (-44 dBm) is recorded in ``doc/runs/`` when run;
-       slow_cold is not run yet.
+     - ``make top``: 35.1 dB at -50 dBm. ``make reject44``: 33.3 dB at -44 dBm (``doc/runs/reject44_typ.txt``),
+       a move of 1.8 dB, more than the 1 dB aimed at; it stays open in ``signoff/pending``. slow_cold is not
+       run yet.
    * - R7
      - The top bench as planned runs no trim search.
      - major
@@ -103,16 +105,20 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - With a quiet trap the comparator compares equal inputs, so its random offset decides.
      - major
      - A deliberate comparator offset towards "decays" from an unequal PMOS input pair.
-     - ``benches/blocks/comparator.sp``: 23.5 mV at typical, 16.0 mV at slow_cold, 30.0 mV at fast_cold. Its
-       check with mismatch at every corner is not run yet. The comparator's kickback on the held node (11 mV
-       peak-to-peak at typical) is still open.
+     - ``benches/blocks/comparator.sp`` without mismatch: 15.5 mV at typical, 15.0 mV at slow_hot, 12.0 mV at
+       slow_cold, 17.0 mV at fast_cold. ``make offset`` (``doc/runs/offset.txt``), 8 mismatch seeds at every
+       corner: 8.0 to 28.0 mV, inside the bounds of 5 mV (hold injection with margin) and 40 mV (growth
+       signal of a code above threshold). The first sizing failed this check (``doc/failures.md``). The
+       kickback on the held node, 20 to 56 mV peak-to-peak in the block deck, is still open.
    * - R14
      - A steady input tone during calibration passes the busy check and shifts the locked code without cal_err.
      - major
      - The Ports table states that rfin must be quiet until cal_done; cal_err makes no claim about a steady
        input.
-     - A calibration run with a tone, which would prove the largest level allowed, is not run yet and is listed
-       in ``signoff/pending``.
+     - ``make tonecal`` at trim 3 (``doc/runs/tonecal_typ_5.8ghz.txt``, ``tonecal_typ_7.3ghz.txt``): tones of
+       -70 to -50 dBm at 5.8 or 7.3 GHz from power-up leave every trial unchanged; at -44 dBm the locked code
+       stays 3, while a 5.8 GHz tone moves c_osc from 12 to 13. The Ports table allows -50 dBm. Other corners
+       are not run.
    * - R15
      - Repeated trials push the lock past 600 ns.
      - major

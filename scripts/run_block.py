@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -19,11 +18,16 @@ def corners():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
-def header(corner, mismatch=False):
-    """The kit's model sections, temperature and supplies of one corner, as signoff writes them."""
+def header(corner, seed=None):
+    """The kit's model sections, temperature and supplies of one corner, as signoff writes them.
+
+    With a seed, the mismatch sections and that seed: one fixed draw of every device's mismatch.
+    """
     values = {"res": "typ", "cap": "typ", "hbt": "typ"} | corner
-    end = "_mismatch" if mismatch else ""
+    end = "" if seed is None else "_mismatch"
     lines = [f".lib {MODELS}/corner{name}.lib {section.format(**values)}{end}" for name, section in CORNER_FILES.items()]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
     dio = corner["process"] if corner["process"] in ("ss", "ff") else "tt"
     lines += [f".lib {MODELS}/cornerDIO.lib dio_{dio}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
@@ -38,33 +42,39 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck", type=Path)
-    parser.add_argument("--corner", default="typ")
-    parser.add_argument("--folder", type=Path, help="run folder (default build/blocks/DECK/CORNER)")
-    args = parser.parse_args()
-
-    corner = corners()[args.corner]
-    folder = args.folder or ROOT / "build/blocks" / args.deck.stem / args.corner
+def run(deck_path, corner_name, folder, seed=None):
+    """Run one block deck at a corner in `folder`; returns (passed, ngspice's output)."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(corner))
+    (folder / "header.spice").write_text(header(corners()[corner_name], seed))
     (folder / ".spiceinit").write_text(spiceinit())
-    text = args.deck.resolve().read_text().replace("$ROOT", str(ROOT))
+    text = deck_path.resolve().read_text().replace("$ROOT", str(ROOT))
     if "header.spice" not in text:
         # a signoff deck: models and cells come from outside it
         title, rest = text.split("\n", 1)
         cells = "".join(f".include {path}\n" for path in sorted((ROOT / "cells").glob("*.spice"))
                         if path.stem != "ratnotch")
         text = f"{title}\n.include header.spice\n{cells}{rest}"
-    deck = folder / args.deck.name
+    deck = folder / deck_path.name
     deck.write_text(text)
     environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)}
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    sys.stdout.write(done.stdout)
-    failed = done.returncode != 0 or any(word in done.stdout for word in ("Error", "error:", "Timestep too small"))
-    sys.exit(1 if failed else 0)
+    log = done.stdout + done.stderr
+    failed = done.returncode != 0 or any(word in log for word in ("Error", "error:", "Timestep too small"))
+    return not failed, done.stdout
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--seed", type=int, help="mismatch sections with this seed")
+    parser.add_argument("--folder", type=Path, help="run folder (default build/blocks/DECK/CORNER)")
+    args = parser.parse_args()
+    folder = args.folder or ROOT / "build/blocks" / args.deck.stem / args.corner
+    passed, output = run(args.deck, args.corner, folder, args.seed)
+    sys.stdout.write(output)
+    sys.exit(0 if passed else 1)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
-* comparator block bench: offset by slow ramp, decision delay at 1 mV overdrive
+* comparator block bench: offset by slow ramp, decision delay and a low output at 10 mV either side of it
 .include header.spice
 .include sg13g2_stdcell.spice
 .include $ROOT/cells/comparator.spice
 .option method=gear reltol=1e-4
-.param cm=0.35 start=0.015 slope=0.125e6
+* ramp from -10 mV at 0.5 mV per 4 ns clock, to 65 mV at 600 ns: offsets of either sign and mismatch
+.param cm=0.35 start=-0.010 slope=0.125e6
 
 vvlv vdd_lv 0 {vdd_lv}
 
@@ -12,7 +13,7 @@ vrampon rampon 0 1
 vlevel level 0 0
 
 * inp like env (follower and its cap), inn like held (a floating cap behind the switch)
-binp inpsrc 0 v = {cm} + v(rampon)*({start} + {slope}*time) + (1-v(rampon))*(v(level) - 0.006*u(13n-time))
+binp inpsrc 0 v = {cm} + v(rampon)*({start} + {slope}*time) + (1-v(rampon))*(v(level) - 0.020*u(13n-time))
 vinn innsrc 0 {cm}
 rinp inpsrc inp 1k
 xcinp inp 0 cap_cmim w=16u l=16u
@@ -29,26 +30,32 @@ xload outbuf out vdd_lv 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-tran 5p 240n
-meas tran tfirst when v(out)=0.6 rise=1
+tran 5p 600n
+* after the first decision: the latch starts from its operating point, which may be high
+meas tran tfirst when v(out)=0.6 rise=1 td=4n
 let edge = floor((tfirst - 2n)/4n)*4n + 2n
-let voff_mv = (0.015 + 0.125e6*edge)*1000 - 0.25
+* start and slope as in .param above; the first edge after the crossing, less half a step
+let voff_mv = (-0.010 + 0.125e6*edge)*1000 - 0.25
 print voff_mv
-meas tran kick_max max v(inn) from=10n to=240n
-meas tran kick_min min v(inn) from=10n to=240n
+meas tran kick_max max v(inn) from=10n to=600n
+meas tran kick_min min v(inn) from=10n to=600n
 let kick_mv = (kick_max - kick_min)*1000
 print kick_mv
 meas tran icomp avg i(vvlv) from=2n to=42n
 alter vrampon dc=0
-let above = voff_mv/1000 + 0.001
-alter vlevel dc=$&above
+* kept as variables: the vectors of this plot are out of reach once the next tran runs
+* 10 mV: the latch's kickback moves the undriven input by up to 5 mV before the next edge
+let above = voff_mv/1000 + 0.010
+let below = voff_mv/1000 - 0.010
+set above_v = $&above
+set below_v = $&below
+alter vlevel dc=$above_v
 tran 5p 18n
 meas tran tclk when v(clk)=0.6 rise=4
 meas tran tdec when v(out)=0.6 rise=1
 let delay_ps = (tdec - tclk)*1e12
 print delay_ps
-let below = voff_mv/1000 - 0.001
-alter vlevel dc=$&below
+alter vlevel dc=$below_v
 tran 5p 18n
 meas tran outlow max v(out) from=14n to=18n
 print outlow

@@ -56,7 +56,7 @@ foreach trial 18 25 26 27
   meas tran mid pp vab from=18n to=20n
   meas tran final pp vab from=38n to=40n
   echo trial $trial ikick $&ikick swing $&swing mid $&mid final $&final sink $&sink
-  wrdata kick_$trial.txt vab
+  wrdata kick_code$trial vab
 end
 .endc
 .end

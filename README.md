@@ -44,12 +44,17 @@ made it; a run is a command of this repository at the commit that carries this t
 | Bias start-up, 10 ns and 10 us ramps | 15.0 ns, 0 ns | at most 80 ns | `make bias` |
 | Deepest-notch code, small-signal threshold code | 4, 11 | | `make codesweep` |
 | Codes with at least 30 dB, 30 dB band at the deepest code | 2, 170 MHz | | `make codesweep` |
+| Image rejection over 8 mismatch samples (trim and calibration each) | 29.4 to 33.3 dB, one sample short | at least 30 dB | `make mismatch` |
+| Comparator offset, 8 mismatch seeds at each of the four corners | 8.0 to 28.0 mV | 5 to 40 mV, own bound | `make offset` |
+| Steady tone on rfin from power-up, 5.8 or 7.3 GHz: search unchanged, locked code unchanged | up to -50 dBm, up to -44 dBm | | `make tonecal` |
 
 The noise figure comes from .noise with the code held, so it leaves out the noise that the clocked comparator
 and logic would add if they ran; after lock they are idle.
 
-CPU time on one core at typical: one rf run 7 min 54 s, one top run 12 min 39 s (each includes its own trim
-search, two calibration transients of 540 ns).
+Time of one run at typical, each ngspice run on one thread: rf 8 min 57 s and top 15 min 13 s (`make rf` and
+`make top` at this commit, each sharing the 8-core machine with about seven other runs; an earlier commit took
+7 min 54 s and 12 min 39 s with fewer runs beside it). Each includes its own trim search with two calibration
+transients of 540 ns. The whole CI: CI_TIME.
 
 ## Using it
 
@@ -61,8 +66,10 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make test` | the tests of the measurement code |
 
 Other targets: `make rf`, `make bias`, `make iip3`, `make codesweep` (per-code sweep and the search against the
-small-signal threshold), `make reject44` (transient rejection at -44 dBm tones), `make signoff`. Each takes
-`CORNER=slow_cold` and the like.
+small-signal threshold), `make reject44` (transient rejection at -44 dBm tones), `make mismatch` (rf over 8
+mismatch samples), `make offset` (the comparator's offset with mismatch at every corner), `make tonecal`
+(calibration with a steady tone on rfin, `GHZ=5.8` or `7.3`), `make signoff`. Each takes `CORNER=slow_cold`
+and the like; `JOBS=N` sets how many ngspice runs the sweeps start at once.
 
 ### Tools
 
@@ -81,7 +88,7 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 | Port | Direction | Domain | Use |
 |---|---|---|---|
-| rfin | in | RF | 50 ohm input, DC-blocked on chip. Must carry no signal until cal_done rises |
+| rfin | in | RF | 50 ohm input, DC-blocked on chip. At most -50 dBm until cal_done rises |
 | rfout | out | RF | 50 ohm output of the buffer, DC-blocked |
 | vdd | supply | 1.35 to 1.65 V | LNA, trap, pair, buffer, bias |
 | vdd_lv | supply | 1.08 to 1.32 V | DAC, detector, comparator, kick, logic |
@@ -92,10 +99,13 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | cal_done, cal_err | out | vdd_lv | lock and failure flags |
 | code[4:0] | out | vdd_lv | locked DAC code, for test |
 
-The input must be quiet until cal_done. A steady tone at rfin during calibration can look like growth at the
-codes just below the threshold and shift the locked code without raising cal_err; the largest level that
-leaves the code in place has not been simulated yet. cal_err rises when the comparator reads "grows" on a quiet
-trap twice (stuck, or a burst), when no code grows, and when the verify kick grows.
+The input should carry no more than -50 dBm until cal_done. A steady tone at rfin during calibration adds to
+the envelope that the search judges and can shift the locked code without raising cal_err. At typical, tones
+of -70 to -50 dBm at 5.8 or 7.3 GHz from power-up left every trial of the search as it was with a quiet input;
+at -44 dBm (the largest tried) the locked code stayed, but a 5.8 GHz tone moved c_osc up by one code
+(`make tonecal`, `doc/runs/`). Other corners are not run. cal_err rises when the comparator reads "grows" on a
+quiet trap twice (stuck, or a burst), when no code grows, and when the verify kick grows; it makes no claim
+about a steady input.
 
 ## Layout of the repository
 
