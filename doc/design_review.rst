@@ -105,11 +105,12 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - With a quiet trap the comparator compares equal inputs, so its random offset decides.
      - major
      - A deliberate comparator offset towards "decays" from an unequal PMOS input pair.
-     - ``benches/blocks/comparator.sp`` without mismatch: 15.5 mV at typical, 15.0 mV at slow_hot, 12.0 mV at
-       slow_cold, 17.0 mV at fast_cold. ``make offset`` (``doc/runs/offset.txt``), 8 mismatch seeds at every
-       corner: 8.0 to 28.0 mV, inside the bounds of 5 mV (hold injection with margin) and 40 mV (growth
-       signal of a code above threshold). The first sizing failed this check (``doc/failures.md``). The
-       kickback on the held node, 20 to 56 mV peak-to-peak in the block deck, is still open.
+     - ``benches/comparator.sp`` without mismatch: 15.5 mV at typical, 15.0 mV at slow_hot, 12.0 mV at
+       slow_cold, 17.0 mV at fast_cold. The configuration's own row ``comparator_offset`` holds the offset
+       between 5 mV (hold injection with margin) and 40 mV (growth signal of a code above threshold) for 8
+       mismatch samples at every corner in each ``signoff run``; ``make offset`` records it
+       (``doc/runs/offset.txt``): 8.0 to 28.0 mV. The first sizing failed this check (``doc/failures.md``).
+       The kickback on the held node, 20 to 56 mV peak-to-peak in the deck, is still open.
    * - R14
      - A steady input tone during calibration passes the busy check and shifts the locked code without cal_err.
      - major

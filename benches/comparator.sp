@@ -1,7 +1,14 @@
-* comparator block bench: offset by slow ramp, decision delay and a low output at 10 mV either side of it
-.include header.spice
-.include sg13g2_stdcell.spice
-.include $ROOT/cells/comparator.spice
+* comparator: offset by slow ramp, decision delay and a low output at 10 mV either side of it
+* a signoff deck: models, corner, seed and cells come from outside it
+
+* the clock driver and the output's load, sized as the kit's sg13g2_buf_1
+.subckt drive_buf x a vdd_lv vss
+xn0 n1 a vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
+xn1 x n1 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xp1 x n1 vdd_lv vdd_lv sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xp0 n1 a vdd_lv vdd_lv sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
+.ends drive_buf
+
 .option method=gear reltol=1e-4
 * ramp from -10 mV at 0.5 mV per 4 ns clock, to 65 mV at 600 ns: offsets of either sign and mismatch
 .param cm=0.35 start=-0.010 slope=0.125e6
@@ -23,10 +30,10 @@ xcinn inn 0 cap_cmim w=14u l=14u
 * clock from a standard cell, 250 MHz, rising at 2 ns + k*4 ns
 vclk clkin 0 pulse(0 {vdd_lv} 1.97n 40p 40p 1.96n 4n)
 rclk clkin clkr 150
-xclk clk clkr vdd_lv 0 sg13g2_buf_1
+xclk clk clkr vdd_lv 0 drive_buf
 
 xdut inp inn clk out vdd_lv 0 comparator
-xload outbuf out vdd_lv 0 sg13g2_buf_1
+xload outbuf out vdd_lv 0 drive_buf
 
 .control
 set num_threads=1

@@ -45,8 +45,23 @@ made it; a run is a command of this repository at the commit that carries this t
 | Deepest-notch code, small-signal threshold code | 4, 11 | | `make codesweep` |
 | Codes with at least 30 dB, 30 dB band at the deepest code | 2, 170 MHz | | `make codesweep` |
 | Image rejection over 8 mismatch samples (trim and calibration each) | 29.4 to 33.3 dB, one sample short | at least 30 dB | `make mismatch` |
-| Comparator offset, 8 mismatch seeds at each of the four corners | 8.0 to 28.0 mV | 5 to 40 mV, own bound | `make offset` |
+| Comparator offset, 8 mismatch samples at each of the four corners | 8.0 to 28.0 mV | 5 to 40 mV, own row `comparator_offset` | `make offset` |
 | Steady tone on rfin from power-up, 5.8 or 7.3 GHz: search unchanged, locked code unchanged | up to -50 dBm, up to -44 dBm | | `make tonecal` |
+
+At the four corners of the specification (typ; slow_hot ss 1.35 V 85 C; slow_cold ss 1.35 V -20 C; fast_cold
+ff 1.65 V -20 C), schematic, worst case of `signoff run signoff/ratnotch.toml` in CI:
+
+| Figure | Worst | Where | Specification |
+|---|---|---|---|
+| Gain S21 at 5.8 GHz | 13.9 dB | slow_hot | at least 10 dB |
+| S11 at 5.8 GHz | -9.3 dB, unmet | slow_hot | at most -10 dB |
+| Image rejection, trimmed and calibrated | 32.2 dB | typ | at least 30 dB |
+| Noise figure | 3.15 dB | slow_hot | at most 5.0 dB |
+| Least mu | 1.012 | fast_cold | at least 1 |
+| Lock after supply-valid | 425.3 ns | slow_hot | at most 600 ns |
+| Ring-down by 40 dB | 3.06 ns | slow_hot | at most 100 ns |
+| Transient image rejection, -50 dBm tones | 31.0 dB | fast_cold | at least 30 dB |
+| Bias start-up | 23.9 ns | slow_cold | at most 80 ns |
 
 The noise figure comes from .noise with the code held, so it leaves out the noise that the clocked comparator
 and logic would add if they ran; after lock they are idle.
@@ -113,7 +128,7 @@ about a steady input.
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the top level `ratnotch.spice` |
 | `rtl/` | the calibration search and its d_cosim wrapper |
-| `benches/` | command benches (`rf.py`, `top.py`, `iip3.py`), the trim script, the bias deck, block decks in `blocks/` |
+| `benches/` | command benches (`rf.py`, `top.py`, `iip3.py`), the trim script, the bias and comparator decks, sweeps (`codesweep.py`, `tonecal.py`), block decks in `blocks/` |
 | `tests/` | tests of the measurement code; planted faults in `tests/faults/` |
 | `doc/` | design review table, design failures, recorded runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -67,10 +67,10 @@ three points, 5.8, 7.3 and 8.8 GHz, and use the first two.
 files are joined into one `.v` file under build/, whose name also names the library.
 
 ## Comparator offset spread with mismatch
-The deliberate offset was first checked with the kit's mismatch sections at every corner, 8 seeds each
-(`make offset`). With a 2u x 0.3u input pair and latch and reset devices at 0.13 um, the offset ran from 8.5 mV
-(slow_cold) to 47 mV (fast_cold, seed 4), above the 40 mV at which a code just above threshold may no longer
-read "grows". Switching mismatch off one group at a time showed the pair, the latch and the reset switches each
+The deliberate offset was first checked with the kit's mismatch sections at every corner, 8 seeds each (the
+check that is now the row `comparator_offset`). With a 2u x 0.3u input pair and latch and reset devices at
+0.13 um, the offset ran from 8.5 mV (slow_cold) to 47 mV (fast_cold, seed 4), above the 40 mV at which a code
+just above threshold may no longer read "grows". Switching mismatch off one group at a time showed the pair, the latch and the reset switches each
 adding several millivolts. The pair went to 4u x 0.6u and 3.2u x 0.6u (same W/L, so the same current) and the
 latch and reset devices to 0.26 um length at twice the width. The larger input pair also kicks the held node
 harder, which pulls the nominal offset from 23.5 mV down to about 15 mV at typical.
