@@ -71,7 +71,8 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - major
      - Transients of the trap use the trapezoidal rule at a 10 ps step (gear at 5 ps took 7.3 minutes per
        calibration and damped the ring by about one code); the planted circuit fault aims at the bias deck.
-     - CPU time at typical: rf 7 min 54 s, top 12 min 39 s; the whole CI is in the README.
+     - Time of one run at typical: rf 8 min 57 s, top 15 min 13 s, each sharing the machine with about seven
+       other runs. The whole CI on a clean clone: 26 min 13 s on 8 cores, within its 30 minute aim.
    * - R9
      - A burst during one trial, or a comparator stuck high, gives a wrong code with cal_err low, and a step
        down from 0 wraps to 31.

@@ -69,7 +69,8 @@ and logic would add if they ran; after lock they are idle.
 Time of one run at typical, each ngspice run on one thread: rf 8 min 57 s and top 15 min 13 s (`make rf` and
 `make top` at this commit, each sharing the 8-core machine with about seven other runs; an earlier commit took
 7 min 54 s and 12 min 39 s with fewer runs beside it). Each includes its own trim search with two calibration
-transients of 540 ns. The whole CI: CI_TIME.
+transients of 540 ns. The whole CI (`.ci/run` on a clean clone with an empty HOME, at the commit that
+added the comparator_offset row, nothing else running): 26 min 13 s of wall time on 8 cores.
 
 ## Using it
 
