@@ -118,8 +118,7 @@ def main():
     print(f"band_30db_mhz_deepest = {band_30db(setup, trim, deepest):.0f}")
 
     calibration = trimming.calibrate(setup, trim)
-    steps = " ".join(f"{code}{'g' if grew else 'd'}" for code, grew in calibration["trials"])
-    print(f"trials = {steps}")
+    print(f"trials = {measure.trial_steps(calibration['trials'])}")
     print(f"c_osc_found = {calibration['c_osc']}")
     print(f"c_cal = {calibration['code']}")
     print(f"band_30db_mhz_locked = {band_30db(setup, trim, calibration['code']):.0f}")

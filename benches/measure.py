@@ -179,3 +179,8 @@ def trials(codes, verdicts, growth_cycles=3):
         cycle += 1
     growing = [code for code, grew in found if grew]
     return found, min(growing) if growing else 32
+
+
+def trial_steps(found):
+    """Trials as printed in the recorded runs: code, then g (grew) or d (decayed)."""
+    return " ".join(f"{code}{'g' if grew else 'd'}" for code, grew in found)

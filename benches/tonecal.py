@@ -10,6 +10,7 @@ import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import measure
 import trim as trimming
 from sim import Setup
 from top import tone_volts
@@ -29,6 +30,21 @@ def calibrate_with_tone(corner, trim, hertz, dbm):
     return label, result
 
 
+def largest_level(quiet, tried):
+    """The highest level at and below which every tried level locked cleanly at the quiet code.
+
+    None when the lowest level tried already failed to.
+
+    `tried` holds (dbm, calibration) pairs in any order.
+    """
+    held = None
+    for dbm, result in sorted(tried, key=lambda pair: pair[0]):
+        if not result["done"] or result["error"] or result["code"] != quiet["code"]:
+            break
+        held = dbm
+    return held
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
@@ -43,18 +59,12 @@ def main():
     quiet = runs[0][1]
     if not quiet["done"] or quiet["error"]:
         raise RuntimeError(f"the quiet calibration did not lock cleanly: {quiet}")
-    held = None
     print(f"# corner {args.corner}, trim {args.trim}, tone at {args.ghz} GHz from power-up")
     print("# level             code c_osc done err lock_ns trials")
-    for (label, result), dbm in zip(runs, levels):
-        trials = " ".join(f"{code}{'g' if grows else 'd'}" for code, grows in result["trials"])
+    for label, result in runs:
         print(f"{label:18s} {result['code']:5d} {result['c_osc']:5d} {int(result['done']):4d} {int(result['error']):3d}"
-              f" {result['lock_ns']:7.1f} {trials}")
-        same = result["done"] and not result["error"] and result["code"] == quiet["code"]
-        if dbm is not None and same and (held is None or dbm > held):
-            if all(r["code"] == quiet["code"] and r["done"] and not r["error"]
-                   for (_, r), d in zip(runs[1:], levels[1:]) if d <= dbm):
-                held = dbm
+              f" {result['lock_ns']:7.1f} {measure.trial_steps(result['trials'])}")
+    held = largest_level(quiet, zip(levels[1:], (result for _, result in runs[1:])))
     print(f"largest_level_dbm = {'none' if held is None else f'{held:g}'}")
 
 

@@ -193,3 +193,8 @@ def test_trials_without_verdicts_fail():
         measure.trials(codes, verdicts[:-4])
     with pytest.raises(measure.MeasureError):
         measure.trials(codes[:-3], verdicts[:-3])
+
+
+def test_trial_steps_print_code_and_verdict():
+    assert measure.trial_steps([(16, True), (8, False), (12, True)]) == "16g 8d 12g"
+    assert measure.trial_steps([]) == ""
