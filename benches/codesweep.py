@@ -109,11 +109,10 @@ def main():
         print(f"{code:4d} {frequency / 1e9:7.3f} GHz {conductance * 1e3:8.3f} mS {rejection[code]:6.1f} dB")
 
     deepest = max(CODES, key=lambda code: rejection[code])
-    growing = [code for code in CODES if trap[code][1] < 0]
     print(f"\ntrim = {trim}")
     print(f"deepest_code = {deepest}")
     print(f"deepest_db = {rejection[deepest]:.2f}")
-    print(f"threshold_code = {growing[0] if growing else 32}")
+    print(f"threshold_code = {measure.threshold_code([trap[code][1] for code in CODES])}")
     print(f"codes_30db = {sum(value >= 30 for value in rejection.values())}")
     print(f"band_30db_mhz_deepest = {band_30db(setup, trim, deepest):.0f}")
 

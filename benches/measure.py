@@ -181,6 +181,22 @@ def trials(codes, verdicts, growth_cycles=3):
     return found, min(growing) if growing else 32
 
 
+def threshold_code(conductances):
+    """Lowest code whose net trap conductance is negative, len(conductances) when none is.
+
+    Codes above it may lack a conductance (no resonance in the sweep); a code below it may not.
+    """
+    values = np.asarray(conductances, dtype=float)
+    if values.size == 0:
+        raise ValueError("no trap conductance")
+    for code, value in enumerate(values):
+        if not np.isfinite(value):
+            raise ValueError(f"trap conductance missing at code {code}, below any growing code")
+        if value < 0:
+            return code
+    return int(values.size)
+
+
 def trial_steps(found):
     """Trials as printed in the recorded runs: code, then g (grew) or d (decayed)."""
     return " ".join(f"{code}{'g' if grew else 'd'}" for code, grew in found)

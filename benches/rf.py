@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+import codesweep
 import measure
 import trim as trimming
 from sim import Setup
@@ -81,6 +82,8 @@ def main():
     print(f"trim = {trim}")
     print(f"code = {code}")
     print(f"c_osc = {calibration['c_osc']}")
+    trap = codesweep.trap_conductance(setup, trim)
+    print(f"threshold_code = {measure.threshold_code([trap[code][1] for code in codesweep.CODES])}")
     print(f"cal_err = {int(calibration['error'])}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -74,9 +74,7 @@ class Setup:
                               capture_output=True, text=True)
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
-        bad = [line for line in log.splitlines()
-               if re.search(r"\berror\b|timestep too small|failed!|singular matrix", line, re.IGNORECASE)
-               and "errors" not in line.lower()]
+        bad = problems(log)
         if done.returncode != 0 or bad:
             raise SimulationError(f"{name}: ngspice exit {done.returncode}: {' | '.join(bad[:5])}")
         return log
@@ -86,6 +84,28 @@ class Setup:
 
     def complex_table(self, name, count):
         return read_complex_table(self.folder / name, count)
+
+
+def problems(log):
+    """Lines of an ngspice log that void a run.
+
+    A singular matrix in an operating point passes only where gmin stepping then completes it: the extracted
+    core has nets held by capacitors alone (a resistor's body), which the first Newton step cannot solve.
+    """
+    lines = log.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        if re.search(r"\berror\b|timestep too small|failed!", line, re.IGNORECASE) and "errors" not in line.lower():
+            found.append(line)
+        elif re.search(r"singular matrix", line, re.IGNORECASE):
+            following = []
+            for later in lines[index + 1:]:
+                if re.search(r"singular matrix|Doing analysis|No\. of Data Rows", later, re.IGNORECASE):
+                    break
+                following.append(later)
+            if not any("gmin stepping completed" in later.lower() for later in following):
+                found.append(line)
+    return found
 
 
 def read_table(path):

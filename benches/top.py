@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+import time
 
 import numpy as np
 
@@ -12,7 +13,8 @@ from sim import Setup
 
 SETTLE_NS = 30.0       # tones on before the window opens
 WINDOW_NS = 20.0       # whole periods of 5.8 and 7.3 GHz
-IDLE_NS = 30.0         # after lock: ring-down ends, idle power, then tones
+LOCK_LIMIT_NS = 600.0  # the specification's lock time after supply-valid
+IDLE_NS = 30.0         # after the lock limit: ring-down ends, idle power, then tones
 TONE_DBM = -50.0
 
 
@@ -21,9 +23,13 @@ def tone_volts(dbm, ohms=50.0):
     return np.sqrt(8 * ohms * 1e-3 * 10 ** (dbm / 10))
 
 
-def whole_run(setup, trim, lock_ns, dbm=TONE_DBM):
-    valid = trimming.VALID_NS
-    tones = valid + lock_ns + IDLE_NS
+def tone_start_ns():
+    """Tones start at a fixed time past the lock limit, so the run needs no calibration before it."""
+    return trimming.VALID_NS + LOCK_LIMIT_NS + IDLE_NS
+
+
+def whole_run(setup, trim, dbm=TONE_DBM):
+    tones = tone_start_ns()
     stop = tones + SETTLE_NS + WINDOW_NS
     emf = tone_volts(dbm)
     sources = "\n".join([
@@ -33,25 +39,29 @@ def whole_run(setup, trim, lock_ns, dbm=TONE_DBM):
     ])
     deck = setup.opening("ratnotch from a cold start", method="trap") + trimming.calibration_circuit(setup, trim, sources) + f"""
 .control
-save v(rfout) v(cal_done) v(cal_err) v(xip.a) v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv)
+save v(rfout) v(cal_done) v(cal_err) v(xip.a) v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 10p {stop + 1}n 0 10p
-wrdata top.txt v(rfout) v(cal_done) v(cal_err) v(xip.a)-v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv)
+wrdata top.txt v(rfout) v(cal_done) v(cal_err) v(xip.a)-v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end
 """
+    trimming.step(f"whole run at trim {trim}: started")
+    started = time.monotonic()
     setup.run("top", deck)
-    return analyse(setup, setup.table("top.txt"), lock_ns, dbm)
+    trimming.step(f"whole run at trim {trim}: {time.monotonic() - started:.0f} s")
+    return analyse(setup, setup.table("top.txt"), dbm)
 
 
-def analyse(setup, table, lock_ns, dbm=TONE_DBM):
+def analyse(setup, table, dbm=TONE_DBM):
     valid = trimming.VALID_NS
-    tones = valid + lock_ns + IDLE_NS
+    tones = tone_start_ns()
     emf = tone_volts(dbm)
-    time, rfout, done, error, trap, kick, i_vdd, i_lv = table.T
+    time, rfout, done, error, trap, kick, i_vdd, i_lv = table.T[:8]
+    levels = table[-1, 8:13]
     half = 0.5 * setup.vdd_lv
     locked = measure.crossing(time, done, half)
-    if locked > (tones - 10) * 1e-9:
-        raise measure.MeasureError(f"locked at {locked * 1e9:.1f} ns, after the tones were planned")
+    if locked > (valid + LOCK_LIMIT_NS) * 1e-9:
+        raise measure.MeasureError(f"locked at {locked * 1e9:.1f} ns, past the lock limit")
     releases = measure.crossings(time, kick, half, rising=False)
     if not np.any(releases < locked):
         raise measure.MeasureError("no kick before lock")
@@ -68,6 +78,7 @@ def analyse(setup, table, lock_ns, dbm=TONE_DBM):
         "tran_ir_db": measure.db(signal / image),
         "tran_gain_db": measure.db(signal / (emf / 2)),
         "cal_err": float(error[-1] > half),
+        "code": measure.code_from_levels(levels, setup.vdd_lv),
     }
 
 
@@ -77,11 +88,9 @@ def main():
     parser.add_argument("--dbm", type=float, default=TONE_DBM)
     args = parser.parse_args()
     setup = Setup("top" if args.dbm == TONE_DBM else f"top{args.dbm:+.0f}dbm", args.corner)
-    trim, calibration, rejection = trimming.choose(setup)
-    figures = whole_run(setup, trim, calibration["lock_ns"], args.dbm)
+    trim, _, _ = trimming.choose(setup, recalibrate=False)
+    figures = whole_run(setup, trim, args.dbm)
     print(f"trim = {trim}")
-    print(f"code = {calibration['code']}")
-    print(f"c_osc = {calibration['c_osc']}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

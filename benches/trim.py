@@ -1,8 +1,11 @@
 """Frequency trim as a production tester chooses it, and the calibration run that it repeats.
 
-Calibrate at the middle trim, hold that code, take S21 at 5.8 and 7.3 GHz at all eight trims, keep the trim
-with the largest difference, and calibrate again there.
+Calibrate at the middle trim (at the lowest trim when the middle one finds no growing code), hold that code,
+take S21 at 5.8 and 7.3 GHz at all eight trims, keep the trim with the largest difference, and calibrate again
+there.
 """
+
+import time
 
 import numpy as np
 
@@ -10,6 +13,7 @@ import measure
 from sim import COSIM, SimulationError
 
 MIDDLE_TRIM = 4
+LOWEST_TRIM = 0
 CLOCK_NS = 10.0
 RAMP_NS = 10.0
 VALID_NS = 30.0          # rst_n rises here: both rails settled
@@ -54,11 +58,21 @@ def calibration_circuit(setup, trim, extra=""):
     ])
 
 
+def step(text):
+    """Progress of a bench that runs for minutes, on stdout where make and signoff show it."""
+    print(f"[{time.strftime('%H:%M:%S')}] {text}", flush=True)
+
+
 def calibrate(setup, trim, name=None):
     """Locked code, flags and lock time of one calibration transient."""
     name = name or f"calibrate_trim{trim}"
     deck = setup.opening(f"calibration at trim {trim}", method="trap") + calibration_circuit(setup, trim)
-    return calibrate_deck(setup, deck, name)
+    step(f"calibration at trim {trim}: started")
+    started = time.monotonic()
+    result = calibrate_deck(setup, deck, name) | {"trim": trim}
+    step(f"calibration at trim {trim}: code {result['code']}, c_osc {result['c_osc']}, "
+         f"{time.monotonic() - started:.0f} s")
+    return result
 
 
 def calibrate_deck(setup, circuit, name):
@@ -129,10 +143,20 @@ wrdata {name}.txt vm(rfout)
     return rejection
 
 
-def choose(setup):
-    """The trim rule; returns the chosen trim, its calibration and the rejection at every trim."""
+def choose(setup, recalibrate=True):
+    """The trim rule; returns the chosen trim, its calibration and the rejection at every trim.
+
+    Without recalibrate, the calibration returned is the one at the middle trim, for a bench whose own
+    transient calibrates again at the chosen trim.
+    """
     first = calibrate(setup, MIDDLE_TRIM)
+    if first["error"] or not first["done"]:
+        # The bank's switches add loss at the upper trims, so a slow part may find no growing code at the
+        # middle trim; the lowest trim has the least loss and the most headroom.
+        step(f"no lock at trim {MIDDLE_TRIM}: calibrating at trim {LOWEST_TRIM}")
+        first = calibrate(setup, LOWEST_TRIM)
     rejection = rejection_at_trims(setup, first["code"])
     trim = measure.best_trim(rejection)
-    final = first if trim == MIDDLE_TRIM else calibrate(setup, trim)
+    step(f"trim {trim} chosen at code {first['code']}: {rejection[trim]:.1f} dB")
+    final = first if trim == first["trim"] or not recalibrate else calibrate(setup, trim)
     return trim, final, rejection

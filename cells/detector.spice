@@ -61,6 +61,7 @@ xcenv env vss cap_cmim w=16u l=16u
 xrdis env vss vss rppd w=0.5u l=12u
 
 * track and hold
-xnhold env track held vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 1 um, so that the comparator's clock kick of about 25 mV, 5 ns before release, settles to under 1.5 mV
+xnhold env track held vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xchold held vss cap_cmim w=14u l=14u
 .ends detector

@@ -3,10 +3,11 @@
 
 * input match
 xcin rfin g cap_cmim w=40u l=40u
-xlb g bq coil l=2.2n
+xlb g bq coil l=2.16n
 * base-emitter cap, 340 fF: pulls the match down to 5.8 GHz with a short Lb
 xcex bq eq cap_cmim w=15u l=15u
-xle eq vss coil l=0.15n
+* Re(Zin) follows fT Le, so Le centres it between slow_hot (31 ohm) and fast_cold (76 ohm)
+xle eq vss coil l=0.21n
 
 * cascode, 4 mA
 * Q1 Nx=6: low rb for NF

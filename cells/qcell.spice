@@ -11,9 +11,8 @@ xrcas vdd_lv gcas vss rppd w=0.5u l=90u
 xdcas gcas gcas vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xccas gcas vss cap_cmim w=12u l=12u
 
-* reference, 19 uA units from 20 uA
-xref ib ib vss vss sg13_lv_nmos w=8.2u l=1u ng=2 as=1.64p ad=1.64p ps=12.3u pd=12.3u
-xcib ib vss cap_cmim w=4u l=4u $ wire, ~200 um
+* reference, 9.5 uA units from 20 uA
+xref ib ib vss vss sg13_lv_nmos w=8.4u l=1u ng=2 as=1.68p ad=1.68p ps=12.4u pd=12.4u
 
 * complements
 xinv0 code0 code0b vdd_lv vss qcell_inverter
@@ -22,15 +21,14 @@ xinv2 code2 code2b vdd_lv vss qcell_inverter
 xinv3 code3 code3b vdd_lv vss qcell_inverter
 xinv4 code4 code4b vdd_lv vss qcell_inverter
 
-* steering lines
-xw0 code0b vss cap_cmim w=3u l=3u $ wire, ~150 um
-xw1 code1b vss cap_cmim w=3u l=3u $ wire, ~150 um
-xw2 code2b vss cap_cmim w=3u l=3u $ wire, ~150 um
-xw3 code3b vss cap_cmim w=3u l=3u $ wire, ~150 um
-xw4 code4b vss cap_cmim w=3u l=3u $ wire, ~150 um
-
 * pedestal, keeps the pair biased at code 0
-xu00 dac vdd_lv vss ib vdd_lv vss qcell_unit
+xp0 dac vdd_lv vss ib vdd_lv vss qcell_unit
+xp1 dac vdd_lv vss ib vdd_lv vss qcell_unit
+xp2 dac vdd_lv vss ib vdd_lv vss qcell_unit
+xp3 dac vdd_lv vss ib vdd_lv vss qcell_unit
+xp4 dac vdd_lv vss ib vdd_lv vss qcell_unit
+xp5 dac vdd_lv vss ib vdd_lv vss qcell_unit
+xp6 dac vdd_lv vss ib vdd_lv vss qcell_unit
 
 * bit 0
 xu01 dac code0 code0b ib vdd_lv vss qcell_unit
@@ -75,10 +73,10 @@ xu31 dac code4 code4b ib vdd_lv vss qcell_unit
 .ends qcell
 
 .subckt qcell_unit out on off bias vdd_lv vss
-* W/L 8/1: Vdsat near 0.15 V
-xsrc mid bias vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.6p ad=1.6p ps=12u pd=12u
-xon mid on out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xoff mid off vdd_lv vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* W/L 4/1: Vdsat near 0.15 V
+xsrc mid bias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xon mid on out vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff mid off vdd_lv vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends qcell_unit
 
 .subckt qcell_inverter in out vdd_lv vss

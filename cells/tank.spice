@@ -1,12 +1,12 @@
 * tank: 7.3 GHz image trap with 3-bit capacitor trim
 .subckt tank a b trim2 trim1 trim0 vss
 xln a b coil l=2n
-xcn a b cap_cmim w=11.6u l=11.6u $ trim 4 at 7.3 GHz
+xcn a b cap_cmim w=11.7u l=11.7u $ trim 4 at 7.3 GHz
 
 * trim bank, about 115 MHz per step
-xbit0 a b trim0 vss tank_branch wc=3.65u wsw=6u
-xbit1 a b trim1 vss tank_branch wc=5.15u wsw=12u
-xbit2 a b trim2 vss tank_branch wc=7.3u wsw=24u
+xbit0 a b trim0 vss tank_branch wc=3.86u wsw=6u
+xbit1 a b trim1 vss tank_branch wc=5.25u wsw=12u
+xbit2 a b trim2 vss tank_branch wc=7.26u wsw=24u
 .ends tank
 
 .subckt tank_branch a b on vss wc=4u wsw=10u

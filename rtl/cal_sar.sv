@@ -6,9 +6,9 @@
 // the wait and every quench); one busy reading repeats the step, a second ends the search with cal_err.
 module cal_sar #(
   parameter int unsigned WAIT_CYCLES = 10,
-  // p is the DAC's always-on unit; k = 0.71 puts c_cal one code below the deepest notch at typ
-  parameter int unsigned PEDESTAL    = 1,
-  parameter int unsigned KEEP_Q8     = 75    // round(256 (1 - k))
+  // p counts the DAC's always-on units; k = 0.64 puts c_cal about half a unit below the deepest notch
+  parameter int unsigned PEDESTAL    = 7,
+  parameter int unsigned KEEP_Q8     = 92    // round(256 (1 - k))
 ) (
   input  logic       clk,
   input  logic       rst_n,    // asynchronous, low until both rails are valid

@@ -14,8 +14,19 @@ CORNER_FILES = {"MOSlv": "mos_{process}", "MOShv": "mos_{process}", "RES": "res_
 
 
 def corners():
+    """The specification's corners, and those of the file named by RATNOTCH_CORNERS, in the same form.
+
+    The extra file holds corners given as values (the crossings), which stay out of signoff/ and so out of CI.
+    """
     limits = tomllib.loads((ROOT / "signoff/ratnotch.limits.toml").read_text())
-    return {corner["name"]: corner for corner in limits["corner"]}
+    found = {corner["name"]: corner for corner in limits["corner"]}
+    extra = os.environ.get("RATNOTCH_CORNERS")
+    if extra:
+        for corner in tomllib.loads(Path(extra).read_text())["corner"]:
+            if corner["name"] in found:
+                raise ValueError(f"corner {corner['name']} of {extra} is already defined")
+            found[corner["name"]] = corner
+    return found
 
 
 def header(corner, seed=None):
@@ -70,7 +81,10 @@ def main():
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--seed", type=int, help="mismatch sections with this seed")
     parser.add_argument("--folder", type=Path, help="run folder (default build/blocks/DECK/CORNER)")
+    parser.add_argument("--corners", type=Path, help="more corners given as values, as RATNOTCH_CORNERS")
     args = parser.parse_args()
+    if args.corners:
+        os.environ["RATNOTCH_CORNERS"] = str(args.corners.resolve())
     folder = args.folder or ROOT / "build/blocks" / args.deck.stem / args.corner
     passed, output = run(args.deck, args.corner, folder, args.seed)
     sys.stdout.write(output)

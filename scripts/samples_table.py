@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-RF_FIGURES = ["trim", "code", "c_osc", "s21_db", "s11_db", "ir_db", "nf_db", "mu_min", "notch_offset_mhz"]
+RF_FIGURES = ["trim", "code", "c_osc", "threshold_code", "s21_db", "s11_db", "ir_db", "nf_db", "mu_min", "notch_offset_mhz"]
 
 
 def printed(log, figures):

@@ -198,3 +198,47 @@ def test_trials_without_verdicts_fail():
 def test_trial_steps_print_code_and_verdict():
     assert measure.trial_steps([(16, True), (8, False), (12, True)]) == "16g 8d 12g"
     assert measure.trial_steps([]) == ""
+
+
+def test_threshold_code_is_the_first_negative_conductance():
+    conductances = [1.4e-3, 0.9e-3, 0.2e-3, -0.05e-3, -0.3e-3]
+    assert measure.threshold_code(conductances) == 3
+    assert measure.threshold_code([-value for value in conductances]) == 0
+
+
+def test_threshold_code_when_no_code_grows():
+    assert measure.threshold_code([1e-3, 0.5e-3, 0.1e-3]) == 3
+
+
+def test_threshold_code_ignores_codes_above_it():
+    assert measure.threshold_code([1e-3, -0.1e-3, float("nan")]) == 1
+
+
+def test_threshold_code_with_a_missing_code_fails():
+    with pytest.raises(ValueError):
+        measure.threshold_code([1e-3, float("nan"), -1e-3])
+    with pytest.raises(ValueError):
+        measure.threshold_code([])
+
+
+RECOVERED = """Warning: singular matrix:  check node x.n1
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+No. of Data Rows : 3
+"""
+
+
+def test_singular_matrix_that_gmin_stepping_completes_passes():
+    assert sim.problems(RECOVERED) == []
+
+
+def test_singular_matrix_left_unsolved_voids_the_run():
+    log = RECOVERED.replace("Note: Dynamic gmin stepping completed\n", "")
+    assert sim.problems(log) == ["Warning: singular matrix:  check node x.n1"]
+    assert sim.problems("Warning: singular matrix:  check node x.n1\n") != []
+
+
+def test_errors_void_a_run():
+    assert sim.problems("Error: no such vector v(x)\n") == ["Error: no such vector v(x)"]
+    assert sim.problems("doAnalyses: TRAN:  Timestep too small\n") != []

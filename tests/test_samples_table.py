@@ -7,12 +7,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import samples_table  # noqa: E402
 
 FIGURES = samples_table.RF_FIGURES
-LOG = "\n".join(f"{name} = {value}" for name, value in zip(FIGURES, range(1, 10))) + "\n"
+LOG = "\n".join(f"{name} = {value}" for name, value in zip(FIGURES, range(1, 11))) + "\n"
 
 
 def test_printed_figures_are_read_by_name():
     values = samples_table.printed("noise\n" + LOG, FIGURES)
-    assert values["trim"] == "1" and values["ir_db"] == "6" and values["notch_offset_mhz"] == "9"
+    assert values["trim"] == "1" and values["ir_db"] == "7" and values["notch_offset_mhz"] == "10"
 
 
 def test_a_deck_figure_keeps_its_sign_and_scale():
@@ -22,12 +22,12 @@ def test_a_deck_figure_keeps_its_sign_and_scale():
 
 def test_a_missing_figure_fails():
     with pytest.raises(ValueError):
-        samples_table.printed(LOG.replace("ir_db = 6\n", ""), FIGURES)
+        samples_table.printed(LOG.replace("ir_db = 7\n", ""), FIGURES)
 
 
 def test_a_garbled_figure_fails():
     with pytest.raises(ValueError):
-        samples_table.printed(LOG.replace("ir_db = 6", "ir_db = n/a"), FIGURES)
+        samples_table.printed(LOG.replace("ir_db = 7", "ir_db = n/a"), FIGURES)
 
 
 def test_runs_are_ordered_by_corner_then_sample():

@@ -5,7 +5,8 @@
 .include $ROOT/cells/qcell.spice
 .include $ROOT/cells/kick.spice
 .include sg13g2_stdcell.spice
-.option method=gear reltol=1e-4
+* trapezoidal rule: gear fails at the kick's release and damps the ring
+.option method=trap reltol=1e-4
 
 vvdd vdd 0 {vdd}
 vvlv vdd_lv 0 {vdd_lv}
@@ -68,7 +69,7 @@ set num_threads=1
 op
 let lv = v(vdd_lv)
 set lvs = $&lv
-print v(xq.tail) v(xq.dac) v(xq.gcas) v(xq.xu00.mid) v(xq.xu01.mid) i(vvdd) i(vvlv)
+print v(xq.tail) v(xq.dac) v(xq.gcas) v(xq.xp0.mid) v(xq.xu01.mid) i(vvdd) i(vvlv)
 
 * trim sweep at code 4, near the deepest notch
 alter vc2 dc = $lvs
@@ -113,7 +114,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 
 * growth after the kick, around the threshold
-foreach code 24 25 26 27 28
+foreach code 4 6 8 10 12 14
   let x4 = floor($code/16)*$lvs
   let x3 = (floor($code/8) - 2*floor($code/16))*$lvs
   let x2 = (floor($code/4) - 2*floor($code/8))*$lvs

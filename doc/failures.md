@@ -80,3 +80,21 @@ The first offset check clipped every offset below 15 mV, where its ramp began, a
 the latch started high from its operating point and that start was taken for the first crossing. The ramp
 now starts at -10 mV, the crossing is taken after the first decision, and the delay check uses 10 mV of
 overdrive, outside the latch's own kickback.
+
+## Two codes in the notch's window
+The first DAC (19 uA units, one pedestal unit) gave only codes 3 and 4 with 30 dB at typical, and one of the
+eight mismatch samples at typical locked at 29.4 dB. A sweep with the code and trim held showed two causes.
+A code moved the trap's net conductance by 0.15 mS against a 30 dB window of about 0.3 mS, and codes 12 to 31
+lay above the oscillation threshold and were never used. The trim steps were uneven (110, 155 and 127 MHz
+around trim 3), because the branches' off-state capacitance and the MIM perimeter made the three branches
+1 : 2.24 : 4.76 instead of binary, so at some corners and samples the notch sat 80 MHz off. The unit is now
+9.5 uA (W/L 4/1) with a pedestal of 7 units, which puts the deepest-notch code near 1 to 5 and the threshold
+near 14 to 23 over the corners, and the branches were resized to 1 : 2.00 : 4.02 with steps of 104 to 143 MHz.
+The trim covers the notch from slow_hot (trim 0.2 from 7.3 GHz) to fast_cold (trim 6.5).
+
+## Input match at slow_hot
+S11 at slow_hot was -9.3 dB. The input's real part is about fT times Le plus the base coil's loss, and it ran
+from 25 ohm at slow_hot to 57 ohm at fast_cold around 38 ohm at typical, so the match sat low on every corner.
+Le went from 0.15 to 0.21 nH, which centres the real part (31 ohm at slow_hot, 49 at typical, 76 at fast_cold
+in the LNA's block bench), and Lb from 2.2 to 2.16 nH to centre the reactance. The gain to node a drops by
+about 2 dB.
