@@ -98,3 +98,28 @@ from 25 ohm at slow_hot to 57 ohm at fast_cold around 38 ohm at typical, so the 
 Le went from 0.15 to 0.21 nH, which centres the real part (31 ohm at slow_hot, 49 at typical, 76 at fast_cold
 in the LNA's block bench), and Lb from 2.2 to 2.16 nH to centre the reactance. The gain to node a drops by
 about 2 dB.
+
+## No growing code at the middle trim at slow_cold
+With the finer DAC, the calibration that the trim rule runs first, at the middle trim 4, found no growing code
+at slow_cold (small-signal threshold code 29 there, against 23 at trim 0), ended at code 31 with cal_err, and
+the rule then chose its trim from a wrong code. The bank's switches add loss at the upper trims, so a slow
+part needs more current there. The trim rule now calibrates at trim 0, the trim with the least loss, whenever
+the middle trim does not lock. At slow_cold the top bench then locks at trim 0 with code 5.
+
+## Block deck transients stopped under gear
+The notch block deck stopped with "timestep too small" at the kick's release at two crossings, and gear also
+damped the trap's ring. Its transients now use the trapezoidal rule, as the calibration benches do.
+
+## Singular matrix with the extracted core
+The rf bench failed at typical once qcell was extracted: its trap sweep logged "singular matrix" in an
+operating point. The extracted netlist holds the cascode bias resistor's body on a net with capacitors alone,
+which the first Newton step cannot solve, and gmin stepping then completed the point. The benches' log check
+now accepts a singular matrix only where gmin stepping completes that operating point, and still voids the
+run otherwise.
+
+## First drawings of the core
+The pair's legs were first drawn in the wrong place because a loop variable in the layout script overwrote
+the pair's offset, and Magic's extraction of that layout did not finish. KLayout's deck then found p+ implant
+areas and spacings too small at the substrate taps and between the pair's rings, which moved apart by 0.1 um,
+and LVS found the MIM decoupling capacitor's top plate open, because its via was drawn at the cut size rather
+than with Magic's enclosure.
