@@ -27,7 +27,10 @@ this repository at typical unless a corner is named. A run not made yet says so,
        against 14 at fast_cold. With the detector as it stands the calibration transients find 19 against 18
        at typ and 15 against 14 at fast_cold. ``make mismatch CORNER=slow_cold`` found the threshold itself
        spread from code 21 to 29 over 8 samples, because the bias block's DAC reference spreads by -5 to +17 %
-       with mismatch, and one sample found no growing code. This stays open as ``search_at_corners``.
+       with mismatch; the rerun on the final design (``doc/runs/mismatch_slow_cold.txt``) finds c_osc 3 to 4
+       codes above the threshold in every sample, three samples at code 31, and 36.0 to 45.2 dB. The DAC
+       current lags the code change at the kick's release by about 2 ns, so the kick's ring dies before the
+       trap can grow. This stays open as ``search_at_corners``.
    * - R2
      - The 30 dB band of the notch is narrower than a trim step, and trimming by the S21 minimum at a fixed
        code misplaces it.
@@ -173,8 +176,8 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - major
      - None yet. The back-off follows the ratio, so the locked code stays near the deepest notch (every
        sample at typ passes); larger PTAT devices halved the spread in a trial but slowed the start-up.
-     - ``make mismatch CORNER=slow_cold``: thresholds 21 to 29, one sample with no growing code. Open as
-       ``search_at_corners``.
+     - ``make mismatch CORNER=slow_cold``: thresholds 20 to 27 and c_osc up to code 31 in three of 9 runs,
+       every run calibrated (36.0 to 45.2 dB). Open as ``search_at_corners``.
    * - R21
      - The extracted core holds the cascode bias resistor's body on a net with capacitors alone, and its
        code lines carry about 200 fF each, against the 9 to 24 fF estimated.

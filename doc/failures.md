@@ -123,3 +123,10 @@ the pair's offset, and Magic's extraction of that layout did not finish. KLayout
 areas and spacings too small at the substrate taps and between the pair's rings, which moved apart by 0.1 um,
 and LVS found the MIM decoupling capacitor's top plate open, because its via was drawn at the cut size rather
 than with Magic's enclosure.
+
+## A fourth detector stage tripped the busy check
+A fourth preamplifier stage brought the search within one code at typical on the schematic core, but at
+fast_cold the kick's ring reached the envelope at 70 mV as the quench check was decided, and one mismatch
+sample read "grows" twice and raised cal_err at every trim. The detector is back to three stages. The
+comparator's clock edge also kicked the held node by about 25 mV before release, which the 0.5 um hold switch
+did not settle; the switch is now 1 um.
