@@ -12,7 +12,7 @@ JOBS ?= 2
 COSIM := build/rtl/cal_sar_cosim.so
 
 .PHONY: setup rtl test top rf bias iip3 signoff reject44 codesweep tonecal offset mismatch plots clean
-.PHONY: crossings loadkick
+.PHONY: crossings loadkick layout
 
 setup: $(VENV)/done
 
@@ -103,7 +103,6 @@ loadkick: setup rtl
 
 # the drawn core from its Magic script; rebuilt on every call, since it takes a second
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-.PHONY: layout
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/qcell.gds

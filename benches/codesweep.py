@@ -63,6 +63,11 @@ def trap_conductance(setup, trim):
     return result
 
 
+def threshold(trap):
+    """Small-signal threshold code from trap_conductance's result."""
+    return measure.threshold_code([trap[code][1] for code in CODES])
+
+
 def band_30db(setup, trim, code):
     """Width in MHz of the band around the notch where S21(5.8 GHz) - S21(f) is 30 dB or more."""
     name = f"band_code{code}"
@@ -112,7 +117,7 @@ def main():
     print(f"\ntrim = {trim}")
     print(f"deepest_code = {deepest}")
     print(f"deepest_db = {rejection[deepest]:.2f}")
-    print(f"threshold_code = {measure.threshold_code([trap[code][1] for code in CODES])}")
+    print(f"threshold_code = {threshold(trap)}")
     print(f"codes_30db = {sum(value >= 30 for value in rejection.values())}")
     print(f"band_30db_mhz_deepest = {band_30db(setup, trim, deepest):.0f}")
 

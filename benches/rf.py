@@ -82,8 +82,7 @@ def main():
     print(f"trim = {trim}")
     print(f"code = {code}")
     print(f"c_osc = {calibration['c_osc']}")
-    trap = codesweep.trap_conductance(setup, trim)
-    print(f"threshold_code = {measure.threshold_code([trap[code][1] for code in codesweep.CODES])}")
+    print(f"threshold_code = {codesweep.threshold(codesweep.trap_conductance(setup, trim))}")
     print(f"cal_err = {int(calibration['error'])}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
