@@ -52,7 +52,7 @@ xhold inp track inn 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 
 .control
 set num_threads=1
-tran 5p 600n
+tran 20p 600n
 * after the first decision: the latch starts from its operating point, which may be high
 meas tran tfirst when v(out)=0.6 rise=1 td=4n
 let edge = floor((tfirst - 2n)/4n)*4n + 2n
@@ -72,13 +72,13 @@ let below = voff_mv/1000 - 0.010
 set above_v = $&above
 set below_v = $&below
 alter vlevel dc=$above_v
-tran 5p 18n
+tran 10p 18n
 meas tran tclk when v(clk)=0.6 rise=4
 meas tran tdec when v(out)=0.6 rise=1
 let delay_ps = (tdec - tclk)*1e12
 print delay_ps
 alter vlevel dc=$below_v
-tran 5p 18n
+tran 10p 18n
 meas tran outlow max v(out) from=14n to=18n
 print outlow
 
@@ -92,7 +92,7 @@ repeat 9
   let step = ($low_v + $high_v)/2
   set step_v = $&step
   alter vlevel dc=$step_v
-  tran 5p 46n
+  tran 10p 46n
   meas tran verdict find v(out) at=45n
   if verdict > 0.6
     set high_v = $step_v
@@ -111,7 +111,7 @@ let held_error_mv = (decided - tracked)*1000
 print held_error_mv
 set held_error_v = $&held_error_mv
 alter vclocked dc=0
-tran 5p 46n
+tran 10p 46n
 meas tran tracked find v(inp) at=11.9n
 meas tran decided find v(inn) at=41.95n
 let kick_held_mv = $held_error_v - (decided - tracked)*1000

@@ -58,6 +58,10 @@ rload rfout 0 50 noisy=0
 noise v(rfout) vsource lin 1 {trimming.SIGNAL} {trimming.SIGNAL}
 setplot noise1
 wrdata noise.txt inoise_spectrum
+destroy all
+noise v(rfout) vsource lin 31 5e9 8e9
+setplot noise1
+wrdata noise_sweep.txt inoise_spectrum
 .endc
 .end
 """
@@ -82,7 +86,9 @@ def main():
     print(f"trim = {trim}")
     print(f"code = {code}")
     print(f"c_osc = {calibration['c_osc']}")
-    print(f"threshold_code = {codesweep.threshold(codesweep.trap_conductance(setup, trim))}")
+    threshold = codesweep.threshold(codesweep.trap_conductance(setup, trim))
+    print(f"threshold_code = {threshold}")
+    print(f"search_error_codes = {calibration['c_osc'] - threshold}")
     print(f"cal_err = {int(calibration['error'])}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -12,12 +12,14 @@ import numpy as np
 import measure
 from sim import COSIM, SimulationError
 
-MIDDLE_TRIM = 4
+MIDDLE_TRIM = 3
 LOWEST_TRIM = 0
 CLOCK_NS = 10.0
 RAMP_NS = 10.0
 VALID_NS = 30.0          # rst_n rises here: both rails settled
-CAL_STOP_NS = 540.0
+CAL_STOP_NS = VALID_NS + 610.0   # past the 600 ns limit; the run pauses at lock
+LOCK_TAIL_NS = 5.0
+READ_CYCLES = 4          # a trial's code to its latched verdict: arm, release, two of growth
 SIGNAL = 5.8e9
 IMAGE = 7.3e9
 
@@ -79,10 +81,20 @@ def calibrate_deck(setup, circuit, name):
     """Run a calibration circuit to CAL_STOP_NS and read its trials, code, flags and lock time."""
     if not COSIM.is_file():
         raise SimulationError(f"missing {COSIM}: run make rtl")
+    # the run pauses at cal_done and goes on for LOCK_TAIL_NS, so that the code pins have settled
     deck = circuit + f"""
 .control
 save v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.grows)
+stop when v(cal_done) > {0.5 * setup.vdd_lv}
 tran 10p {CAL_STOP_NS}n 0 10p
+let paused = time[length(time) - 1]
+if paused < {(CAL_STOP_NS - LOCK_TAIL_NS) * 1e-9}
+  let tail_end = paused + {LOCK_TAIL_NS * 1e-9}
+  set tail_end = $&tail_end
+  delete all
+  stop when time > $tail_end
+  resume
+end
 wrdata {name}.txt v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.grows)
 .endc
 .end
@@ -96,7 +108,7 @@ wrdata {name}.txt v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(c
     codes = [measure.code_from_levels([np.interp(t, time, table[:, column]) for column in range(3, 8)], setup.vdd_lv)
              for t in middles]
     verdicts = np.interp(middles, time, table[:, 8]) > 0.5 * setup.vdd_lv
-    sequence, lowest = measure.trials(codes, verdicts)
+    sequence, lowest = measure.trials(codes, verdicts, READ_CYCLES)
     return {
         "trials": sequence,
         "c_osc": lowest,

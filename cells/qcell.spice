@@ -28,7 +28,6 @@ xp2 dac vdd_lv vss ib vdd_lv vss qcell_unit
 xp3 dac vdd_lv vss ib vdd_lv vss qcell_unit
 xp4 dac vdd_lv vss ib vdd_lv vss qcell_unit
 xp5 dac vdd_lv vss ib vdd_lv vss qcell_unit
-xp6 dac vdd_lv vss ib vdd_lv vss qcell_unit
 
 * bit 0
 xu01 dac code0 code0b ib vdd_lv vss qcell_unit

@@ -59,13 +59,14 @@ box values 0 0 0 0
 
 # DAC array
 # 11 x 7 units of 4.6 x 14 um; the outer ring is dummies. Core map, top row first, x from -4 to 4:
-# P pedestal, 0-4 bit, S spare tied as a dummy. Every group has its centroid on the centre unit.
+# P pedestal, 0-4 bit, S spare tied as a dummy. Every bit group has its centroid on the centre unit. The six
+# pedestal units sit off the centre, which moves only the current at code 0 that the calibration absorbs.
 set map {
     {S 4 3 2 P 4 P 4 S}
     {S 4 3 4 1 4 3 4 S}
     {P 4 3 2 0 2 3 4 P}
     {P 4 3 4 1 4 3 4 P}
-    {S 4 P 4 S 2 3 4 S}
+    {S 4 S 4 S 2 3 4 S}
 }
 set pitch_x 4.6
 set pitch_y 14.0

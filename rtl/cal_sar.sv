@@ -3,11 +3,12 @@
 // verdict on growth, MSB first, to find the largest code that still decays. One above it is c_osc, the
 // lowest oscillating code; the back-off c_cal = round((c_osc + p)(1 - k)) - p is then kicked once more to
 // verify that it decays, and held. The comparator must read "decays" whenever the trap is quiet (the end of
-// the wait and every quench); one busy reading repeats the step, a second ends the search with cal_err.
+// the wait and every quench). A trial's verdict counts only once the quench after it reads quiet, so one busy
+// reading discards that verdict and repeats the trial; a second ends the search with cal_err.
 module cal_sar #(
   parameter int unsigned WAIT_CYCLES = 10,
   // p counts the DAC's always-on units; k = 0.64 puts c_cal about half a unit below the deepest notch
-  parameter int unsigned PEDESTAL    = 7,
+  parameter int unsigned PEDESTAL    = 6,
   parameter int unsigned KEEP_Q8     = 92    // round(256 (1 - k))
 ) (
   input  logic       clk,
@@ -20,8 +21,8 @@ module cal_sar #(
   output logic       cal_err
 );
 
-  typedef enum logic [2:0] {
-    WAIT, QUENCH, KICK, RELEASE, GROW1, GROW2, READ, LOCKED
+  typedef enum logic [3:0] {
+    WAIT, QUENCH, KICK, ARM, RELEASE, GROW1, GROW2, READ, LOCKED
   } phase_t;
 
   phase_t     phase;
@@ -32,6 +33,8 @@ module cal_sar #(
   logic [4:0] cal_code;
   logic       verify;       // the trial in flight is the verify kick
   logic       decision_due; // the comparator's next reading is a trial's verdict
+  logic       verdict_due;  // a verdict is held until the quench reading after it
+  logic       verdict;      // that verdict: the trial grew
   logic       busy_seen;
 
   // synchronous release of the asynchronous reset
@@ -53,14 +56,15 @@ module cal_sar #(
   endfunction
 
   wire [4:0] trial_code  = verify ? cal_code : (found | (5'd1 << bit_index));
-  wire [4:0] found_next  = grows ? found : trial_code;
-  wire       search_done = decision_due && !verify && bit_index == 3'd0;
+  wire [4:0] found_next  = verdict ? found : trial_code;
+  wire       search_done = verdict_due && !verify && bit_index == 3'd0;
+  wire [4:0] next_trial  = found_next | (5'd1 << (bit_index - 3'd1));
 
   phase_t     phase_d;
   logic [3:0] count_d;
   logic [2:0] bit_index_d;
   logic [4:0] found_d, cal_code_d, code_d;
-  logic       verify_d, decision_due_d, busy_seen_d, cal_done_d, cal_err_d;
+  logic       verify_d, decision_due_d, verdict_due_d, verdict_d, busy_seen_d, cal_done_d, cal_err_d;
 
   always_comb begin
     phase_d        = phase;
@@ -70,6 +74,8 @@ module cal_sar #(
     cal_code_d     = cal_code;
     verify_d       = verify;
     decision_due_d = decision_due;
+    verdict_due_d  = verdict_due;
+    verdict_d      = verdict;
     busy_seen_d    = busy_seen;
     cal_done_d     = cal_done;
     cal_err_d      = cal_err;
@@ -91,30 +97,22 @@ module cal_sar #(
         end
       end
 
-      // the previous trial's verdict is read here, one edge after the comparator took it
+      // the previous trial's verdict is taken here, one edge after the comparator latched it
       QUENCH: begin
         phase_d        = KICK;
         decision_due_d = 1'b0;
         if (decision_due) begin
-          found_d = found_next;
-          if (bit_index != 3'd0) bit_index_d = bit_index - 3'd1;
-          if (search_done) begin
-            if (found_next == 5'd31) begin
-              phase_d   = LOCKED;
-              code_d    = 5'd31;
-              cal_err_d = 1'b1;
-            end else begin
-              cal_code_d = back_off(found_next);
-              verify_d   = 1'b1;
-            end
-          end
+          verdict_due_d = 1'b1;
+          verdict_d     = grows;
         end
       end
 
-      // the reading of the quench cycle: the trap must have been quiet
+      // the reading of the quench cycle: the trap must have been quiet, else the held verdict is dropped and
+      // the same trial runs again
       KICK: begin
-        phase_d = RELEASE;
-        code_d  = trial_code;
+        phase_d       = ARM;
+        verdict_due_d = 1'b0;
+        code_d        = trial_code;
         if (grows) begin
           code_d = '0;
           if (busy_seen) begin
@@ -124,9 +122,28 @@ module cal_sar #(
             phase_d     = QUENCH;
             busy_seen_d = 1'b1;
           end
+        end else if (verdict_due) begin
+          found_d = found_next;
+          if (search_done) begin
+            if (found_next == 5'd31) begin
+              phase_d   = LOCKED;
+              code_d    = 5'd31;
+              cal_err_d = 1'b1;
+            end else begin
+              cal_code_d = back_off(found_next);
+              verify_d   = 1'b1;
+              code_d     = back_off(found_next);
+            end
+          end else begin
+            bit_index_d = bit_index - 3'd1;
+            code_d      = next_trial;
+          end
         end
       end
 
+      // The trial code reaches the DAC a cycle before the release, with the kick still on, because the tail
+      // current lags its code by about 2 ns and a ring released at the old current dies before the trap grows.
+      ARM:     phase_d = RELEASE;
       RELEASE: phase_d = GROW1;
       GROW1:   phase_d = GROW2;
 
@@ -167,6 +184,8 @@ module cal_sar #(
       cal_code     <= '0;
       verify       <= 1'b0;
       decision_due <= 1'b0;
+      verdict_due  <= 1'b0;
+      verdict      <= 1'b0;
       busy_seen    <= 1'b0;
       cal_done     <= 1'b0;
       cal_err      <= 1'b0;
@@ -181,12 +200,14 @@ module cal_sar #(
       cal_code     <= cal_code_d;
       verify       <= verify_d;
       decision_due <= decision_due_d;
+      verdict_due  <= verdict_due_d;
+      verdict      <= verdict_d;
       busy_seen    <= busy_seen_d;
       cal_done     <= cal_done_d;
       cal_err      <= cal_err_d;
       code         <= code_d;
-      kick         <= (phase_d == KICK);
-      track        <= (phase_d == WAIT) || (phase_d == KICK) || (phase_d == LOCKED);
+      kick         <= (phase_d == KICK) || (phase_d == ARM);
+      track        <= (phase_d == WAIT) || (phase_d == KICK) || (phase_d == ARM) || (phase_d == LOCKED);
     end
   end
 

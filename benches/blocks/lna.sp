@@ -1,20 +1,35 @@
-* lna block: match, gain, noise figure with trap-like load and buffer
+* lna block: match, gain, noise figure with the tank, the buffer and the bias block as its load
 .include header.spice
 .include $ROOT/cells/coil.spice
 .include $ROOT/cells/lna.spice
+.include $ROOT/cells/tank.spice
+.include $ROOT/cells/qcell.spice
 .include $ROOT/cells/buffer.spice
+.include $ROOT/cells/bias.spice
 
 vsup vdd 0 {vdd}
-ilna 0 iblna 100u
-ibuf 0 ibbuf 50u
+vsup_lv vdd_lv 0 {vdd_lv}
+xbias iblna ibbuf ibdac ibdet ibkick vdd 0 bias
+* the detector's and kick's bias outputs into diode-like loads
+rdet ibdet 0 20k
+rkick ibkick 0 20k
 vin s1 0 dc 0 ac 1
 rs s1 rfin 50
 xlna rfin a iblna vdd 0 lna
 
-* trap at 5.8 GHz: 2 nH coil with 0.24 pF
-xln a b coil l=2n
-xcn a b cap_cmim w=12.65u l=12.65u
-* b loading: 70 fF and 100 fF
+* the tank at trim 3, its bits held through 200 ohm
+rtrim2 0 trim2 200
+rtrim1 vdd_lv trim1 200
+rtrim0 vdd_lv trim0 200
+xtank a b trim2 trim1 trim0 0 tank
+* the pair at code 3, near where the search locks
+rcode4 0 code4 200
+rcode3 0 code3 200
+rcode2 0 code2 200
+rcode1 vdd_lv code1 200
+rcode0 vdd_lv code0 200
+xqcell a b code4 code3 code2 code1 code0 ibdac vdd_lv 0 qcell
+* kick and detector at a and b: about 70 fF and 100 fF at b
 xcb1 b 0 cap_cmim w=6.83u l=6.83u
 xcb2 b 0 cap_cmim w=8.16u l=8.16u
 xbuf b rfout ibbuf vdd 0 buffer

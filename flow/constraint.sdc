@@ -1,0 +1,27 @@
+# cal_sar at 100 MHz beside the analog blocks
+
+# The platform reads ABC's delay target from a line "set clk_period", so the period keeps that name.
+set clk_period 10.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# drivers and loads
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+set_max_fanout 8 [current_design]
+
+# port budgets, a quarter of the period each way
+set inputs [get_ports {grows rst_n}]
+set_input_delay -clock clk -max [expr {0.25 * $clk_period}] $inputs
+set_input_delay -clock clk -min 0.5 $inputs
+set_output_delay -clock clk -max [expr {0.25 * $clk_period}] [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# The falling edge of rst_n clears every register without the clock, so only its release is timed
+# (recovery and removal at each register).
+set_false_path -fall_from [get_ports rst_n]
+
+# on-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

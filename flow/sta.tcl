@@ -1,0 +1,52 @@
+# Final database at one corner (TIMING_CORNER), alone in the session, with parasitics extracted afresh
+set corner $::env(TIMING_CORNER)
+set side [string toupper $corner]
+
+foreach library $::env(${side}_LIB_FILES) {
+  read_liberty $library
+}
+read_db $::env(RESULTS_DIR)/6_final.odb
+
+# The committed SDC carries the 5 % early and late derate on cells and nets.
+read_sdc $::env(SDC_FILE)
+set_propagated_clock [all_clocks]
+
+# parasitics
+define_process_corner -ext_model_index 0 $corner
+extract_parasitics -ext_model_file $::env(${side}_RCX_RULES)
+set spef $::env(RESULTS_DIR)/6_final_$corner.spef
+write_spef $spef
+read_spef $spef
+report_parasitic_annotation
+
+# An empty timing graph would report an infinite slack, so it stops the run instead.
+foreach delay {max min} {
+  if {![llength [find_timing_paths -path_delay $delay]]} {
+    error "no $delay path is timed at $corner"
+  }
+}
+
+report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout}
+report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout}
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+# layout figures
+set block [ord::get_db_block]
+set cells 0
+foreach instance [$block getInsts] {
+  if {[[$instance getMaster] getType] ne "CORE_SPACER"} {
+    incr cells
+  }
+}
+set core [$block getCoreArea]
+set core_area [expr {[ord::dbu_to_microns [$core dx]] * [ord::dbu_to_microns [$core dy]]}]
+set antennas [check_antennas]
+
+set report [open $::env(REPORTS_DIR)/timing_$corner.txt w]
+puts $report "corner = $corner"
+puts $report "setup_slack_ns = [format %.4f [worst_slack -max]]"
+puts $report "hold_slack_ns = [format %.4f [worst_slack -min]]"
+puts $report "antenna_violations = $antennas"
+puts $report "cells = $cells"
+puts $report "core_area_um2 = [format %.1f $core_area]"
+close $report

@@ -1,0 +1,1 @@
+"""Python model of ratnotch, built from block decks at one corner."""

@@ -130,3 +130,39 @@ fast_cold the kick's ring reached the envelope at 70 mV as the quench check was 
 sample read "grows" twice and raised cal_err at every trim. The detector is back to three stages. The
 comparator's clock edge also kicked the held node by about 25 mV before release, which the 0.5 um hold switch
 did not settle; the switch is now 1 um.
+
+## A burst over a trial's decision locked a wrong code
+The logic bench's case burst_over_decision (a burst from the first trial's kick through the next quench
+reading, threshold 20) locked at code 1 with cal_err low, against code 3. The search stored the trial's
+verdict in the quench cycle and only then read the quench as busy, so the repeat kept the wrong verdict. The
+verdict is now held until the quench reading after it and dropped on a busy one, and the trial runs again. A
+repeated trial then costs seven cycles instead of two, and the bench's burst cases lock 495 ns after
+supply-valid.
+
+## The search found c_osc codes above the threshold
+With mismatch at slow_cold the search found c_osc 3 to 4 codes above the small-signal threshold in every
+sample, and three samples ended at code 31. The logic set the trial code at the same clock edge that released
+the kick, and the DAC's tail current reaches only 16 to 26 % of its step 1 ns later, so the kick's ring of
+about 2 mV decayed before the trap could grow. A trial now holds the kick for one more cycle (arm) with the
+trial code already applied. At slow_cold and trim 0 the nominal search then finds c_osc 25 against 27 before
+and a threshold of 24, and the lock moves from 425 to 485 ns after supply-valid.
+
+## The trial table read each verdict a cycle early
+After the arm cycle the benches' table of trials read each trial's verdict one cycle before the logic latched
+it, and at slow_cold it reported no growing code (c_osc 32) for a search that locked at code 4. A trial's code
+now appears four cycles before its verdict (arm, release and two of growth), and the benches read it there.
+
+## Three codes in the window at fast_cold
+With a pedestal of 7 units the window of codes with at least 30 dB at fast_cold was codes 0 to 2, cut at code
+0. The model at every corner showed that a pedestal of 6 units moves every threshold up by about one code
+(22.3 to 23.3 at slow_cold) and gives 4 codes at fast_cold, 6 at typ and 9 at the slow corners. The pedestal
+is now 6 units (one unit of the array is a dummy), and PEDESTAL in the logic follows.
+
+## A selft=0 HBT took another device's self-heating
+ngspice 45 evaluates the netlist from the last line to the first, and an npn13G2 with selft=0 takes on the
+temperature rise of the self-heating HBT evaluated just before it. Two devices show it: a diode at 20 uA
+reads 0.745 V or 0.698 V depending on the order of the lines. In the schematic core the pair inherits about
+8 K from the buffer's follower, so its negative conductance reads about 3 % low, and the LNA's mirror
+reference is warmed as well (Q1 at 3.88 mA against 4.12 mA). The model's block decks put the bias cell last to
+avoid it. The extracted qcell has lost selft=0 on the pair, so in signoff the pair heats itself and inherits
+nothing.
