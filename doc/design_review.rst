@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who worked concrete cases through it. Findings
 R1 to R11 came from that round and R12 to R15 from a second reading of the plan. R16 to R21 were found while the
-corners were closed and the core drawn. Each row gives the failing
+corners were closed and the core drawn, and R22 to R25 while the model and the logic's testbench were built. Each row gives the failing
 case, its severity, the fix, and the test or run that covers it with its result. Runs named here are commands of
 this repository at typical unless a corner is named. A run not made yet says so, with the reason.
 
@@ -21,16 +21,14 @@ this repository at typical unless a corner is named. A run not made yet says so,
        see that through the detector's and comparator's offsets, so c_cal would scatter with mismatch.
      - blocker
      - Judge growth on one detector: a three-stage npn13G2 preamplifier, an emitter follower, a held sample of the
-       quenched envelope, and a comparison 30 ns after the kick.
-     - ``make codesweep CORNER=...`` (``doc/runs/codesweep_*.txt``, schematic): c_osc against the small-signal
-       threshold code is 20 against 18 at typ, 23 against 21 at slow_hot, 26 against 24 at slow_cold and 15
-       against 14 at fast_cold. With the detector as it stands the calibration transients find 19 against 18
-       at typ and 15 against 14 at fast_cold. ``make mismatch CORNER=slow_cold`` found the threshold itself
-       spread from code 21 to 29 over 8 samples, because the bias block's DAC reference spreads by -5 to +17 %
-       with mismatch; the rerun on the final design (``doc/runs/mismatch_slow_cold.txt``) finds c_osc 3 to 4
-       codes above the threshold in every sample, three samples at code 31, and 36.0 to 45.2 dB. The DAC
-       current lags the code change at the kick's release by about 2 ns, so the kick's ring dies before the
-       trap can grow. This stays open as ``search_at_corners``.
+       quenched envelope, and a comparison 20 ns after the kick's release. The trial code is applied a cycle
+       before the release (R23).
+     - The configuration's own rows ``search_error`` (every corner) and ``search_error_mismatch`` (8 samples at
+       typ) hold c_osc within one code of the small-signal threshold code in CI's ``signoff run``. ``make
+       codesweep CORNER=...`` (``doc/runs/codesweep_*.txt``, schematic): c_osc 20 against 19 at typ, 24 against
+       22 at slow_hot, 26 against 25 at slow_cold and 16 against 15 at fast_cold. ``make mismatch
+       CORNER=slow_cold`` (``doc/runs/mismatch_slow_cold.txt``) records the samples there. Where the rows
+       miss, ``signoff/pending`` says so with the figures.
    * - R2
      - The 30 dB band of the notch is narrower than a trim step, and trimming by the S21 minimum at a fixed
        code misplaces it.
@@ -42,26 +40,30 @@ this repository at typical unless a corner is named. A run not made yet says so,
    * - R3
      - The code budgets contradict each other: too few codes in the 30 dB window, and floor() biases c_cal up.
      - major
-     - A DAC unit of 9.5 uA with a pedestal of 7 units, c_cal = round((c_osc + p)(1 - k)) - p in fixed point
-       with saturation, k = 0.64 from the per-code sweep (R17).
+     - A DAC unit of 9.5 uA with a pedestal of 6 units (R24), c_cal = round((c_osc + p)(1 - k)) - p in fixed
+       point with saturation, k = 0.64 from the per-code sweep (R17).
      - ``make codesweep``: codes with at least 30 dB at the chosen trim are 6 (typ), 9 (slow_hot), 10
-       (slow_cold) and 3 (fast_cold), and the locked code is the deepest-notch code at every corner (3, 4, 5
-       and 1). fast_cold's window is cut at code 0 by the pedestal and stays open as ``notch_window_codes``.
+       (slow_cold) and 4 (fast_cold), and the locked code is the deepest-notch code at slow_hot, slow_cold and
+       fast_cold (5, 6 and 2) and one below it at typ (3 against 4). The model bench prints the codes in the
+       window and the rejection left when the threshold moves by one code either way at every corner, held by
+       the own rows ``notch_window`` and ``model_residual`` in CI.
    * - R4
      - The DAC's drains on the pair's emitter node load it at 7.3 GHz, so the pair is not a two-terminal -gm/2.
      - major
-     - A 20 um lv NMOS cascode between the DAC array and the pair's emitters.
-     - Built and drawn. The model's deepest-notch code against the transistors' waits for the model.
+     - A 20 um lv NMOS cascode between the DAC array and the pair's emitters; the model takes the pair's
+       conductance and capacitance at every code from a deck of the extracted cell.
+     - ``signoff sim ... model`` at each corner with the extracted core: the model's rejection at its own trim
+       and code agrees with the transistors within 0.005 dB, and its deepest-notch code is 3, 4, 5 and 1 at
+       typ, slow_hot, slow_cold and fast_cold, where the schematic code sweep gives 4, 5, 6 and 2.
    * - R5
      - The emitter follower from the inductive source at B shows negative output resistance, and its input
        conductance turns negative with reactive loads.
      - major
      - 39 ohm in the base and 2 kohm from B to vdd in the buffer; c_cal aimed below the deepest notch.
      - ``benches/blocks/buffer.sp``: input conductance at B at least 0.37 mS for every load at the crossings.
-       rf: mu_min 1.012 or more at c_cal, c_cal + 1 and c_cal + 2 at every corner. ``make loadkick``: the
-       kick at c_cal decays by 40 dB in 3.07 to 3.57 ns with rfout at 50 ohm, shorted and open at typ,
-       slow_hot and fast_cold, and in 3.29 to 3.36 ns at slow_cold with trim 0 and code 4 held; its rerun
-       with the present trim rule is listed.
+       rf in CI: mu_min 1.012 or more at c_cal, c_cal + 1 and c_cal + 2 at every corner. ``make loadkick``
+       (``doc/runs/loadkick.txt``): the kick at c_cal decays by 40 dB in 3.08 to 3.57 ns with rfout at 50 ohm,
+       shorted and open at all four corners.
    * - R6
      - Tones of -40 dBm put enough 5.8 GHz swing across the pair to cut gneg and the rejection.
      - major
@@ -79,20 +81,25 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - major
      - Trapezoidal rule at a 10 ps step; top runs one calibration transient fewer than before; the circuit
        faults aim at the bias deck and the drawn core's LVS.
-     - Times in the README, from CI on a clean clone.
+     - CI on a clean clone: 65 min 46 s of wall time and 286 minutes of user CPU on 8 cores with other
+       sweeps sharing the machine, past the aim (README, ``signoff/pending``). The calibration transients now
+       pause at lock, the trim rule calibrates first at trim 3 so that typ and its samples need one calibration,
+       and the comparator deck's slow ramp runs at a 20 ps step.
    * - R9
      - A burst during one trial, or a comparator stuck high, gives a wrong code with cal_err low, and a step
        down from 0 wraps to 31.
      - minor
      - The comparator must read "decays" at the end of the wait and of every quench; one repeat in the whole
        search, a second busy reading ends it with cal_err; saturating arithmetic.
-     - In ``rtl/cal_sar.sv``. The logic bench cases (stuck high, stuck low, burst) are not built yet and are
-       listed in ``signoff/pending``.
+     - ``make rtlbench`` and the rtl bench in CI (``rtl/tb/``): stuck high, stuck low, bursts over one and two
+       quench readings and over a decision, no growing code, verify kicks that grow at codes 0, 2 and 6, all
+       43 cases pass. The planted fault ``tests/faults/cal_sar_verify_wrap.patch`` (the step down wraps at code
+       0) is caught by it.
    * - R10
      - With no pedestal the pair carries no current in reset, where the HBT self-heating network stalls cold;
        a wait of 80 ns ends at the start-up limit.
      - minor
-     - selft=0 on npn13G2 instances under 0.2 mA, a pedestal (now 7 units), a wait of 10 cycles after a two-stage
+     - selft=0 on npn13G2 instances under 0.2 mA, a pedestal (now 6 units), a wait of 10 cycles after a two-stage
        reset synchroniser.
      - ``make bias``: start-up 15 ns at typical; 24 ns at the slow and cold crossing (``make crossings``).
        top and bias at every corner run in CI.
@@ -127,17 +134,16 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - major
      - The Ports table states that rfin must be quiet until cal_done; cal_err makes no claim about a steady
        input.
-     - ``make tonecal`` at trim 3 (``doc/runs/tonecal_typ_5.8ghz.txt``, ``tonecal_typ_7.3ghz.txt``): tones of
-       -70 to -50 dBm at 5.8 or 7.3 GHz from power-up leave every trial unchanged; at -44 dBm the locked code
-       stays 3, while a 5.8 GHz tone moves c_osc from 12 to 13. The Ports table allows -50 dBm. These runs
-       were made on the earlier DAC; the rerun and the other corners are listed (``tone_during_calibration``).
+     - ``make tonecal`` on the present design (``doc/runs/tonecal_*.txt``, schematic): at typ, tones of -50 dBm
+       at 5.8 or 7.3 GHz and of -44 dBm at 7.3 GHz leave every trial unchanged, and -44 dBm at 5.8 GHz moves
+       the locked code from 3 to 4. At slow_cold -50 dBm at either frequency leaves every trial unchanged. The corners not in
+       ``doc/runs/`` are listed in ``signoff/pending``.
    * - R15
      - Repeated trials push the lock past 600 ns.
      - major
-     - Trials of five cycles (quench, kick, release and two more growth cycles), one repeat in the whole search:
-       43 cycles after the reset synchroniser, 45 with a repeated trial and 53 with a repeated wait.
-     - ``make top``: lock 425 ns after supply-valid with a quiet input, at every corner in CI. The logic bench's burst case with its
-       600 ns check is not built yet and is listed in ``signoff/pending``.
+     - Trials of six cycles (quench, kick, arm, release and two growth cycles), one repeat in the whole search.
+     - The logic bench: 485 ns after supply-valid with a quiet trap, 565 ns with one repeated trial and 585 ns
+       with a repeated wait, each checked against 600 ns. top in CI: 485 ns at every corner.
    * - R16
      - The three trim branches came out 1 : 2.24 : 4.76 instead of binary (the off-state switch capacitance and
        the MIM perimeter), so steps of 110 to 155 MHz left the notch up to 80 MHz off at some corners and
@@ -151,7 +157,7 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - One DAC code moved the trap's net conductance by 0.15 mS against a 30 dB window of about 0.3 mS, and
        codes 12 to 31 lay above the oscillation threshold.
      - major
-     - Units of 9.5 uA (W/L 4/1) and a pedestal of 7 units, so the deepest-notch code sits near 1 to 5 and the
+     - Units of 9.5 uA (W/L 4/1) and a pedestal of 7 units (now 6, R24), so the deepest-notch code sits near 1 to 5 and the
        threshold near 14 to 24 over the corners.
      - ``make codesweep`` at the four corners (R3). ``make mismatch`` at
        typ (rf over 8 samples): every sample above 30 dB in CI.
@@ -176,8 +182,8 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - major
      - None yet. The back-off follows the ratio, so the locked code stays near the deepest notch (every
        sample at typ passes); larger PTAT devices halved the spread in a trial but slowed the start-up.
-     - ``make mismatch CORNER=slow_cold``: thresholds 20 to 27 and c_osc up to code 31 in three of 9 runs,
-       every run calibrated (36.0 to 45.2 dB). Open as ``search_at_corners``.
+     - ``make mismatch CORNER=slow_cold`` (``doc/runs/mismatch_slow_cold.txt``, extracted qcell, 6-unit
+       pedestal): thresholds 21 to 28, c_osc 0 to 2 codes above them, no sample at code 31, 38.3 to 52.8 dB.
    * - R21
      - The extracted core holds the cascode bias resistor's body on a net with capacitors alone, and its
        code lines carry about 200 fF each, against the 9 to 24 fF estimated.
@@ -185,3 +191,33 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - The benches accept a singular matrix only where gmin stepping completes the operating point. The code
        lines stay on the kit's buffers; the whole calibration runs on the extracted core at every corner in CI.
      - rf at typ with the extracted core: S21 18.0 dB, S11 -37.0 dB, 42.7 dB, NF 2.31 dB, mu 1.017.
+   * - R22
+     - A burst from a trial's kick through the next quench reading turns that trial's verdict, and the search
+       kept the wrong verdict while it repeated the quench: the logic bench's case locked at code 1 against 3
+       with cal_err low.
+     - major
+     - The verdict is held until the quench reading after it and dropped when that reading is busy, so the
+       trial runs again.
+     - The logic bench's case ``burst_over_decision``: lock at code 3.
+   * - R23
+     - The trial code reached the DAC at the kick's release, and the tail current is 16 to 26 % of its step 1 ns
+       later, so the ring died before the trap grew and c_osc came 3 to 4 codes above the threshold at
+       slow_cold.
+     - major
+     - An arm cycle: the kick stays on for a cycle with the trial code applied.
+     - ``make codesweep CORNER=slow_cold``: c_osc 26 against a threshold of 25 (27 against 24 before). The lock
+       moves to 485 ns.
+   * - R24
+     - With 7 pedestal units the window at fast_cold held codes 0 to 2 only, cut at code 0.
+     - major
+     - A pedestal of 6 units; the model showed every threshold one code higher and 4 codes at fast_cold.
+     - ``make codesweep CORNER=fast_cold``: codes 0 to 3 with at least 30 dB. ``make mismatch
+       CORNER=slow_cold`` shows the thresholds that the one unit less moves towards code 31.
+   * - R25
+     - In ngspice 45 an npn13G2 with selft=0 takes the temperature rise of the self-heating HBT evaluated before
+       it, so the schematic pair runs about 8 K warm and the LNA's mirror reference too.
+     - minor
+     - The model's block decks put the bias cell last. The extracted pair has lost selft=0 and heats itself,
+       so sign-off's figures do not carry it; the schematic figures of the hand-run benches do.
+     - The model against the transistors: within 0.005 dB with the extracted core, 0.7 to 1.5 dB on the
+       schematic, 0.1 dB with the schematic pair at 8.3 K in a scratch copy.
