@@ -9,7 +9,7 @@ rfout into 50 ohm.
 The trap's coil has a Q of 10, which alone would give a shallow notch. A cross-coupled npn13G2 pair across the
 trap supplies a negative conductance of about Itail/(4 VT), and a 5-bit current-steering DAC with a pedestal of
 6 always-on units of 9.5 uA sets its tail current. The notch is deepest where the pair's conductance just
-cancels the trap's loss, and the trap oscillates a few codes above that. A 3-bit binary cap_cmim bank centres
+cancels the trap's loss (codes 1 to 5 over the corners), and the trap oscillates about 15 codes higher. A 3-bit binary cap_cmim bank centres
 the trap on 7.3 GHz once per part (trim[2:0]).
 
 At start-up the calibration logic (cal_sar) looks for the lowest code at which the trap oscillates. For each
@@ -17,7 +17,7 @@ trial it quenches the trap at code 0, applies the trial code while a small curre
 sink and lets the trap ring, and a detector with a clocked comparator decides whether the ring grew. A
 successive-approximation search over five trials finds c_osc, the lowest growing code, and the logic backs
 off to c_cal = round((c_osc + 6) 0.359) - 6, about 64 % less current than the oscillation needs, which lands
-on the deepest notch. A last kick at c_cal must decay, and the code is then held.
+at or next to the deepest notch. A last kick at c_cal must decay, and the code is then held.
 
 The Q-enhancement cell with its DAC (qcell) is drawn in Magic and extracted; every other block is a
 transistor-level schematic on the kit's devices. Coils are lumped models outside the core.
