@@ -134,10 +134,10 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - major
      - The Ports table states that rfin must be quiet until cal_done; cal_err makes no claim about a steady
        input.
-     - ``make tonecal`` on the present design (``doc/runs/tonecal_*.txt``, schematic): at typ, tones of -50 dBm
-       at 5.8 or 7.3 GHz and of -44 dBm at 7.3 GHz leave every trial unchanged, and -44 dBm at 5.8 GHz moves
-       the locked code from 3 to 4. At slow_cold -50 dBm at either frequency leaves every trial unchanged. The corners not in
-       ``doc/runs/`` are listed in ``signoff/pending``.
+     - ``make tonecal`` on the present design (``doc/runs/tonecal_*.txt``, schematic): at typ and slow_cold,
+       -50 dBm at 5.8 or 7.3 GHz leaves every trial unchanged; at slow_hot -50 dBm at 7.3 GHz moves the code
+       from 5 to 4 with cal_err low; at fast_cold -50 dBm at 5.8 GHz makes every trial read "decays" and ends
+       in cal_err at code 31. Open in ``signoff/pending``.
    * - R15
      - Repeated trials push the lock past 600 ns.
      - major

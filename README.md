@@ -144,12 +144,12 @@ CI (`.ci/run`) installs what it uses, builds the logic, runs `make test`, builds
 | cal_done, cal_err | out | vdd_lv | lock and failure flags |
 | code[4:0] | out | vdd_lv | locked DAC code, for test |
 
-The input should carry no more than -50 dBm until cal_done. A steady tone at rfin during calibration adds to
-the envelope that the search judges and can shift the locked code without raising cal_err. At typical, tones
-of -50 dBm at 5.8 or 7.3 GHz from power-up left every trial of the search as it was with a quiet input, and so
-did -44 dBm at 7.3 GHz, while -44 dBm at 5.8 GHz moved c_osc from 20 to 22 and the locked code from 3 to 4
-(`make tonecal`, `doc/runs/tonecal_*.txt`, schematic). The runs at the other corners are listed in
-`signoff/pending` where they are not made. cal_err rises when the comparator reads "grows" on a
+The input should carry no more than -50 dBm until cal_done, and less at fast_cold. A steady tone at rfin
+during calibration adds to the envelope that the search judges. At typ and slow_cold, tones of -50 dBm at 5.8
+or 7.3 GHz from power-up left every trial as it was with a quiet input. At slow_hot a -50 dBm tone at 7.3 GHz
+moved the locked code from 5 to 4 without cal_err, and at fast_cold a -50 dBm tone at 5.8 GHz made every trial
+read "decays", so the search ended at code 31 with cal_err high (`make tonecal`, `doc/runs/tonecal_*.txt`,
+schematic; open in `signoff/pending`). cal_err rises when the comparator reads "grows" on a
 quiet trap twice (stuck, or a burst), when no code grows, and when the verify kick grows; it makes no claim
 about a steady input.
 

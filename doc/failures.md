@@ -166,3 +166,10 @@ reads 0.745 V or 0.698 V depending on the order of the lines. In the schematic c
 reference is warmed as well (Q1 at 3.88 mA against 4.12 mA). The model's block decks put the bias cell last to
 avoid it. The extracted qcell has lost selft=0 on the pair, so in signoff the pair heats itself and inherits
 nothing.
+
+## A 5.8 GHz tone stopped the calibration at fast_cold
+With a -50 dBm tone at 5.8 GHz on rfin from power-up, every trial at fast_cold read "decays", and the search
+ended at code 31 with cal_err high (`make tonecal CORNER=fast_cold TRIM=6 GHZ=5.8 DBM=-50`). Its cause
+is not analysed yet (the tone's envelope reaches both the held sample and the live one through the detector,
+which may hide the growth). cal_err is raised, so the part does not
+lock a wrong code silently, but the Ports table's -50 dBm does not hold at fast_cold. It is not mended yet.
