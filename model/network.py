@@ -17,6 +17,18 @@ def place(matrix, block, nodes):
             matrix[..., node, other] += block[..., row, column]
 
 
+def placed_blocks(parameters, trim, code):
+    """Every block of the cascade with the nodes it joins, for its admittance and its noise alike."""
+    return [
+        (parameters.lna, [RFIN, A]),
+        (parameters.tank[trim], [A, B]),
+        (parameters.pair[code], [A, B]),
+        (parameters.detector, [A, B]),
+        (parameters.kick, [B]),
+        (parameters.buffer, [B, RFOUT]),
+    ]
+
+
 def node_admittance(parameters, trim, code):
     """Admittance matrix over the grid on rfin, a, b and rfout, with the 50 ohm source and load.
 
@@ -25,12 +37,8 @@ def node_admittance(parameters, trim, code):
     """
     matrix = np.zeros((len(parameters.frequency), 4, 4), dtype=complex)
     matrix[:, RFIN, RFIN] += 1 / SOURCE_OHMS
-    place(matrix, parameters.lna.y, [RFIN, A])
-    place(matrix, parameters.tank[trim].y, [A, B])
-    place(matrix, parameters.pair[code].y, [A, B])
-    place(matrix, parameters.detector.y, [A, B])
-    place(matrix, parameters.kick.y, [B])
-    place(matrix, parameters.buffer.y, [B, RFOUT])
+    for block, nodes in placed_blocks(parameters, trim, code):
+        place(matrix, block.y, nodes)
     matrix[:, RFOUT, RFOUT] += 1 / LOAD_OHMS
     return matrix
 
@@ -91,12 +99,8 @@ def noise_figure_db(parameters, trim, code):
     """Noise figure at SIGNAL with every block's noise and the source at the circuit's temperature."""
     at = parameters.index(decks.SIGNAL)
     correlation = np.zeros((4, 4), dtype=complex)
-    place(correlation, parameters.lna.correlation, [RFIN, A])
-    place(correlation, parameters.tank[trim].correlation, [A, B])
-    place(correlation, parameters.pair[code].correlation, [A, B])
-    place(correlation, parameters.detector.correlation, [A, B])
-    place(correlation, parameters.kick.correlation, [B])
-    place(correlation, parameters.buffer.correlation, [B, RFOUT])
+    for block, nodes in placed_blocks(parameters, trim, code):
+        place(correlation, block.correlation, nodes)
     factor = noise.node_noise_factor(node_admittance(parameters, trim, code)[at], correlation, RFIN, RFOUT,
                                      1 / SOURCE_OHMS, parameters.kelvin)
     return float(noise.factor_db(factor))

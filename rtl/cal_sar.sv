@@ -132,7 +132,7 @@ module cal_sar #(
             end else begin
               cal_code_d = back_off(found_next);
               verify_d   = 1'b1;
-              code_d     = back_off(found_next);
+              code_d     = cal_code_d;
             end
           end else begin
             bit_index_d = bit_index - 3'd1;
