@@ -50,7 +50,7 @@ class Setup:
         if not self.netlist.read_text().strip():
             raise SimulationError(f"empty netlist {self.netlist}")
 
-    def opening(self, title, method="gear"):
+    def opening(self, title, method="gear", reltol=1e-4):
         """Title line, models, cells and the top level.
 
         Transients of the trap take the trapezoidal rule: gear damps a 7.3 GHz ring by about one DAC code
@@ -62,7 +62,7 @@ class Setup:
             f".include {self.netlist}",
             f".include {STDCELLS}",
             f".include {ROOT}/cells/ratnotch.spice",
-            f".option method={method} reltol=1e-4",
+            f".option method={method} reltol={reltol:g}",
             "",
         ])
 
@@ -81,6 +81,9 @@ class Setup:
 
     def table(self, name):
         return read_table(self.folder / name)
+
+    def transient(self, name):
+        return read_transient(self.folder / name)
 
     def complex_table(self, name, count):
         return read_complex_table(self.folder / name, count)
@@ -121,6 +124,19 @@ def read_table(path):
         raise SimulationError(f"empty or non-finite result {path}")
     # wrdata repeats the scale before every vector
     return np.column_stack([data[:, 0]] + [data[:, k] for k in range(1, data.shape[1], 2)])
+
+
+def read_transient(path):
+    """A wrdata file of a transient, with the points of one printed instant merged into the last of them.
+
+    Near a hard switching event ngspice can take steps far below the 11 digits that wrdata prints, so
+    several points print at one time; a time that goes back is an error.
+    """
+    table = read_table(path)
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        raise SimulationError(f"time goes back in {path}")
+    return table[np.append(steps > 0, True)]
 
 
 def read_complex_table(path, count):

@@ -24,7 +24,7 @@ def calibrate_with_tone(corner, trim, hertz, dbm):
         source = "vin rfin_src 0 0\nrin rfin_src rfin 50"
     else:
         source = f"vin rfin_src 0 sin(0 {tone_volts(dbm):.6g} {hertz})\nrin rfin_src rfin 50"
-    deck = setup.opening(f"calibration at trim {trim} with {label} on rfin", method="trap") \
+    deck = setup.opening(f"calibration at trim {trim} with {label} on rfin", **trimming.CALIBRATION) \
         + trimming.calibration_circuit(setup, trim, source)
     result = trimming.calibrate_deck(setup, deck, f"calibrate_{label}")
     return label, result

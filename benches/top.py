@@ -2,6 +2,7 @@
 """The whole IP in one transient: trim by the tester's rule, cold start, calibration, ring-down, idle, tones."""
 
 import argparse
+import re
 import sys
 import time
 
@@ -14,8 +15,9 @@ from sim import Setup
 SETTLE_NS = 30.0       # tones on before the window opens
 WINDOW_NS = 20.0       # whole periods of 5.8 and 7.3 GHz
 LOCK_LIMIT_NS = 600.0  # the specification's lock time after supply-valid
-IDLE_NS = 30.0         # after the lock limit: ring-down ends, idle power, then tones
+IDLE_NS = 60.0         # after lock: the verify kick, 40 ns before lock, gets 100 ns to ring down; idle power
 TONE_DBM = -50.0
+TONE_RELTOL = 1e-4     # at 1e-3 the 10 ps step shifts the notch in the transient, and the rejection reads 8 dB low
 
 
 def tone_volts(dbm, ohms=50.0):
@@ -23,38 +25,66 @@ def tone_volts(dbm, ohms=50.0):
     return np.sqrt(8 * ohms * 1e-3 * 10 ** (dbm / 10))
 
 
-def tone_start_ns():
-    """Tones start at a fixed time past the lock limit, so the run needs no calibration before it."""
-    return trimming.VALID_NS + LOCK_LIMIT_NS + IDLE_NS
-
-
 def whole_run(setup, trim, dbm=TONE_DBM):
-    tones = tone_start_ns()
-    stop = tones + SETTLE_NS + WINDOW_NS
+    """One transient from a cold start; the run pauses at lock and starts the tones IDLE_NS later.
+
+    Without a lock the tones would start after the lock limit, and the run goes on to its end.
+    """
+    latest = trimming.VALID_NS + LOCK_LIMIT_NS + IDLE_NS
+    stop = latest + SETTLE_NS + WINDOW_NS
     emf = tone_volts(dbm)
     sources = "\n".join([
-        f"vsignal rfin_src tone_mid sin(0 {emf:.6g} {trimming.SIGNAL} {tones}n)",
-        f"vimage tone_mid 0 sin(0 {emf:.6g} {trimming.IMAGE} {tones}n)",
+        f"vsignal rfin_src tone_mid sin(0 {emf:.6g} {trimming.SIGNAL} {latest}n)",
+        f"vimage tone_mid 0 sin(0 {emf:.6g} {trimming.IMAGE} {latest}n)",
         "rin rfin_src rfin 50",
     ])
-    deck = setup.opening("ratnotch from a cold start", method="trap") + trimming.calibration_circuit(setup, trim, sources) + f"""
+    deck = setup.opening("ratnotch from a cold start", method="trap", reltol=TONE_RELTOL) \
+        + trimming.calibration_circuit(setup, trim, sources) + f"""
 .control
 save v(rfout) v(cal_done) v(cal_err) v(xip.a) v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv) v(code4) v(code3) v(code2) v(code1) v(code0)
+stop when v(cal_done) > {0.5 * setup.vdd_lv}
 tran 10p {stop + 1}n 0 10p
+let tones = {latest * 1e-9}
+let paused = time[length(time) - 1]
+if paused < {(trimming.VALID_NS + LOCK_LIMIT_NS) * 1e-9}
+  let tones = paused + {IDLE_NS * 1e-9}
+end
+set tones_at = $&tones
+echo "tones = $tones_at"
+if paused < {(trimming.VALID_NS + LOCK_LIMIT_NS) * 1e-9}
+  let tail_end = tones + {(SETTLE_NS + WINDOW_NS + 1) * 1e-9}
+  set tail_end = $&tail_end
+  alter @vsignal[sin] = [ 0 {emf:.6g} {trimming.SIGNAL} $tones_at ]
+  alter @vimage[sin] = [ 0 {emf:.6g} {trimming.IMAGE} $tones_at ]
+  delete all
+  stop when time > $tail_end
+  resume
+end
 wrdata top.txt v(rfout) v(cal_done) v(cal_err) v(xip.a)-v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end
 """
     trimming.step(f"whole run at trim {trim}: started")
     started = time.monotonic()
-    setup.run("top", deck)
+    log = setup.run("top", deck)
     trimming.step(f"whole run at trim {trim}: {time.monotonic() - started:.0f} s")
-    return analyse(setup, setup.table("top.txt"), dbm)
+    return analyse(setup, setup.transient("top.txt"), tone_start(log), dbm)
 
 
-def analyse(setup, table, dbm=TONE_DBM):
+def tone_start(log):
+    """The tones' start in seconds, as the deck printed it."""
+    found = re.findall(r"^tones\s*=\s*(\S+)", log, re.MULTILINE)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the run printed the tones' start {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise measure.MeasureError(f"unreadable tones' start {found[0]!r}") from None
+
+
+def analyse(setup, table, tones, dbm=TONE_DBM):
+    """Figures of the whole run; `tones` is the tones' start in seconds."""
     valid = trimming.VALID_NS
-    tones = tone_start_ns()
     emf = tone_volts(dbm)
     time, rfout, done, error, trap, kick, i_vdd, i_lv = table.T[:8]
     levels = table[-1, 8:13]
@@ -62,13 +92,15 @@ def analyse(setup, table, dbm=TONE_DBM):
     locked = measure.crossing(time, done, half)
     if locked > (valid + LOCK_LIMIT_NS) * 1e-9:
         raise measure.MeasureError(f"locked at {locked * 1e9:.1f} ns, past the lock limit")
+    if tones < locked + (IDLE_NS - 0.1) * 1e-9:  # the deck prints the start to five digits
+        raise measure.MeasureError(f"tones at {tones * 1e9:.1f} ns, before lock and idle")
     releases = measure.crossings(time, kick, half, rising=False)
     if not np.any(releases < locked):
         raise measure.MeasureError("no kick before lock")
     kicked = releases[releases < locked][-1]
-    ring = measure.ring_time(time, trap, trimming.IMAGE, kicked, tones * 1e-9)
-    power = measure.mean_power(time, [-i_vdd, -i_lv], [setup.vdd, setup.vdd_lv], locked + 10e-9, tones * 1e-9)
-    start, end = (tones + SETTLE_NS) * 1e-9, (tones + SETTLE_NS + WINDOW_NS) * 1e-9
+    ring = measure.ring_time(time, trap, trimming.IMAGE, kicked, tones)
+    power = measure.mean_power(time, [-i_vdd, -i_lv], [setup.vdd, setup.vdd_lv], locked + 10e-9, tones)
+    start, end = tones + SETTLE_NS * 1e-9, tones + (SETTLE_NS + WINDOW_NS) * 1e-9
     signal = measure.tone_amplitude(time, rfout, trimming.SIGNAL, start, end)
     image = measure.tone_amplitude(time, rfout, trimming.IMAGE, start, end)
     return {

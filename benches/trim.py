@@ -23,6 +23,13 @@ READ_CYCLES = 4          # a trial's code to its latched verdict: arm, release, 
 SIGNAL = 5.8e9
 IMAGE = 7.3e9
 
+# Calibration transients take the trapezoidal rule (gear damps the ring) at ngspice's default reltol of 1e-3,
+# where the 10 ps step limit binds. Against 1e-4 this gave the same trials, code and lock time in ten runs (typ,
+# the other three corners at trim 3 and at their chosen trim, three mismatch samples); at the marginal code the
+# envelope over the held sample differed by 1.4 mV at most, against the comparator's offset of about 15 mV. It
+# takes about 30 % less CPU. Tones measured after lock need 1e-4 (top.py).
+CALIBRATION = {"method": "trap", "reltol": 1e-3}
+
 
 def bits(value):
     return [(value >> shift) & 1 for shift in (2, 1, 0)] if value < 8 else None
@@ -68,7 +75,7 @@ def step(text):
 def calibrate(setup, trim, name=None):
     """Locked code, flags and lock time of one calibration transient."""
     name = name or f"calibrate_trim{trim}"
-    deck = setup.opening(f"calibration at trim {trim}", method="trap") + calibration_circuit(setup, trim)
+    deck = setup.opening(f"calibration at trim {trim}", **CALIBRATION) + calibration_circuit(setup, trim)
     step(f"calibration at trim {trim}: started")
     started = time.monotonic()
     result = calibrate_deck(setup, deck, name) | {"trim": trim}
@@ -100,7 +107,7 @@ wrdata {name}.txt v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(c
 .end
 """
     setup.run(name, deck)
-    table = setup.table(f"{name}.txt")
+    table = setup.transient(f"{name}.txt")
     time, done, error = table[:, 0], table[:, 1], table[:, 2]
     final = table[-1]
     locked = measure.crossing(time, done, 0.5 * setup.vdd_lv) if done[-1] > 0.5 * setup.vdd_lv else float("inf")
@@ -150,7 +157,7 @@ wrdata {name}.txt vm(rfout)
 .end
 """
         setup.run(name, deck)
-        table = setup.table(f"{name}.txt")
+        table = setup.transient(f"{name}.txt")
         rejection[trim] = measure.db(table[0, 1] / table[1, 1])
     return rejection
 

@@ -74,7 +74,8 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - The top bench as planned runs no trim search.
      - major
      - top is a command bench that runs the same trim script first, then one transient from a cold start that
-       calibrates again at the chosen trim; its tones start 30 ns after the 600 ns lock limit.
+       calibrates again at the chosen trim; the run pauses at lock and starts its tones 60 ns later, so
+       that the verify kick has 100 ns to ring down.
      - CI's ``signoff run``: top at every corner (README).
    * - R8
      - Long transients of a 7.3 GHz tank with the logic could take CI far past its 30 minute aim.
@@ -132,12 +133,12 @@ this repository at typical unless a corner is named. A run not made yet says so,
    * - R14
      - A steady input tone during calibration passes the busy check and shifts the locked code without cal_err.
      - major
-     - The Ports table states that rfin must be quiet until cal_done; cal_err makes no claim about a steady
-       input.
-     - ``make tonecal`` on the present design (``doc/runs/tonecal_*.txt``, schematic): at typ and slow_cold,
-       -50 dBm at 5.8 or 7.3 GHz leaves every trial unchanged; at slow_hot -50 dBm at 7.3 GHz moves the code
-       from 5 to 4 with cal_err low; at fast_cold -50 dBm at 5.8 GHz makes every trial read "decays" and ends
-       in cal_err at code 31. Open in ``signoff/pending``.
+     - The Ports table limits rfin to -56 dBm until cal_done; cal_err makes no claim about a steady input.
+     - ``make tonecal`` on the present design (``doc/runs/tonecal_*.txt``, schematic): -56 dBm leaves every
+       trial unchanged at fast_cold (5.8 GHz) and slow_hot (7.3 GHz), and -50 dBm does at typ and slow_cold
+       and for the other tone at slow_hot and fast_cold. At slow_hot -50 dBm at 7.3 GHz moves the code from 5
+       to 4 with cal_err low; at fast_cold -50 dBm at 5.8 GHz makes every trial read "decays" and ends in
+       cal_err at code 31 (the tone lifts the envelope and compresses the growth, ``doc/failures.md``).
    * - R15
      - Repeated trials push the lock past 600 ns.
      - major

@@ -136,6 +136,18 @@ def test_wrdata_tables(tmp_path):
         sim.read_table(tmp_path / "missing.txt")
 
 
+def test_transient_tables_merge_one_printed_instant(tmp_path):
+    repeated = tmp_path / "repeated.txt"
+    repeated.write_text("0 1 0 2\n4.8e-07 3 4.8e-07 4\n4.8e-07 5 4.8e-07 6\n5e-07 7 5e-07 8\n")
+    assert sim.read_transient(repeated).tolist() == [[0, 1, 2], [4.8e-07, 5, 6], [5e-07, 7, 8]]
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text("0 1 0 2\n5e-07 3 5e-07 4\n4.8e-07 5 4.8e-07 6\n")
+    with pytest.raises(sim.SimulationError):
+        sim.read_transient(backwards)
+    with pytest.raises(sim.SimulationError):
+        sim.read_transient(tmp_path / "missing.txt")
+
+
 def test_complex_wrdata_tables(tmp_path):
     good = tmp_path / "s.txt"
     good.write_text("1e9 0.5 -0.1 1e9 2 0\n2e9 0.4 0.2 2e9 -1 3\n")

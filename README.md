@@ -133,7 +133,7 @@ CI (`.ci/run`) installs what it uses, builds the logic, runs `make test`, builds
 
 | Port | Direction | Domain | Use |
 |---|---|---|---|
-| rfin | in | RF | 50 ohm input, DC-blocked on chip. At most -50 dBm until cal_done rises |
+| rfin | in | RF | 50 ohm input, DC-blocked on chip. At most -56 dBm until cal_done rises |
 | rfout | out | RF | 50 ohm output of the buffer, DC-blocked |
 | vdd | supply | 1.35 to 1.65 V | LNA, trap, pair, buffer, bias |
 | vdd_lv | supply | 1.08 to 1.32 V | DAC, detector, comparator, kick, logic |
@@ -144,14 +144,23 @@ CI (`.ci/run`) installs what it uses, builds the logic, runs `make test`, builds
 | cal_done, cal_err | out | vdd_lv | lock and failure flags |
 | code[4:0] | out | vdd_lv | locked DAC code, for test |
 
-The input should carry no more than -50 dBm until cal_done, and less at fast_cold. A steady tone at rfin
-during calibration adds to the envelope that the search judges. At typ and slow_cold, tones of -50 dBm at 5.8
-or 7.3 GHz from power-up left every trial as it was with a quiet input. At slow_hot a -50 dBm tone at 7.3 GHz
-moved the locked code from 5 to 4 without cal_err, and at fast_cold a -50 dBm tone at 5.8 GHz made every trial
-read "decays", so the search ended at code 31 with cal_err high (`make tonecal`, `doc/runs/tonecal_*.txt`,
-schematic; open in `signoff/pending`). cal_err rises when the comparator reads "grows" on a
-quiet trap twice (stuck, or a burst), when no code grows, and when the verify kick grows; it makes no claim
-about a steady input.
+The input should carry no more than -56 dBm until cal_done. A steady tone at rfin during calibration adds to
+the envelope that the search judges. Tones at 5.8 or 7.3 GHz from power-up (`make tonecal`,
+`doc/runs/tonecal_*.txt`, schematic):
+
+| Corner | 5.8 GHz | 7.3 GHz |
+|---|---|---|
+| typ | -50 dBm: every trial unchanged; -44 dBm moves the code from 3 to 4 | -44 dBm: unchanged |
+| slow_hot | -50 dBm: unchanged | -56 dBm: unchanged; -50 dBm moves the code from 5 to 4 (still 30 dB), cal_err low |
+| slow_cold | -50 dBm: unchanged | -50 dBm: unchanged |
+| fast_cold | -56 dBm: unchanged; -50 dBm: every trial reads "decays", code 31 with cal_err | -50 dBm: unchanged |
+
+At fast_cold the gain to the trap is highest. A -50 dBm tone at 5.8 GHz leaves 24 mV peak to peak across the
+trap, the preamplifier passes it at 400 mV peak to peak, and it lifts the envelope by 48 mV. A growing trap then
+adds only about 13 mV to the envelope within a trial, where a quiet input gives 88 mV. That is below the
+comparator's deliberate offset, so the trial reads "decays" (doc/failures.md). cal_err rises when the
+comparator reads "grows" on a quiet trap twice (stuck, or a burst), when no code grows, and when the verify
+kick grows. It makes no claim about a steady input.
 
 ## Layout of the repository
 

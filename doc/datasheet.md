@@ -31,7 +31,7 @@ transistor-level schematic on the kit's devices. Coils are lumped models outside
 | Temperature | -20 to 85 C |
 | Calibration clock | 100 MHz |
 | Source and load | 50 ohm |
-| Input during calibration | quiet until cal_done; -50 dBm is tolerated at typ and the slow corners (below) |
+| Input during calibration | at most -56 dBm until cal_done (README, Ports) |
 
 The corners used for every figure below are typ (tt, 1.5 V and 1.2 V, 27 C), slow_hot and slow_cold (ss
 devices, wcs resistors, capacitors and HBTs, 1.35 V and 1.08 V, 85 C and -20 C) and fast_cold (ff devices, bcs
@@ -190,7 +190,10 @@ from the code sweep record, and the layout picture by doc/plots/layout_png.py.
 ## What was not run
 
 The rf bench runs mismatch at typical in CI and at slow_cold by `make mismatch`; slow_hot and fast_cold were
-not run with mismatch on this design. Steady tones of -50 dBm during calibration leave the search unchanged at typ and slow_cold, move the code by one at slow_hot (7.3 GHz), and end in cal_err at fast_cold (5.8 GHz), which is open; and
+not run with mismatch on this design. Steady tones during calibration were run at one corner and tone at a
+time and from -60 dBm up (README, Ports): -56 dBm left the search unchanged where it was run, -50 dBm moved the
+code by one at slow_hot (7.3 GHz) and ended in cal_err at fast_cold (5.8 GHz); tones during calibration were
+not run with mismatch, nor as two tones at once. And
 the CI time in the README was taken with other sweeps sharing the machine. The rejection band beyond the code
 sweep's 6.3 to 8.3 GHz, a second offset notch, and layout of any block but qcell are not part of this
 release. The open items are listed in the project's pending list.

@@ -169,7 +169,30 @@ nothing.
 
 ## A 5.8 GHz tone stopped the calibration at fast_cold
 With a -50 dBm tone at 5.8 GHz on rfin from power-up, every trial at fast_cold read "decays", and the search
-ended at code 31 with cal_err high (`make tonecal CORNER=fast_cold TRIM=6 GHZ=5.8 DBM=-50`). Its cause
-is not analysed yet (the tone's envelope reaches both the held sample and the live one through the detector,
-which may hide the growth). cal_err is raised, so the part does not
-lock a wrong code silently, but the Ports table's -50 dBm does not hold at fast_cold. It is not mended yet.
+ended at code 31 with cal_err high (`make tonecal CORNER=fast_cold TRIM=6 GHZ=5.8 DBM=-50`). A run to the
+first trial with the detector's nodes saved (schematic, quiet and with the tone) gave the cause. The tone
+leaves 24 mV peak to peak across the trap, 400 mV out of the preamplifier's last stage, and lifts the envelope
+and the held sample by 48 mV. At code 16 the trap grows as it does with a quiet input, but the envelope rises
+by only 13 mV over the held sample within the trial, against 88 mV with a quiet input. The 7.3 GHz growth
+rides on the stronger 5.8 GHz signal, and the follower's peak tracks their sum. A rise of 13 mV is below the
+comparator's deliberate offset (17 mV at fast_cold), so the trial reads "decays". cal_err is raised, so the
+part does not lock a wrong code silently. The input limit during calibration is now -56 dBm, which
+`make tonecal` holds at fast_cold (5.8 GHz) and slow_hot (7.3 GHz), the two cases that moved at -50 dBm. A
+detector that rejects 5.8 GHz ahead of the follower would raise it; that change is not made.
+
+## CI past its 30 minute aim
+CI took 40 minutes on an idle machine (2376 s at the last landing) against its 30 minute aim. A profile of one
+calibration transient (perf, typ) put 64 % of the time in the PSP model's evaluation and 90 % in loading the
+matrix; a sparse solver (KLU) changed nothing. The 120 dummy transistors of the drawn core's ring, every
+terminal on vss, cost about 30 % of a transient; they stay, since they are what keeps the DAC's units alike.
+The calibration transients went from reltol 1e-4 to ngspice's default of 1e-3, where the 10 ps step limit
+binds. CI's calibration decks rerun by hand at 1e-3 (extracted qcell) gave the same trials, code and lock time
+in ten runs (typ, the other three corners at trim 3 and at their chosen trim, three mismatch samples at typ),
+and at the marginal code the envelope over the held sample moved by 1.4 mV at most against the comparator's 15
+mV offset. Each takes about 30 % less CPU. The same change spoiled the top bench's tones: the trapezoidal
+rule's frequency warping at a step h lowers the notch by about (2 pi f h)^2 / 12, 1.8 % at 10 ps, and the
+transient rejection at typ (CI's top deck rerun by hand, extracted qcell) read 29.4 dB at reltol 1e-3, 33.8 dB
+at 3e-4, 37.3 dB at 1e-4 and 39.0 dB at 5e-5 (S-parameters at the same code: 42.5 dB). The top bench therefore
+stays at 1e-4, and its figure reads a few dB low. ngspice does not take a changed reltol on resume, so the
+whole run keeps one tolerance; it now pauses at lock and starts its tones 60 ns later instead of at a fixed
+660 ns, which shortens it by about 85 ns.
