@@ -32,7 +32,7 @@ def describe(parameters, model, calibration):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
-    parser.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("-j", "--jobs", type=int, default=4, help="ngspice runs at once")
     args = parser.parse_args()
     setup = Setup("model", args.corner)
 

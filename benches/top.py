@@ -12,7 +12,7 @@ import measure
 import trim as trimming
 from sim import Setup
 
-SETTLE_NS = 30.0       # tones on before the window opens
+SETTLE_NS = 15.0       # tones on before the window: 19 time constants of the trap (40 dB in 3.6 ns at most)
 WINDOW_NS = 20.0       # whole periods of 5.8 and 7.3 GHz
 LOCK_LIMIT_NS = 600.0  # the specification's lock time after supply-valid
 IDLE_NS = 60.0         # after lock: the verify kick, 40 ns before lock, gets 100 ns to ring down; idle power

@@ -16,7 +16,7 @@ MIDDLE_TRIM = 3
 LOWEST_TRIM = 0
 CLOCK_NS = 10.0
 RAMP_NS = 10.0
-VALID_NS = 30.0          # rst_n rises here: both rails settled
+VALID_NS = 20.0          # rst_n rises here, between clock edges, 10 ns after the rails reach their value
 CAL_STOP_NS = VALID_NS + 610.0   # past the 600 ns limit; the run pauses at lock
 LOCK_TAIL_NS = 5.0
 READ_CYCLES = 4          # a trial's code to its latched verdict: arm, release, two of growth
@@ -142,22 +142,26 @@ def held_code_circuit(setup, code, trim):
 
 
 def rejection_at_trims(setup, code, trims=range(8)):
-    """S21(5.8 GHz) - S21(7.3 GHz) in dB at each trim, with the code held."""
-    rejection = {}
+    """S21(5.8 GHz) - S21(7.3 GHz) in dB at each trim, with the code held; one deck steps the trim."""
+    trims = list(trims)
+    names = {trim: f"held{code}_trim{trim}" for trim in trims}
+    for name in names.values():
+        (setup.folder / f"{name}.txt").unlink(missing_ok=True)
+    control = []
     for trim in trims:
-        name = f"held{code}_trim{trim}"
-        deck = setup.opening(f"code {code} held at trim {trim}") + held_code_circuit(setup, code, trim) + f"""
+        control += [f"alter vtrim{bit} dc = {level * setup.vdd_lv}" for bit, level in zip((2, 1, 0), bits(trim))]
+        control += [f"ac lin 3 {SIGNAL} {2 * IMAGE - SIGNAL}", f"wrdata {names[trim]}.txt vm(rfout)"]
+    deck = setup.opening(f"code {code} held, trims {trims[0]} to {trims[-1]}") \
+        + held_code_circuit(setup, code, trims[0]) + """
 vin rfin_src 0 dc 0 ac 1
 rin rfin_src rfin 50
 rload rfout 0 50
 .control
-ac lin 3 {SIGNAL} {2 * IMAGE - SIGNAL}
-wrdata {name}.txt vm(rfout)
-.endc
-.end
-"""
-        setup.run(name, deck)
-        table = setup.transient(f"{name}.txt")
+""" + "\n".join(control) + "\n.endc\n.end\n"
+    setup.run(f"held{code}_trims{trims[0]}", deck)
+    rejection = {}
+    for trim, name in names.items():
+        table = setup.table(f"{name}.txt")
         rejection[trim] = measure.db(table[0, 1] / table[1, 1])
     return rejection
 

@@ -128,7 +128,7 @@ def load(folder, kelvin):
     return parameters
 
 
-def build(setup, workers=3):
+def build(setup, workers=4):
     """Run every block deck at the setup's corner and read what they wrote."""
     decks.run(setup, workers)
     return load(setup.folder, temperature(setup.header))

@@ -15,6 +15,7 @@ SIGNAL = trimming.SIGNAL
 IMAGE = trimming.IMAGE
 GRID = (SIGNAL, 2 * IMAGE - SIGNAL, 601)
 CODES = range(32)
+PAIR_CODES_PER_DECK = 8
 TRIMS = range(8)
 # a and b move by about a millivolt over the codes, so every block but qcell takes the levels at mid-scale
 LEVEL_CODE = 16
@@ -182,18 +183,24 @@ def tank(setup, level):
         check_levels(setup, f"tank_{trim}", targets)
 
 
-def pair(setup, levels_by_code):
-    """qcell at every code, each at the levels of a and b that the code gives in the core."""
-    fresh(setup, *(f"pair_{code}" for code in CODES))
+def pair(setup, part):
+    """qcell at some codes, each at the levels of a and b that the code gives in the core.
+
+    part: (levels_by_code, codes). The codes are split over a few decks that run at once, since the
+    extracted core takes about 3 s a code.
+    """
+    levels_by_code, codes = part
+    fresh(setup, *(f"pair_{code}" for code in codes))
     control = []
-    for code in CODES:
+    for code in codes:
         control += [f"alter vset{bit} dc = {setup.vdd_lv * ((code >> bit) & 1)}" for bit in range(5)]
         targets = [("vport1", "a", levels_by_code[code][0]), ("vport2", "b", levels_by_code[code][1])]
         control += settle(targets, f"pair_{code}") + s_parameters(f"pair_{code}", 2)
-    first = levels_by_code[0]
+    first = levels_by_code[codes[0]]
     circuit = PAIR + port(1, "a", first[0]) + port(2, "b", first[1])
-    setup.run("pair", deck(setup, "qcell: network parameters by code", circuit, control))
-    for code in CODES:
+    setup.run(f"pair_from{codes[0]}", deck(setup, f"qcell: network parameters, codes {codes[0]} to {codes[-1]}",
+                                          circuit, control))
+    for code in codes:
         check_levels(setup, f"pair_{code}", [("vport1", "a", levels_by_code[code][0]),
                                              ("vport2", "b", levels_by_code[code][1])])
 
@@ -228,13 +235,15 @@ def buffer_noise(setup, level):
                 BUFFER_SOURCES)
 
 
-def run(setup, workers=3):
+def run(setup, workers=4):
     """Every block deck at the setup's corner; returns the core's levels by code."""
     trimming.step("model: levels of a and b in the held-code core")
     levels_by_code = levels(setup)
     level = levels_by_code[LEVEL_CODE]
-    jobs = [(pair, levels_by_code), (tank, level), (lna, level), (lna_noise, level), (buffer, level),
-            (buffer_noise, level), (detector, level), (kick, level)]
+    pair_parts = [(pair, (levels_by_code, list(CODES)[first:first + PAIR_CODES_PER_DECK]))
+                  for first in range(0, len(CODES), PAIR_CODES_PER_DECK)]
+    jobs = pair_parts + [(tank, level), (lna, level), (lna_noise, level), (buffer, level), (buffer_noise, level),
+                         (detector, level), (kick, level)]
     started = time.monotonic()
     trimming.step(f"model: {len(jobs)} block decks, {workers} at once")
     with ThreadPoolExecutor(max_workers=workers) as pool:

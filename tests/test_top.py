@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 import top  # noqa: E402
+import trim  # noqa: E402
 
 
 class Setup:
@@ -14,8 +15,8 @@ class Setup:
     vdd_lv = 1.2
 
 
-LOCK = 515e-9       # cal_done rises here, 485 ns after supply-valid
-KICK = 475e-9       # the verify kick's release
+LOCK = (trim.VALID_NS + 485) * 1e-9   # cal_done rises here, 485 ns after supply-valid
+KICK = LOCK - 40e-9                   # the verify kick's release
 TONES = LOCK + 60e-9
 
 
