@@ -15,18 +15,18 @@ CODES = range(32)
 FINE = (6.3e9, 8.3e9, 401)
 
 
-def code_steps(setup, analysis, name):
+def code_steps(setup, analysis, name, codes=CODES):
     """Control lines that set each code on the held drivers and run one analysis."""
     lines = []
-    for code in CODES:
+    for code in codes:
         for bit in range(5):
             lines.append(f"alter vset{bit} dc = {setup.vdd_lv * ((code >> bit) & 1)}")
         lines += [analysis, f"wrdata {name}_{code}.txt {{vectors}}"]
     return lines
 
 
-def held_deck(setup, trim, title, sources, analysis, vectors, name):
-    control = "\n".join(code_steps(setup, analysis, name)).replace("{vectors}", vectors)
+def held_deck(setup, trim, title, sources, analysis, vectors, name, codes=CODES):
+    control = "\n".join(code_steps(setup, analysis, name, codes)).replace("{vectors}", vectors)
     return (setup.opening(title) + trimming.held_code_circuit(setup, 0, trim) + sources
             + f"\n.control\n{control}\n.endc\n.end\n")
 

@@ -12,8 +12,8 @@ import measure
 import trim as trimming
 from sim import Setup
 
-SETTLE_NS = 15.0       # tones on before the window: 19 time constants of the trap (40 dB in 3.6 ns at most)
-WINDOW_NS = 20.0       # whole periods of 5.8 and 7.3 GHz
+SETTLE_NS = 10.0       # tones on before the window: 13 time constants of the trap (40 dB in 3.6 ns at most)
+WINDOW_NS = 10.0       # one common period of 5.8 and 7.3 GHz and of their products, all on a 0.1 GHz grid
 LOCK_LIMIT_NS = 600.0  # the specification's lock time after supply-valid
 IDLE_NS = 60.0         # after lock: the verify kick, 40 ns before lock, gets 100 ns to ring down; idle power
 TONE_DBM = -50.0

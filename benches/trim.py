@@ -18,7 +18,7 @@ CLOCK_NS = 10.0
 RAMP_NS = 10.0
 VALID_NS = 20.0          # rst_n rises here, between clock edges, 10 ns after the rails reach their value
 CAL_STOP_NS = VALID_NS + 610.0   # past the 600 ns limit; the run pauses at lock
-LOCK_TAIL_NS = 5.0
+LOCK_TAIL_NS = 2.0       # the code pins settle within a buffer delay of cal_done
 READ_CYCLES = 4          # a trial's code to its latched verdict: arm, release, two of growth
 SIGNAL = 5.8e9
 IMAGE = 7.3e9
@@ -27,7 +27,7 @@ IMAGE = 7.3e9
 # where the 10 ps step limit binds. Against 1e-4 this gave the same trials, code and lock time in ten runs (typ,
 # the other three corners at trim 3 and at their chosen trim, three mismatch samples); at the marginal code the
 # envelope over the held sample differed by 1.4 mV at most, against the comparator's offset of about 15 mV. It
-# takes about 30 % less CPU. Tones measured after lock need 1e-4 (top.py).
+# takes about 30 % less CPU. The tones that top.py measures after lock need 1e-4.
 CALIBRATION = {"method": "trap", "reltol": 1e-3}
 
 

@@ -16,6 +16,7 @@ IMAGE = trimming.IMAGE
 GRID = (SIGNAL, 2 * IMAGE - SIGNAL, 601)
 CODES = range(32)
 PAIR_CODES_PER_DECK = 8
+LEVEL_CODES_PER_DECK = 8
 TRIMS = range(8)
 # a and b move by about a millivolt over the codes, so every block but qcell takes the levels at mid-scale
 LEVEL_CODE = 16
@@ -73,13 +74,20 @@ def fresh(setup, *names):
             (setup.folder / path).unlink(missing_ok=True)
 
 
-def levels(setup):
-    """DC levels of a and b in the held-code core at every code: {code: (a, b)}."""
+def levels(setup, workers=4):
+    """DC levels of a and b in the held-code core at every code: {code: (a, b)}, from a few decks at once."""
     fresh(setup, *(f"level_{code}" for code in CODES))
     sources = "vin rfin_src 0 dc 0\nrin rfin_src rfin 50\nrload rfout 0 50\n"
-    deck = codesweep.held_deck(setup, trimming.MIDDLE_TRIM, "levels of a and b by code", sources, "op",
-                               "v(a) v(b)", "level")
-    setup.run("level", deck)
+    parts = [list(CODES)[first:first + LEVEL_CODES_PER_DECK] for first in range(0, len(CODES), LEVEL_CODES_PER_DECK)]
+
+    def run_part(codes):
+        deck = codesweep.held_deck(setup, trimming.MIDDLE_TRIM, f"levels of a and b, codes {codes[0]} to {codes[-1]}",
+                                   sources, "op", "v(a) v(b)", "level", codes)
+        setup.run(f"level_from{codes[0]}", deck)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for future in [pool.submit(run_part, codes) for codes in parts]:
+            future.result()
     found = {}
     for code in CODES:
         table = setup.table(f"level_{code}.txt")
@@ -238,7 +246,7 @@ def buffer_noise(setup, level):
 def run(setup, workers=4):
     """Every block deck at the setup's corner; returns the core's levels by code."""
     trimming.step("model: levels of a and b in the held-code core")
-    levels_by_code = levels(setup)
+    levels_by_code = levels(setup, workers)
     level = levels_by_code[LEVEL_CODE]
     pair_parts = [(pair, (levels_by_code, list(CODES)[first:first + PAIR_CODES_PER_DECK]))
                   for first in range(0, len(CODES), PAIR_CODES_PER_DECK)]
