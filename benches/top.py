@@ -17,7 +17,7 @@ WINDOW_NS = 10.0       # one common period of 5.8 and 7.3 GHz and of their produ
 LOCK_LIMIT_NS = 600.0  # the specification's lock time after supply-valid
 IDLE_NS = 60.0         # after lock: the verify kick, 40 ns before lock, gets 100 ns to ring down; idle power
 TONE_DBM = -50.0
-TONE_RELTOL = 1e-4     # at 1e-3 the 10 ps step shifts the notch in the transient, and the rejection reads 8 dB low
+TONE_RELTOL = 1e-4     # at 1e-3 the transient rejection reads 8 dB low (doc/failures.md)
 
 
 def tone_volts(dbm, ohms=50.0):

@@ -82,10 +82,12 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - major
      - Trapezoidal rule at a 10 ps step; top runs one calibration transient fewer than before; the circuit
        faults aim at the bias deck and the drawn core's LVS.
-     - CI on a clean clone: 65 min 46 s of wall time and 286 minutes of user CPU on 8 cores with other
-       sweeps sharing the machine, past the aim (README, ``signoff/pending``). The calibration transients now
-       pause at lock, the trim rule calibrates first at trim 3 so that typ and its samples need one calibration,
-       and the comparator deck's slow ramp runs at a 20 ps step.
+     - CI on a clean clone with nothing else running: 32 min 46 s, 30 min 30 s and 33 min 56 s as the changes
+       below went in (the last on a slower hour of the host; README, ``signoff/pending``), past the aim. Calibration
+       transients run at reltol 1e-3 (same trials in ten runs against 1e-4) and pause at lock, the trim rule
+       calibrates first at trim 3, the top bench starts its tones 60 ns after lock, the model's pair and level
+       decks run four at once, and the two configurations run at once. The top bench's whole run stays at
+       1e-4, which its tones need, and with the two rf calibrations before it sets the critical path.
    * - R9
      - A burst during one trial, or a comparator stuck high, gives a wrong code with cal_err low, and a step
        down from 0 wraps to 31.

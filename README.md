@@ -32,7 +32,7 @@ listed in `signoff/pending`, which CI prints.
 ## Results
 
 Figures from CI's `signoff run signoff/ratnotch.toml` on a clean clone of the commit before the one that
-carries this table; that commit changes only documents, records and the pending list (typ: tt, vdd 1.5 V,
+carries this table; that commit changes only documents, a comment and the pending list (typ: tt, vdd 1.5 V,
 vdd_lv 1.2 V, 27 C; slow_hot and slow_cold: ss with wcs passives, vdd 1.35 V, vdd_lv 1.08 V, 85 C and -20 C;
 fast_cold: ff with bcs passives, vdd 1.65 V, vdd_lv 1.32 V, -20 C). qcell is simulated from its extracted
 layout and every other block from its schematic. The datasheet has the rest.
@@ -54,7 +54,7 @@ layout and every other block from its schematic. The datasheet has the rest.
 | Failures of the logic's testbench | 0 | 0 of 43 cases | | Icarus |
 | Unknown outputs after reset | 0 | 0 | | Icarus |
 | Routing and antenna violations after the stock flow | 0 | 0 | | OpenROAD |
-| Worst setup and hold slack, slow and fast, 5 % derate | at least 0 | 4.163 and 0.133 ns | | OpenROAD |
+| Worst setup and hold slack, slow and fast, 5 % derate | at least 0 | 5.192 and 0.137 ns | | OpenROAD |
 | IIP3 at 5.8 GHz (stretch) | at least -10 dBm | -14.45 dBm, unmet | | extracted qcell |
 
 The project's own rows, in the same run: the comparator's offset over 8 mismatch samples at every corner is
@@ -67,9 +67,9 @@ holds the DAC step from 15 to 16 against the mean step (0.8 to 1.2).
 | Corner | Trim | Locked code | c_osc, threshold code | Notch offset | Transient rejection |
 |---|---|---|---|---|---|
 | typ | 3 | 3 | 19, 19 | -20 MHz | 37.3 dB |
-| slow_hot | 0 | 4 | 23, 22 | +10 MHz | 52.1 dB |
-| slow_cold | 0 | 5 | 25, 24 | +20 MHz | 74.7 dB |
-| fast_cold | 6 | 2 | 15, 15 | +30 MHz | 39.3 dB |
+| slow_hot | 0 | 4 | 23, 22 | +10 MHz | 52.2 dB |
+| slow_cold | 0 | 5 | 25, 24 | +20 MHz | 73.8 dB |
+| fast_cold | 6 | 2 | 15, 15 | +30 MHz | 39.2 dB |
 
 The noise figure comes from .noise with the code held, so it leaves out the noise that the clocked comparator
 and logic would add if they ran; after lock they are idle.
@@ -82,9 +82,12 @@ ring-down with rfout at 50 ohm, shorted and open (`make loadkick`: 3.08 to 3.57 
 crossings`), calibration with a steady tone (`make tonecal`), the model's records (`make model-records`), and
 the earlier transient rejection at -44 dBm (`make reject44`) and comparator offsets (`make offset`).
 
-Time: CI (`.ci/run` on a clean clone with an empty HOME) took 65 min 46 s of wall time and 286 minutes of user
-CPU on 8 cores, with the mismatch, load-kick, tone and crossing sweeps running beside it. That is past the 30
-minute aim and is listed in `signoff/pending`. The signoff spec check took 62 minutes of it, the faults 3.
+Time: CI (`.ci/run` on a clean clone with an empty HOME, nothing else running) took 30 min 30 s of wall time
+(197 minutes of user CPU on 8 cores) two commits before this table, and 33 min 56 s (221 minutes of user CPU)
+on the commit just before it, whose benches are a little shorter still, on the same machine running slower. Both are past the 30 minute
+aim, which is listed in `signoff/pending`. The last of these runs spent 39 s on the build, 1915 s in the
+signoff spec check and 80 s on the faults. The spec check's critical path is two rf calibrations, then the top
+bench at fast_cold (its trim rule's calibration and its whole run).
 
 ## Using it
 

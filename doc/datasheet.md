@@ -75,8 +75,8 @@ extracted layout, every other block from its schematic), unless its source says 
 | Logic testbench failures | 0 | 0 of 43 cases | | rtl bench, Icarus |
 | Unknown outputs after reset | 0 | 0 | | rtl bench, Icarus |
 | Routing and antenna violations | 0 | 0 | | flow bench, OpenROAD |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 | 4.163 ns | | flow bench, OpenROAD |
-| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.133 ns | | flow bench, OpenROAD |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 | 5.192 ns | | flow bench, OpenROAD |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.137 ns | | flow bench, OpenROAD |
 | IIP3 at 5.8 GHz (stretch) | at least -10 dBm | -14.45 dBm, unmet | | iip3, extracted qcell |
 | Comparator offset towards "decays", 8 samples at every corner (own row) | 5 to 40 mV | | 8 to 28 mV | comparator deck, schematic |
 | c_osc against the small-signal threshold code (own rows) | within one code | 0 | 1 (slow_hot, slow_cold, typ samples) | rf, extracted qcell |
@@ -86,7 +86,9 @@ extracted layout, every other block from its schematic), unless its source says 
 
 The trims chosen by the tester's rule are 3 at typ, 0 at both slow corners and 6 at fast_cold, with locked
 codes 3, 4, 5 and 2 and the notch 20 MHz below to 30 MHz above 7.3 GHz. The transient rejection at the other
-corners is 52.1 dB (slow_hot), 74.7 dB (slow_cold) and 39.3 dB (fast_cold). The noise figure comes from
+corners is 52.2 dB (slow_hot), 73.8 dB (slow_cold) and 39.2 dB (fast_cold). It reads below the S-parameter figure in
+part from the transient itself: at typ it read 37.3 dB at reltol 1e-4 and 39.0 dB at 5e-5 against 42.5 dB from
+S-parameters (doc/failures.md). The noise figure comes from
 .noise with the code held; ngspice has no periodic noise analysis, so the noise of the clocked comparator and
 logic is left out, and they are idle after lock.
 
@@ -169,11 +171,11 @@ derate on cells and nets when each corner is timed alone with its own RC rules.
 
 | Figure | Slow corner (1.08 V) | Fast corner (1.32 V) | Specification |
 |---|---|---|---|
-| Worst setup slack | 4.163 ns | 6.382 ns | at least 0 |
-| Worst hold slack | 0.4025 ns | 0.1334 ns | at least 0 |
+| Worst setup slack | 5.192 ns | 6.519 ns | at least 0 |
+| Worst hold slack | 0.2493 ns | 0.1372 ns | at least 0 |
 | Routing and antenna violations | 0 (both) | | 0 |
 
-The block has 343 cells on a 96 by 94.5 um core (9,072 um2). The flow and its timing take about 2 minutes of
+The block has 354 cells on a 96 by 94.5 um core (9,072 um2). The flow and its timing take about 2 minutes of
 one core (the flow bench in CI).
 
 ## Curves

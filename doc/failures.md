@@ -181,18 +181,24 @@ part does not lock a wrong code silently. The input limit during calibration is 
 detector that rejects 5.8 GHz ahead of the follower would raise it; that change is not made.
 
 ## CI past its 30 minute aim
-CI took 40 minutes on an idle machine (2376 s at the last landing) against its 30 minute aim. A profile of one
-calibration transient (perf, typ) put 64 % of the time in the PSP model's evaluation and 90 % in loading the
-matrix; a sparse solver (KLU) changed nothing. The 120 dummy transistors of the drawn core's ring, every
-terminal on vss, cost about 30 % of a transient; they stay, since they are what keeps the DAC's units alike.
-The calibration transients went from reltol 1e-4 to ngspice's default of 1e-3, where the 10 ps step limit
-binds. CI's calibration decks rerun by hand at 1e-3 (extracted qcell) gave the same trials, code and lock time
-in ten runs (typ, the other three corners at trim 3 and at their chosen trim, three mismatch samples at typ),
-and at the marginal code the envelope over the held sample moved by 1.4 mV at most against the comparator's 15
-mV offset. Each takes about 30 % less CPU. The same change spoiled the top bench's tones: the trapezoidal
-rule's frequency warping at a step h lowers the notch by about (2 pi f h)^2 / 12, 1.8 % at 10 ps, and the
-transient rejection at typ (CI's top deck rerun by hand, extracted qcell) read 29.4 dB at reltol 1e-3, 33.8 dB
-at 3e-4, 37.3 dB at 1e-4 and 39.0 dB at 5e-5 (S-parameters at the same code: 42.5 dB). The top bench therefore
-stays at 1e-4, and its figure reads a few dB low. ngspice does not take a changed reltol on resume, so the
-whole run keeps one tolerance; it now pauses at lock and starts its tones 60 ns later instead of at a fixed
-660 ns, which shortens it by about 85 ns.
+CI took 40 minutes on an idle machine (2376 s at the landing of the model and logic) against its 30 minute
+aim. A profile of one calibration transient (perf, typ) put 64 % of the time in the PSP model's evaluation and
+90 % in loading the matrix; a sparse solver (KLU) changed nothing. The 120 dummy transistors of the drawn
+core's ring, every terminal on vss, cost about 30 % of a transient; they stay, since they keep the DAC's units
+alike. The calibration transients went from reltol 1e-4 to ngspice's default of 1e-3, where the 10 ps step
+limit binds. CI's calibration decks rerun by hand at 1e-3 (extracted qcell) gave the same trials, code and
+lock time in ten runs (typ, the other three corners at trim 3 and at their chosen trim, three mismatch samples
+at typ), and at the marginal code the envelope over the held sample moved by 1.4 mV at most against the
+comparator's 15 mV offset. Each takes about 30 % less CPU. The same tolerance spoiled the top bench's tones:
+the transient rejection at typ (CI's top deck rerun by hand, extracted qcell) read 29.4 dB at reltol 1e-3,
+33.8 dB at 3e-4, 37.3 dB at 1e-4 and 39.0 dB at 5e-5, against 42.5 dB from S-parameters at the same code. A
+bench source meant to force a 5 ps step once the tones ran gave a mean step of 8.3 ps there and still read
+29.5 dB at 1e-3: the tolerance, not only the step, sets the figure. The top bench therefore stays at 1e-4, and
+its figure reads a few dB low. ngspice does not take a changed reltol on resume, so the whole run keeps one
+tolerance; it now pauses at lock and starts its tones 60 ns later instead of at a fixed 660 ns. With these
+changes CI took 32 min 46 s (1966 s). The rest came from the critical path, which is two rf calibrations and
+then the top bench at fast_cold, the last of the sixteen long runs to start: the model's pair deck in four
+parts (the faults phase went from 188 to 85 s), one deck for the trim sweep, supply-valid at 20 ns instead of
+30, and a shorter tone window. That gave 30 min 30 s (1830 s). With the level decks in four parts as well, a 2
+ns tail after lock and a 10 ns tone window, the next run took 33 min 56 s (2036 s), while the host ran slower:
+221 against 197 minutes of user CPU for a little less work. CI stays past its aim.
