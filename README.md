@@ -80,7 +80,8 @@ codesweep`: 6, 9, 10 and 4 codes with 30 dB at typ, slow_hot, slow_cold and fast
 extracted qcell: 38.3 to 52.8 dB, c_osc 0 to 2 codes above the threshold, thresholds 21 to 28), the kick's
 ring-down with rfout at 50 ohm, shorted and open (`make loadkick`: 3.08 to 3.57 ns), the crossings (`make
 crossings`), calibration with a steady tone (`make tonecal`), the model's records (`make model-records`), and
-the earlier transient rejection at -44 dBm (`make reject44`) and comparator offsets (`make offset`).
+the earlier transient rejection at -44 dBm (`make reject44`) and comparator offsets (`make offset`). They were
+made before the calibration transients moved to reltol 1e-3 and supply-valid to 20 ns, and were not run again.
 
 Time: CI (`.ci/run` on a clean clone with an empty HOME, nothing else running) took 30 min 30 s of wall time
 (197 minutes of user CPU on 8 cores) two commits before this table, and 33 min 56 s (221 minutes of user CPU)

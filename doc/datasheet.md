@@ -195,7 +195,8 @@ The rf bench runs mismatch at typical in CI and at slow_cold by `make mismatch`;
 not run with mismatch on this design. Steady tones during calibration were run at one corner and tone at a
 time and from -60 dBm up (README, Ports): -56 dBm left the search unchanged where it was run, -50 dBm moved the
 code by one at slow_hot (7.3 GHz) and ended in cal_err at fast_cold (5.8 GHz); tones during calibration were
-not run with mismatch, nor as two tones at once. And
+not run with mismatch, nor as two tones at once. The records in doc/runs/ were made before the calibration
+transients moved to reltol 1e-3 and supply-valid to 20 ns, and were not run again since. And
 the CI time in the README was taken with other sweeps sharing the machine. The rejection band beyond the code
 sweep's 6.3 to 8.3 GHz, a second offset notch, and layout of any block but qcell are not part of this
 release. The open items are listed in the project's pending list.
