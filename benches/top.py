@@ -30,6 +30,7 @@ def whole_run(setup, trim, dbm=TONE_DBM):
 
     Without a lock the tones would start after the lock limit, and the run goes on to its end.
     """
+    limit = (trimming.VALID_NS + LOCK_LIMIT_NS) * 1e-9
     latest = trimming.VALID_NS + LOCK_LIMIT_NS + IDLE_NS
     stop = latest + SETTLE_NS + WINDOW_NS
     emf = tone_volts(dbm)
@@ -46,12 +47,12 @@ stop when v(cal_done) > {0.5 * setup.vdd_lv}
 tran 10p {stop + 1}n 0 10p
 let tones = {latest * 1e-9}
 let paused = time[length(time) - 1]
-if paused < {(trimming.VALID_NS + LOCK_LIMIT_NS) * 1e-9}
+if paused < {limit}
   let tones = paused + {IDLE_NS * 1e-9}
 end
 set tones_at = $&tones
 echo "tones = $tones_at"
-if paused < {(trimming.VALID_NS + LOCK_LIMIT_NS) * 1e-9}
+if paused < {limit}
   let tail_end = tones + {(SETTLE_NS + WINDOW_NS + 1) * 1e-9}
   set tail_end = $&tail_end
   alter @vsignal[sin] = [ 0 {emf:.6g} {trimming.SIGNAL} $tones_at ]

@@ -15,8 +15,7 @@ SIGNAL = trimming.SIGNAL
 IMAGE = trimming.IMAGE
 GRID = (SIGNAL, 2 * IMAGE - SIGNAL, 601)
 CODES = range(32)
-PAIR_CODES_PER_DECK = 8
-LEVEL_CODES_PER_DECK = 8
+CODES_PER_DECK = 8       # the level and pair decks each split the codes over a few decks that run at once
 TRIMS = range(8)
 # a and b move by about a millivolt over the codes, so every block but qcell takes the levels at mid-scale
 LEVEL_CODE = 16
@@ -74,11 +73,16 @@ def fresh(setup, *names):
             (setup.folder / path).unlink(missing_ok=True)
 
 
+def code_parts():
+    """The codes in runs of CODES_PER_DECK, one deck each."""
+    codes = list(CODES)
+    return [codes[first:first + CODES_PER_DECK] for first in range(0, len(codes), CODES_PER_DECK)]
+
+
 def levels(setup, workers=4):
     """DC levels of a and b in the held-code core at every code: {code: (a, b)}, from a few decks at once."""
     fresh(setup, *(f"level_{code}" for code in CODES))
     sources = "vin rfin_src 0 dc 0\nrin rfin_src rfin 50\nrload rfout 0 50\n"
-    parts = [list(CODES)[first:first + LEVEL_CODES_PER_DECK] for first in range(0, len(CODES), LEVEL_CODES_PER_DECK)]
 
     def run_part(codes):
         deck = codesweep.held_deck(setup, trimming.MIDDLE_TRIM, f"levels of a and b, codes {codes[0]} to {codes[-1]}",
@@ -86,7 +90,7 @@ def levels(setup, workers=4):
         setup.run(f"level_from{codes[0]}", deck)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        for future in [pool.submit(run_part, codes) for codes in parts]:
+        for future in [pool.submit(run_part, codes) for codes in code_parts()]:
             future.result()
     found = {}
     for code in CODES:
@@ -248,8 +252,7 @@ def run(setup, workers=4):
     trimming.step("model: levels of a and b in the held-code core")
     levels_by_code = levels(setup, workers)
     level = levels_by_code[LEVEL_CODE]
-    pair_parts = [(pair, (levels_by_code, list(CODES)[first:first + PAIR_CODES_PER_DECK]))
-                  for first in range(0, len(CODES), PAIR_CODES_PER_DECK)]
+    pair_parts = [(pair, (levels_by_code, codes)) for codes in code_parts()]
     jobs = pair_parts + [(tank, level), (lna, level), (lna_noise, level), (buffer, level), (buffer_noise, level),
                          (detector, level), (kick, level)]
     started = time.monotonic()
