@@ -1,13 +1,19 @@
 * bias: PTAT reference and current outputs
 .subckt bias ib_lna ib_buf ib_dac ib_det ib_kick vdd vss
 
-* PTAT core, 20 uA
-* The core runs at 20 uA, so the self-heating network is off (selft=0) in every HBT here.
+* PTAT core, 20 uA in Q2's side and 160 uA in Q1
+* The core runs at tens of uA, so the self-heating network is off (selft=0) in every HBT here.
+* The kit draws a 10 % area sigma for every npn13G2 instance whatever its Nx, which alone moved the DAC line by
+* 7.4 % (1 sigma) when both sides ran 20 uA. Q1 now runs eight times Q2's current (xm2 eight times xm1), so
+* dVbe = VT ln(8 x 8) and the same area error weighs half as much against it. Repeated HBTs would average the
+* error instead, but they broke the operating point's Newton steps in the whole core, and a 1 um mirror slowed
+* the start-up threefold.
 xq1 nbase nbase vss vss npn13G2 Nx=1 selft=0
 xq2 ncoll nbase nemit vss npn13G2 Nx=8 selft=0
-xr nemit vss vss rppd w=2u l=21.2u
+* dVbe / R: 108 mV over 5.6 kohm at 27 C
+xr nemit vss vss rppd w=2u l=44.6u
 xm1 ncoll ncoll vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=5p ad=5p ps=24u pd=24u
-xm2 nbase ncoll vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=5p ad=5p ps=24u pd=24u
+xm2 nbase ncoll vdd vdd sg13_hv_pmos w=80u l=0.5u ng=16 as=40p ad=40p ps=192u pd=192u
 
 * start-up
 * A quarter-unit copy of the core current lifts nsense over a ~1 uA pull-down and turns the kick off.

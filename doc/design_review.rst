@@ -263,10 +263,13 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - A DAC reference 16 % low left no growing code at slow_cold, and the DAC lost 19 % of its ratio there.
      - major
      - The reference is four array units under a cascode replica, the cascode diode is 6 um long and the DAC line
-       36 uA.
-     - ``make mismatch`` at slow_hot and fast_cold (``doc/runs/``): 39.1 to 58.8 dB and 31.6 to 40.5 dB, every
-       row met. With the reference 3 sigma low the slow_cold threshold still reaches about code 31 on the merged
-       design, so the headroom stays in ``signoff/pending``.
+       36 uA. The PTAT core's Q1 runs eight times Q2's current, so its delta-Vbe is VT ln 64 and the kit's
+       per-instance HBT area error weighs half as much (the sigma of the DAC step falls from 8.3 to 4.6 to
+       5.3 %).
+     - ``make headroom`` (``doc/runs/headroom.txt``, 60 samples of the qcell deck with the bias block and the
+       model's threshold, four corners): with the reference 3 sigma low the threshold reaches code 26.9 at worst
+       (slow_hot), 4.1 codes below code 31, and the model keeps 5 codes of 30 dB at fast_cold. ``make mismatch``
+       at slow_hot and fast_cold on this design: see ``doc/runs/``.
    * - R32
      - The logic bench read PEDESTAL and KEEP_Q8 from the design, and its trap had no lag, so a late trial code
        passed.

@@ -259,6 +259,25 @@ the centre unit. The bias block's DAC line is 17.8 um wide (36 uA at typ), which
 at fast_cold (`make codesweep CORNER=fast_cold`). The code sweeps now put the threshold at code 21 at
 slow_hot, 20 at slow_cold and 14 at fast_cold.
 
+## The PTAT core's HBT pair set the DAC's spread
+On the merged design the slow_cold threshold sits at trim 1, and with the DAC reference 3 sigma low (8.3 %
+sigma of the unit step, 60 samples of the qcell deck with the bias block) it moved to about code 31, past the
+code 29 that leaves two codes of headroom. The kit draws a 10 % area sigma for every npn13G2 instance whatever
+its Nx, so the PTAT core's two HBTs alone gave 7.4 % of the DAC current (bias deck, MOS mismatch off).
+Three designs were tried:
+- Eight repeated instances a side (4.6 % sigma). The operating point then failed now and then: 8 of 120
+  samples of the qcell deck, and 3 of 9 rf runs at slow_cold, where ngspice's Newton steps ended in a
+  singular matrix on the diodes' inner collector nodes and NaN in the pair's self-heating. A nodeset on the
+  core, KLU and a shunt conductance did not cure it.
+- Q1 at four times Q2's current and every mirror 1 um long (4.8 %). The mirror gates then held four times the
+  charge, and the bias start-up took 105 ns at slow_cold against the 80 ns limit (75 ns with a stronger kick).
+- Q1 at eight times Q2's current with the mirrors as they were: dVbe = VT ln 64, so the same area error weighs
+  half as much. The DAC and LNA lines stay within 0.7 % of their old values at every corner, the core draws
+  140 uA more, and the start-up takes 38.6 ns at slow_cold (bias deck, schematic).
+
+`make headroom` (doc/runs/headroom.txt) now gives a sigma of 4.6 to 5.3 % and, with the reference 3 sigma low,
+the threshold at code 26.9 at worst (slow_hot), 4.1 codes below code 31.
+
 ## Schematic and extracted pair were different devices
 The schematic pair had selft=0, and Magic's extraction drops instance parameters, so sign-off simulated a pair
 that heats itself while the hand-run benches did not. In ngspice 45 the selft=0 pair also took on the
