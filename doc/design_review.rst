@@ -229,8 +229,8 @@ this repository at typical unless a corner is named. A run not made yet says so,
        was referred to a source at 85 C or -20 C (slow_hot read 3.21 dB, about 3.7 dB against 290 K).
      - major
      - F = 1 + (F_T - 1) T / 290 in ``measure.noise_figure_db`` and in the model.
-     - Tests of a known factor at 358 K and 253 K. ``signoff sim ... rf`` on the merged design, extracted qcell:
-       2.41, 3.46, 2.65 and 1.72 dB at typ, slow_hot, slow_cold and fast_cold. The model agrees within 0.01 dB.
+     - Tests of a known factor at 358 K and 253 K. CI's ``signoff run`` of 77203ad, extracted qcell: 2.41, 3.46,
+       2.64 and 1.73 dB at typ, slow_hot, slow_cold and fast_cold. The model agrees within 0.01 dB.
    * - R27
      - a, b, rfin and rfout carried no wire load, the bias lines were counted twice, and the slow corners already
        took trim 0. With 5 fF more across a-b the best code gave 33.5 to 34 dB, with 10 fF 27 to 28 dB.
@@ -244,21 +244,24 @@ this repository at typical unless a corner is named. A run not made yet says so,
        fast_cold.
      - major
      - The reference takes its base current through a resistor whose drop tracks the feed's, at 140 uA.
-     - LNA block deck: Q1 at 27.9, 28.6, 28.4 and 24.2 times its reference (3.92, 4.19, 2.96 and 3.24 mA), within
-       8.4 % of the middle.
+     - LNA block deck with the present bias block: Q1 at 28.7, 28.6, 28.9 and 28.0 times its reference (4.03,
+       4.18, 3.03 and 3.73 mA at typ, slow_hot, slow_cold and fast_cold), within 1.6 % of the middle.
    * - R29
      - mu from the ports read 1.017 even at code 25, where the trap oscillates. It cannot see the trap's loop.
      - major
      - The configuration's own row ``trap_margin``: the least net conductance across a-b at c_cal + 2 from 5 to
        9 GHz.
-     - ``signoff sim ... rf``, merged design: 0.505, 0.421, 0.452 and 0.492 mS.
+     - CI's ``signoff run`` of 77203ad: 0.506, 0.419, 0.447 and 0.498 mS at typ, slow_hot, slow_cold and
+       fast_cold.
    * - R30
      - The comparator clocked at 100 MHz after lock (harmonics 58 and 73 are 5.8 and 7.3 GHz), and vdd_lv drew
        1.49 mA after lock.
      - major
      - A kit clock gate (sg13g2_lgcp_1) with its enable from the logic, and the detector's third stage and
        followers off after lock. The second stage stays on, so that the notch does not move.
-     - top at typ: no clk_cmp edge and no code change after lock, vdd_lv 0.821 mA after lock, 37.3 dB, 12.0 mW.
+     - top in CI's ``signoff run`` of 77203ad: no clk_cmp edge and no code change after lock at any corner;
+       vdd_lv 0.817, 0.797, 0.605 and 0.813 mA after lock at typ, slow_hot, slow_cold and fast_cold; 46.9 dB
+       and 12.0 mW at typ.
    * - R31
      - A DAC reference 16 % low left no growing code at slow_cold, and the DAC lost 19 % of its ratio there.
      - major
@@ -288,7 +291,7 @@ this repository at typical unless a corner is named. A run not made yet says so,
        source.
      - minor
      - They count into ``flow.violations``. The delay is 0.40 ns from the comparator's fastest decision.
-     - ``signoff sim ... flow``: 0 violations, setup 4.672 ns, hold 0.130 ns.
+     - The flow bench in CI's ``signoff run`` of 77203ad: 0 violations, setup 4.672 ns, hold 0.130 ns.
    * - R35
      - The whole tail passed one Via2 cut and a 0.3 um Metal3 trunk.
      - major
@@ -314,5 +317,5 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - major
      - The tank is fitted as its coil, C and G per trim, the pair as G and C per code, with shunts at a and b.
        The matrices stay as the reference figure ``model.ir_network_db``.
-     - ``signoff sim ... model``, merged design: error 0.27, 0.46, 1.69 and 0.26 dB at typ, slow_hot, slow_cold
-       (59 dB notch) and fast_cold.
+     - The model bench in CI's ``signoff run`` of 77203ad: error 0.27, 0.47, 2.10 and 0.28 dB at typ,
+       slow_hot, slow_cold (61 dB notch) and fast_cold.

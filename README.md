@@ -31,64 +31,72 @@ listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Figures from CI's `signoff run signoff/ratnotch.toml` on a clean clone of the commit before the one that
-carries this table; that commit changes only documents, a comment and the pending list (typ: tt, vdd 1.5 V,
-vdd_lv 1.2 V, 27 C; slow_hot and slow_cold: ss with wcs passives, vdd 1.35 V, vdd_lv 1.08 V, 85 C and -20 C;
-fast_cold: ff with bcs passives, vdd 1.65 V, vdd_lv 1.32 V, -20 C). qcell is simulated from its extracted
-layout and every other block from its schematic. The datasheet has the rest.
+Figures from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 77203ad (typ: tt, vdd 1.5 V, vdd_lv
+1.2 V, 27 C; slow_hot and slow_cold: ss with wcs passives, vdd 1.35 V, vdd_lv 1.08 V, 85 C and -20 C;
+fast_cold: ff with bcs passives, vdd 1.65 V, vdd_lv 1.32 V, -20 C). Every row of that run's spec check was
+met; its fault check stopped on a planted fault's patch that no longer applied to the new bias block, and the
+commits after it change only that patch's context, documents and the pending list. qcell is simulated from
+its extracted layout and every other block from its schematic. The datasheet has the rest.
 
 | Row | Specification | Typical | Worst corner | Source |
 |---|---|---|---|---|
-| Gain S21 at 5.8 GHz | at least 10 dB | 18.0 dB | 13.2 dB (slow_hot) | extracted qcell |
-| S11 at 5.8 GHz | at most -10 dB | -37.0 dB | -12.4 dB (slow_hot) | extracted qcell |
-| Image rejection S21(5.8) - S21(7.3), trimmed and calibrated | at least 30 dB | 42.5 dB | 34.1 dB (fast_cold) | extracted qcell |
-| Image rejection, 8 mismatch samples at typical | at least 30 dB | 37.3 to 47.3 dB | 37.3 dB (sample 5) | extracted qcell |
-| Noise figure at 5.8 GHz (.noise, locked code) | at most 5.0 dB | 2.31 dB | 3.21 dB (slow_hot) | extracted qcell |
+| Gain S21 at 5.8 GHz | at least 10 dB | 17.2 dB | 14.4 dB (slow_hot) | extracted qcell |
+| S11 at 5.8 GHz | at most -10 dB | -22.9 dB | -14.8 dB (fast_cold) | extracted qcell |
+| Image rejection S21(5.8) - S21(7.3), trimmed and calibrated | at least 30 dB | 39.8 dB | 39.8 dB (typ) | extracted qcell |
+| Image rejection, 8 mismatch samples at typical | at least 30 dB | 38.1 to 50.7 dB | 38.1 dB (sample 4) | extracted qcell |
+| Noise figure at 5.8 GHz (.noise, locked code, 290 K source) | at most 5.0 dB | 2.41 dB | 3.46 dB (slow_hot) | extracted qcell |
 | Least mu, 0.1 to 20 GHz, at c_cal, c_cal + 1, c_cal + 2 | at least 1 | 1.017 | 1.012 (fast_cold) | extracted qcell |
 | Lock after supply-valid | at most 600 ns | 485.2 ns | 485.3 ns (slow corners) | extracted qcell |
-| Ring-down by 40 dB after the verify kick | at most 100 ns | 3.12 ns | 3.31 ns (slow_cold) | extracted qcell |
-| Transient image rejection, -50 dBm tones, self-calibrated | at least 30 dB | 37.3 dB | 37.3 dB (typ) | extracted qcell |
-| Power of both rails after lock | at most 20 mW | 12.6 mW | | extracted qcell |
-| Bias start-up, 10 ns and 10 us ramps | at most 80 ns | 15.0 ns | 23.9 ns (slow_cold) | schematic |
-| Model rejection against the transistors | at most 3 dB | 0.003 dB | | model, extracted qcell |
-| Failures of the logic's testbench | 0 | 0 of 43 cases | | Icarus |
+| Ring-down by 40 dB after the verify kick | at most 100 ns | 3.02 ns | 3.29 ns (slow_hot) | extracted qcell |
+| Transient image rejection, -50 dBm tones, self-calibrated | at least 30 dB | 46.9 dB | 42.2 dB (slow_hot) | extracted qcell |
+| Power of both rails after lock | at most 20 mW | 12.0 mW | 13.7 mW (fast_cold, no limit) | extracted qcell |
+| Bias start-up, 10 ns and 10 us ramps | at most 80 ns | 26.0 ns | 38.6 ns (slow_cold) | schematic |
+| Model rejection against the transistors | at most 3 dB | 0.27 dB | 2.10 dB (slow_cold, no limit) | model, extracted qcell |
+| Failures of the logic's testbench | 0 | 0 of 44 cases | | Icarus |
 | Unknown outputs after reset | 0 | 0 | | Icarus |
 | Routing and antenna violations after the stock flow | 0 | 0 | | OpenROAD |
-| Worst setup and hold slack, slow and fast, 5 % derate | at least 0 | 5.192 and 0.137 ns | | OpenROAD |
-| IIP3 at 5.8 GHz (stretch) | at least -10 dBm | -14.45 dBm, unmet | | extracted qcell |
+| Worst setup and hold slack, slow and fast, 5 % derate | at least 0 | 4.672 and 0.130 ns | | OpenROAD |
+| IIP3 at 5.8 GHz (stretch) | at least -10 dBm | -12.93 dBm, unmet | | extracted qcell |
 
 The project's own rows, in the same run: the comparator's offset over 8 mismatch samples at every corner is
 8 to 28 mV (5 to 40 mV); the c_osc that the search finds is 0 or 1 code above the small-signal threshold code
-at every corner and in every mismatch sample at typical (within one code); the model's rejection with the
-threshold moved by one code either way is at least 34.1 dB (fast_cold; at least 30 dB); the model finds 7, 10,
-10 and 4 codes with 30 dB at typ, slow_hot, slow_cold and fast_cold (at least 4); and `signoff/qcell.toml`
-holds the DAC step from 15 to 16 against the mean step (0.8 to 1.2).
+at every corner and in every mismatch sample at typical (within one code); the trap's net conductance across
+a-b at c_cal + 2 stays positive from 5 to 9 GHz with a margin of at least 0.419 mS (slow_hot); the model's
+rejection with the threshold moved by one code either way is at least 40.1 dB (typ; at least 30 dB); the
+model finds 7, 11, 11 and 5 codes with 30 dB at typ, slow_hot, slow_cold and fast_cold (at least 4); a search
+restarted by rst_n locks at the undisturbed code in every case of the reset test; and `signoff/qcell.toml`
+holds the DAC step from 15 to 16 against the mean step (0.997 to 0.998; 0.8 to 1.2).
 
-| Corner | Trim | Locked code | c_osc, threshold code | Notch offset | Transient rejection |
-|---|---|---|---|---|---|
-| typ | 3 | 3 | 19, 19 | -20 MHz | 37.3 dB |
-| slow_hot | 0 | 4 | 23, 22 | +10 MHz | 52.2 dB |
-| slow_cold | 0 | 5 | 25, 24 | +20 MHz | 73.8 dB |
-| fast_cold | 6 | 2 | 15, 15 | +30 MHz | 39.2 dB |
+| Corner | Trim | Locked code | c_osc, threshold code | Notch offset | Rejection, S-parameters and transient | Noise figure | Trap margin at c_cal + 2 | Q1 current | vdd_lv after lock |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 3 | 3 | 19, 19 | +30 MHz | 39.8 and 46.9 dB | 2.41 dB | 0.506 mS | 4.03 mA | 0.817 mA |
+| slow_hot | 1 | 5 | 24, 23 | -10 MHz | 47.8 and 42.2 dB | 3.46 dB | 0.419 mS | 4.18 mA | 0.797 mA |
+| slow_cold | 1 | 4 | 22, 22 | 0 MHz | 60.7 and 45.4 dB | 2.64 dB | 0.447 mS | 3.03 mA | 0.605 mA |
+| fast_cold | 6 | 2 | 16, 16 | +20 MHz | 40.5 and 46.5 dB | 1.73 dB | 0.498 mS | 3.73 mA | 0.813 mA |
 
-The noise figure comes from .noise with the code held, so it leaves out the noise that the clocked comparator
-and logic would add if they ran; after lock they are idle.
+Q1's current comes from the LNA block deck (`python3 scripts/run_block.py benches/blocks/lna.sp --corner C`,
+schematic, with the bias block as its source), where it runs 28.0 to 28.9 times its PTAT reference; every other column is from the CI run. The
+noise figure comes from .noise with the code held and is referred to a 290 K source (F = 1 + (F_T - 1) T /
+290 at the corner's temperature T). It leaves out the noise that the clocked comparator and logic would add if
+they ran; after lock the comparator's clock is gated off (no clk_cmp edge and no code change after lock at
+any corner in the top bench), and vdd_lv carries only the DAC, the detector's first two stages and the logic.
 
-Records outside CI, in `doc/runs/` (schematic qcell unless named): the code sweep at each corner (`make
-codesweep`: 6, 9, 10 and 4 codes with 30 dB at typ, slow_hot, slow_cold and fast_cold, 30 dB bands of 165,
-205, 195 and 130 MHz at the locked code), the rf bench over 8 mismatch samples at slow_cold (`make mismatch`,
-extracted qcell: 38.3 to 52.8 dB, c_osc 0 to 2 codes above the threshold, thresholds 21 to 28), the kick's
-ring-down with rfout at 50 ohm, shorted and open (`make loadkick`: 3.08 to 3.57 ns), the crossings (`make
-crossings`), calibration with a steady tone (`make tonecal`), the model's records (`make model-records`), and
-the earlier transient rejection at -44 dBm (`make reject44`) and comparator offsets (`make offset`). They were
-made before the calibration transients moved to reltol 1e-3 and supply-valid to 20 ns, and were not run again.
+Records outside CI, in `doc/runs/` (schematic qcell unless named):
+- the DAC's headroom (`make headroom`, extracted qcell, 60 mismatch samples of the qcell deck with the bias
+  block at each corner): the sigma of the DAC step is 4.6 to 5.3 %, and with the reference 3 sigma low the
+  threshold reaches code 26.9 at worst (slow_hot), 4.1 codes below code 31;
+- the rf bench over 8 mismatch samples at slow_hot and fast_cold (`make mismatch`, extracted qcell):
+  MISMATCH_FIGURES;
+- the centring margin (`make centring`): 32.9 to 36.6 dB with 5 fF added across a-b or taken off CN, at every
+  corner, made before the DAC's reference and the bias core changed;
+- the kick's ring-down with rfout at 50 ohm, shorted and open (`make loadkick`: 3.08 to 3.57 ns), the
+  crossings (`make crossings`), calibration with a steady tone (`make tonecal`), the code sweeps (`make
+  codesweep`), the model's records (`make model-records`), the rf bench over mismatch at slow_cold and typical
+  (`make mismatch`), and the earlier transient rejection at -44 dBm (`make reject44`) and comparator offsets
+  (`make offset`). These were made on earlier designs (before the re-centred tank, the DAC's new reference
+  and the bias core) and were not run again.
 
-Time: CI (`.ci/run` on a clean clone with an empty HOME, nothing else running) took 30 min 30 s of wall time
-(197 minutes of user CPU on 8 cores) two commits before this table, and 33 min 56 s (221 minutes of user CPU)
-on the commit just before it, whose benches are a little shorter still, on the same machine running slower. Both are past the 30 minute
-aim, which is listed in `signoff/pending`. The last of these runs spent 39 s on the build, 1915 s in the
-signoff spec check and 80 s on the faults. The spec check's critical path is two rf calibrations, then the top
-bench at fast_cold (its trim rule's calibration and its whole run).
+Time: CI_TIME_TEXT
 
 ## Using it
 
@@ -105,7 +113,8 @@ Other targets: `make rf`, `make bias`, `make iip3`, `make layout` (the drawn cor
 comparator's offset with mismatch at every corner), `make tonecal` (calibration with a steady tone on rfin,
 `GHZ=5.8` or `7.3`), `make crossings` (every block's shortest bench at the crossings of the supply,
 temperature and process ranges), `make loadkick` (the kick's ring-down with rfout at 50 ohm, shorted and
-open), `make model` (the model and the transistors at its trim and code, at one corner), `make model-records` (the
+open), `make model` (the model and the transistors at its trim and code, at one corner), `make headroom` (the DAC's
+headroom with its reference 3 sigma low, at every corner), `make model-records` (the
 model's records at every corner: the trap by trim and code, the search's residual over the code range, the
 rejection band), `make rtlbench` (the logic's testbench and reset test), `make flow` (cal_sar through the stock
 OpenROAD flow), `make plots` (the datasheet's curves), `make signoff`. Each takes `CORNER=slow_cold` and the like; `JOBS=N` sets how many ngspice runs the

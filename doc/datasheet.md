@@ -8,8 +8,8 @@ rfout into 50 ohm.
 
 The trap's coil has a Q of 10, which alone would give a shallow notch. A cross-coupled npn13G2 pair across the
 trap supplies a negative conductance of about Itail/(4 VT), and a 5-bit current-steering DAC with a pedestal of
-6 always-on units of 9.5 uA sets its tail current. The notch is deepest where the pair's conductance just
-cancels the trap's loss (codes 1 to 5 over the corners), and the trap oscillates about 15 codes higher. A 3-bit binary cap_cmim bank centres
+6 always-on units of about 9 uA at typical sets its tail current. The notch is deepest where the pair's conductance just
+cancels the trap's loss (codes 1 to 4 over the corners), and the trap oscillates about 15 codes higher. A 3-bit binary cap_cmim bank centres
 the trap on 7.3 GHz once per part (trim[2:0]).
 
 At start-up the calibration logic (cal_sar) looks for the lowest code at which the trap oscillates. For each
@@ -55,47 +55,75 @@ passives, 1.65 V and 1.32 V, -20 C).
 
 ## Performance
 
-Every figure comes from the same CI run of `signoff run signoff/ratnotch.toml` on a clean clone (qcell from its
-extracted layout, every other block from its schematic), unless its source says otherwise.
+Every figure comes from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 77203ad (qcell from its
+extracted layout, every other block from its schematic), unless its source says otherwise. Every row of that
+run's spec check was met.
 
 | Row | Specification | Typical | Worst corner | Source |
 |---|---|---|---|---|
-| Gain S21 at 5.8 GHz | at least 10 dB | 18.0 dB | 13.2 dB (slow_hot) | rf, extracted qcell |
-| S11 at 5.8 GHz | at most -10 dB | -37.0 dB | -12.4 dB (slow_hot) | rf, extracted qcell |
-| Image rejection S21(5.8 GHz) - S21(7.3 GHz), trimmed and calibrated | at least 30 dB | 42.5 dB | 34.1 dB (fast_cold) | rf, extracted qcell |
-| Image rejection, 8 mismatch samples | at least 30 dB | 37.3 to 47.3 dB | 37.3 dB (typ sample 5) | rf, extracted qcell |
-| Noise figure at 5.8 GHz | at most 5.0 dB | 2.31 dB | 3.21 dB (slow_hot) | rf .noise, extracted qcell |
+| Gain S21 at 5.8 GHz | at least 10 dB | 17.2 dB | 14.4 dB (slow_hot) | rf, extracted qcell |
+| S11 at 5.8 GHz | at most -10 dB | -22.9 dB | -14.8 dB (fast_cold) | rf, extracted qcell |
+| Image rejection S21(5.8 GHz) - S21(7.3 GHz), trimmed and calibrated | at least 30 dB | 39.8 dB | 39.8 dB (typ) | rf, extracted qcell |
+| Image rejection, 8 mismatch samples | at least 30 dB | 38.1 to 50.7 dB | 38.1 dB (typ sample 4) | rf, extracted qcell |
+| Noise figure at 5.8 GHz, 290 K source | at most 5.0 dB | 2.41 dB | 3.46 dB (slow_hot) | rf .noise, extracted qcell |
 | Least Edwards-Sinsky mu, 0.1 to 20 GHz | at least 1 | 1.017 | 1.012 (fast_cold) | rf, extracted qcell |
 | Lock after supply-valid | at most 600 ns | 485.2 ns | 485.3 ns (slow corners) | top, extracted qcell |
-| Ring-down by 40 dB after a kick at c_cal | at most 100 ns | 3.12 ns | 3.31 ns (slow_cold) | top, extracted qcell |
-| Transient rejection, -50 dBm tones, self-calibrated | at least 30 dB | 37.3 dB | 37.3 dB (typ) | top, extracted qcell |
-| Power of both rails after lock | at most 20 mW at typical | 12.6 mW | 18.8 mW (fast_cold, no limit) | top, extracted qcell |
-| Bias start-up, 10 ns and 10 us supply ramps | at most 80 ns | 15.0 ns | 23.9 ns (slow_cold) | bias deck, schematic |
-| Model rejection against the transistors | at most 3 dB at typical | 0.003 dB | 0.005 dB (slow_cold) | model bench |
-| Logic testbench failures | 0 | 0 of 43 cases | | rtl bench, Icarus |
+| Ring-down by 40 dB after a kick at c_cal | at most 100 ns | 3.02 ns | 3.29 ns (slow_hot) | top, extracted qcell |
+| Transient rejection, -50 dBm tones, self-calibrated | at least 30 dB | 46.9 dB | 42.2 dB (slow_hot) | top, extracted qcell |
+| Power of both rails after lock | at most 20 mW at typical | 12.0 mW | 13.7 mW (fast_cold, no limit) | top, extracted qcell |
+| Bias start-up, 10 ns and 10 us supply ramps | at most 80 ns | 26.0 ns | 38.6 ns (slow_cold) | bias deck, schematic |
+| Model rejection against the transistors | at most 3 dB at typical | 0.27 dB | 2.10 dB (slow_cold, no limit) | model bench |
+| Logic testbench failures | 0 | 0 of 44 cases | | rtl bench, Icarus |
 | Unknown outputs after reset | 0 | 0 | | rtl bench, Icarus |
 | Routing and antenna violations | 0 | 0 | | flow bench, OpenROAD |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 | 5.192 ns | | flow bench, OpenROAD |
-| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.137 ns | | flow bench, OpenROAD |
-| IIP3 at 5.8 GHz (stretch) | at least -10 dBm | -14.45 dBm, unmet | | iip3, extracted qcell |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 | 4.672 ns | | flow bench, OpenROAD |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.130 ns | | flow bench, OpenROAD |
+| IIP3 at 5.8 GHz (stretch) | at least -10 dBm | -12.93 dBm, unmet | | iip3, extracted qcell |
 | Comparator offset towards "decays", 8 samples at every corner (own row) | 5 to 40 mV | | 8 to 28 mV | comparator deck, schematic |
-| c_osc against the small-signal threshold code (own rows) | within one code | 0 | 1 (slow_hot, slow_cold, typ samples) | rf, extracted qcell |
-| Model rejection with the threshold moved one code (own row) | at least 30 dB | 42.5 dB | 34.1 dB (fast_cold) | model bench |
-| Codes with at least 30 dB at the model's trim (own row) | at least 4 | 7 | 4 (fast_cold) | model bench |
-| DAC step 15 to 16 against the mean step (own row, qcell) | 0.8 to 1.2 | 0.996 | 1.009 (slow_cold) | qcell deck, extracted |
+| c_osc against the small-signal threshold code (own rows) | within one code | 0 | 1 (slow_hot, typ samples) | rf, extracted qcell |
+| Trap's net conductance across a-b at c_cal + 2, 5 to 9 GHz (own row) | at least 0 | 0.506 mS | 0.419 mS (slow_hot) | rf, extracted qcell |
+| Model rejection with the threshold moved one code (own row) | at least 30 dB | 40.1 dB | 40.1 dB (typ) | model bench |
+| Codes with at least 30 dB at the model's trim (own row) | at least 4 | 7 | 5 (fast_cold) | model bench |
+| Searches after a reset that lock elsewhere (own row) | 0 | 0 | | rtl bench, Icarus |
+| DAC step 15 to 16 against the mean step (own row, qcell) | 0.8 to 1.2 | 0.997 | 0.997 (fast_cold) | qcell deck, extracted |
 
-The trims chosen by the tester's rule are 3 at typ, 0 at both slow corners and 6 at fast_cold, with locked
-codes 3, 4, 5 and 2 and the notch 20 MHz below to 30 MHz above 7.3 GHz. The transient rejection at the other
-corners is 52.2 dB (slow_hot), 73.8 dB (slow_cold) and 39.2 dB (fast_cold). It reads below the S-parameter figure in
-part from the transient itself: at typ it read 37.3 dB at reltol 1e-4 and 39.0 dB at 5e-5 against 42.5 dB from
-S-parameters (doc/failures.md). The noise figure comes from
-.noise with the code held; ngspice has no periodic noise analysis, so the noise of the clocked comparator and
-logic is left out, and they are idle after lock.
+| Corner | Trim | Locked code | Notch offset | Transient rejection | Noise figure | Q1 current | vdd_lv after lock | Power after lock |
+|---|---|---|---|---|---|---|---|---|
+| typ | 3 | 3 | +30 MHz | 46.9 dB | 2.41 dB | 4.03 mA | 0.817 mA | 12.0 mW |
+| slow_hot | 1 | 5 | -10 MHz | 42.2 dB | 3.46 dB | 4.18 mA | 0.797 mA | 10.2 mW |
+| slow_cold | 1 | 4 | 0 MHz | 45.4 dB | 2.64 dB | 3.03 mA | 0.605 mA | 7.9 mW |
+| fast_cold | 6 | 2 | +20 MHz | 46.5 dB | 1.73 dB | 3.73 mA | 0.813 mA | 13.7 mW |
+
+The trims are chosen by the tester's rule (below). The notch offset is the deepest point of S21 against
+7.3 GHz at the locked code. The transient rejection (top, two -50 dBm tones after a cold-start calibration)
+and the S-parameter rejection (rf, 39.8, 47.8, 60.7 and 40.5 dB) differ by 6 to 15 dB; the difference was not
+examined further, and both are above 30 dB at every corner. The noise figure comes from .noise with the code held and is referred to a 290 K
+source: F = 1 + (F_T - 1) T / 290, where F_T is the factor against a source at the corner's temperature T.
+ngspice has no periodic noise analysis, so the noise of the clocked comparator and logic is left out. After
+lock the comparator's clock is gated off by a kit clock gate (sg13g2_lgcp_1) and the detector's last stage
+and followers are powered down; the top bench sees no clk_cmp edge and no code change after lock at any
+corner, and vdd_lv then carries 0.61 to 0.82 mA (the DAC, the detector's first two stages, which keep the
+notch where the search left it, and the standard-cell drivers).
+
+Q1's current comes from the LNA block deck with the bias block as its source (`python3
+scripts/run_block.py benches/blocks/lna.sp --corner C`, schematic): it runs 28.0 to 28.9 times its PTAT
+reference at the four corners, since the reference takes its own base current through a resistor whose drop
+follows the feed's at any beta.
+
+The DAC's reference is set by the PTAT core, whose two npn13G2 each carry the kit's 10 % area sigma. Q1 runs
+eight times Q2's current, so that delta-Vbe is VT ln 64 and the area error weighs half as much as with equal
+currents. Over 60 mismatch samples of the qcell deck with the bias block (`make headroom`, extracted qcell,
+doc/runs/headroom.txt) the sigma of the DAC step is 4.6 % (slow_hot) to 5.3 % (slow_cold). The threshold code
+with the reference 3 sigma low is (T + p) / (1 - 3 sigma) - p, where T is the model's threshold code and p
+the pedestal in steps: 22.6, 26.9, 26.7 and 18.9 at typ, slow_hot, slow_cold and fast_cold, so at least 4.1
+codes stay below code 31.
 
 At the crossings of the ranges (slow and cold, fast and hot at low supplies, each device corner against the
-other passive corner) the rf bench meets every row (34.1 to 47.4 dB of rejection, `make crossings`,
-schematic), and the kick decays in 3.08 to 3.57 ns with rfout at 50 ohm, shorted and open at every corner
-(`make loadkick`).
+other passive corner) the rf bench met every row on an earlier design (34.1 to 47.4 dB of rejection, `make
+crossings`, schematic), and the kick decays in 3.08 to 3.57 ns with rfout at 50 ohm, shorted and open at every
+corner (`make loadkick`, earlier design). With 5 fF added across the trap, or taken off CN, the trimmed and
+calibrated rejection stays 32.9 to 36.6 dB at every corner (`make centring`, schematic, before the DAC's new
+reference).
 
 ## Calibration
 
@@ -127,43 +155,56 @@ codes above the small-signal threshold at slow_cold.
 
 The Python model (model/) rebuilds the whole small-signal path from block decks run at the same corner, with
 the extracted qcell under sign-off. The LNA and the buffer enter as two-ports with their noise parameters
-(Fmin, Rn and the optimum source admittance, fitted from .noise at six source impedances), the tank as L, C
-and G at each trim, the pair as its conductance and capacitance at each of the 32 codes, and the detector and
-kick as the loads they put on a and b. The model runs the logic's search and back-off on the trap's net
-conductance, applies the tester's trim rule, and predicts the rejection, the noise figure and the rejection
-left when the threshold moves by one code of mismatch either way. The model bench then simulates the
-transistors at the model's trim and code.
+(Fmin, Rn and the optimum source admittance, fitted from .noise at six source impedances), and the detector
+and kick as the loads they put on a and b. The trap enters as elements fitted to its block decks
+(model/trap.py):
 
-Figures of the model bench in CI's `signoff run` (extracted qcell); the transistor columns are the whole
-core simulated at the model's trim and code.
+- the tank at each trim, between a and b: Y = 1 / (R + j w L) + j w C + G0 + G2 (f / 7.3 GHz)^2, where R is the
+  coil's series loss and G0 and G2 the rest of its loss, with a shunt to ground at either end;
+- the pair at each of the 32 codes: a conductance G and a capacitance C between a and b at 7.3 GHz, with a
+  shunt to ground at either end.
 
-| Corner | Trim | c_cal | Deepest code | Threshold code | Rejection, model / transistors | Noise figure, model / transistors | Rejection at c_cal - 1 / + 1 | Worst with the threshold moved one code | Codes with 30 dB |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 3 | 3 | 3 | 18.12 | 42.54 / 42.54 dB | 2.306 / 2.306 dB | 39.42 / 38.37 dB | 42.54 dB | 7 |
-| slow_hot | 0 | 4 | 4 | 21.80 | 48.06 / 48.06 dB | 3.209 / 3.210 dB | 41.06 / 44.71 dB | 48.06 dB | 10 |
-| slow_cold | 0 | 5 | 5 | 23.76 | 43.86 / 43.87 dB | 2.948 / 2.949 dB | 40.90 / 41.32 dB | 40.90 dB | 10 |
-| fast_cold | 6 | 2 | 1 | 14.18 | 34.12 / 34.12 dB | 1.776 / 1.776 dB | 36.45 / 30.25 dB | 34.12 dB | 4 |
+The model runs the logic's search and back-off on the trap's net conductance, applies the tester's trim rule,
+and predicts the rejection, the noise figure and the rejection left when the threshold moves by one code of
+mismatch either way. The model bench then simulates the transistors at the model's trim and code, and prints
+beside them the rejection of the same network with each block's measured admittance matrix stamped in whole
+(the reference figure ir_network_db), which shows what the element fit leaves out.
+
+Figures of the model bench in CI's `signoff run` of 77203ad (extracted qcell); the transistor columns are the
+whole core simulated at the model's trim and code.
+
+| Corner | Trim | c_cal | Deepest code | Threshold code | Rejection, model / transistors (error) | Measured-matrix reference | Noise figure, model / transistors | Rejection at c_cal - 1 / + 1 | Worst with the threshold moved one code | Codes with 30 dB |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 3 | 3 | 3 | 18.39 | 40.11 / 39.84 dB (0.27 dB) | 39.83 dB | 2.403 / 2.406 dB | 38.46 / 37.80 dB | 40.11 dB | 7 |
+| slow_hot | 1 | 4 | 4 | 22.29 | 47.71 / 48.19 dB (0.47 dB) | 48.19 dB | 3.462 / 3.462 dB | 41.30 / 47.56 dB | 47.56 dB | 11 |
+| slow_cold | 1 | 4 | 4 | 21.43 | 58.59 / 60.69 dB (2.10 dB) | 60.69 dB | 2.642 / 2.643 dB | 44.31 / 45.97 dB | 58.59 dB | 11 |
+| fast_cold | 6 | 2 | 1 | 15.12 | 40.74 / 40.45 dB (0.28 dB) | 40.45 dB | 1.717 / 1.726 dB | 43.33 / 34.41 dB | 40.74 dB | 5 |
 
 The rejection error, the gated figure of the specification's model agreement row (at most 3 dB at typical), is
-0.003 dB at typical and at most 0.005 dB at the other corners. With the schematic qcell by hand (`make model`)
-the error is 0.7 to 1.5 dB, because ngspice 45 lets a selft=0 HBT take the self-heating of the device
-evaluated before it, which warms the schematic pair by about 8 K in the whole core but not in the model's
-block decks. The threshold code is the continuous code where the trap's net conductance crosses zero. The
-search itself is not simulated here: the model takes c_osc as the first code above the threshold, while the
-transistors' search lands 0 to 2 codes higher (the rf rows below). The model's records at every corner, with
-the trap by trim and code and the rejection band, are in `doc/runs/model_*.txt` (`make model-records`,
-schematic).
+0.27 dB at typical and 0.28 to 2.10 dB at the other corners. The largest error, at slow_cold, comes where the
+notch is deepest (near 60 dB), so a small error in the trap's residual loss moves the figure by dB. The
+measured-matrix reference agrees with the transistors to 0.01 dB, so the error is the element fit's. The pair
+runs at the kit's default self-heating in the schematic and the extracted netlist alike (design review R37).
+The threshold code is the continuous code where the trap's net conductance crosses zero. The search itself is
+not simulated here: the model takes c_osc as the first code above the threshold, while the transistors' search
+lands 0 or 1 code higher (the rf rows above). The model's records in `doc/runs/model_*.txt` (`make
+model-records`, schematic) were made on an earlier design.
 
 ![rejection against code and trim](plots/rejection_typ.png)
 
 ## The logic
 
 cal_sar.sv is checked by a self-checking testbench in Icarus around a behavioural model of the trap, detector
-and comparator (rtl/tb/). Its 43 cases cover a threshold at every code from 0 to 31, the comparator stuck
-high and stuck low, bursts over one and two quench readings and over a trial's decision, a busy wait, no
-growing code, a verify kick that grows (at codes 0, 2 and 6), and the lock time with one repeat. A reset
-test checks that no output bit is unknown from the assertion of rst_n to ten cycles after its release, with
-`grows` driven, unknown and floating.
+and comparator (rtl/tb/). Its 44 cases check the design's pedestal and back-off ratio against the bench's own
+constants (6 and 92/256), and cover a threshold at every code from 0 to 31, the comparator stuck high and
+stuck low, bursts over one and two quench readings and over a trial's decision, a busy wait, no growing code,
+a verify kick that grows (at codes 0, 2 and 6), and the lock time with one repeat. The behavioural trap lags
+the code by the extracted DAC's step, cal_done is checked on cal_err and the track switch after lock. Five
+slips planted in copies of the design (tests/faults/: back-off ratio 97/256, pedestal 4, the trial code at
+the release edge, cal_done low on cal_err, track left open after lock) are each caught by the bench
+(tests/test_rtl.py). The reset test checks every register and output for unknown bits from the assertion of
+rst_n through lock, with `grows` driven, unknown and floating, and a search restarted by rst_n in mid-search
+must lock at the code of an undisturbed one.
 
 The stock OpenROAD flow places and routes cal_sar on the kit's standard cells (flow/), with the slow
 (1.08 V) and fast (1.32 V) Liberty for repair, a 100 MHz clock, 25 % of the period for each port, and a 5 %
@@ -171,11 +212,11 @@ derate on cells and nets when each corner is timed alone with its own RC rules.
 
 | Figure | Slow corner (1.08 V) | Fast corner (1.32 V) | Specification |
 |---|---|---|---|
-| Worst setup slack | 5.192 ns | 6.519 ns | at least 0 |
-| Worst hold slack | 0.2493 ns | 0.1372 ns | at least 0 |
-| Routing and antenna violations | 0 (both) | | 0 |
+| Worst setup slack | 4.672 ns | 6.325 ns | at least 0 |
+| Worst hold slack | 0.3879 ns | 0.1303 ns | at least 0 |
+| Routing, antenna, slew, capacitance and fanout violations, unannotated drivers | 0 (both) | | 0 |
 
-The block has 354 cells on a 96 by 94.5 um core (9,072 um2). The flow and its timing take about 2 minutes of
+The block has 374 cells on a 96 by 94.5 um core (9,072 um2). The flow and its timing take about 2 minutes of
 one core (the flow bench in CI).
 
 ## Curves
@@ -186,17 +227,19 @@ one core (the flow bench in CI).
 
 ![qcell layout](plots/qcell_layout.png)
 
-The plots are drawn by `make plots` (doc/plots/make_plots.py) from the typical rf and top runs of sign-off and
-from the code sweep record, and the layout picture by doc/plots/layout_png.py.
+The S-parameter, noise and calibration plots are drawn by `make plots` (doc/plots/make_plots.py, given the
+typical rf and top runs of CI's sign-off of 77203ad), the rejection plot from the code sweep record of an
+earlier design, and the layout picture by doc/plots/layout_png.py.
 
 ## What was not run
 
-The rf bench runs mismatch at typical in CI and at slow_cold by `make mismatch`; slow_hot and fast_cold were
-not run with mismatch on this design. Steady tones during calibration were run at one corner and tone at a
-time and from -60 dBm up (README, Ports): -56 dBm left the search unchanged where it was run, -50 dBm moved the
-code by one at slow_hot (7.3 GHz) and ended in cal_err at fast_cold (5.8 GHz); tones during calibration were
-not run with mismatch, nor as two tones at once. The records in doc/runs/ were made before the calibration
-transients moved to reltol 1e-3 and supply-valid to 20 ns, and were not run again since. And
-the CI time in the README was taken with other sweeps sharing the machine. The rejection band beyond the code
-sweep's 6.3 to 8.3 GHz, a second offset notch, and layout of any block but qcell are not part of this
-release. The open items are listed in the project's pending list.
+The rf bench runs mismatch at typical in CI, and at slow_hot and fast_cold by `make mismatch` on this design
+(MISMATCH_NOTE); the slow_cold record is of an earlier design. Steady tones during calibration were run at one
+corner and tone at a time and from -60 dBm up on an earlier design (README, Ports): -56 dBm left the search
+unchanged where it was run, -50 dBm moved the code by one at slow_hot (7.3 GHz) and ended in cal_err at
+fast_cold (5.8 GHz); tones during calibration were not run with mismatch, nor as two tones at once. The code
+sweeps, the crossings, the kick into three loads, the tones, the model's records and the -44 dBm rejection in
+doc/runs/ were made on earlier designs (before the re-centred tank, the DAC's new reference and the bias
+core's new current ratio) and were not run again; the centring record was made before the last two. The
+rejection band beyond the code sweep's 5.9 to 8.3 GHz, a second offset notch, and layout of any block but qcell
+are not part of this release. The open items are listed in the project's pending list.
