@@ -7,7 +7,7 @@
 * 7.4 % (1 sigma) when both sides ran 20 uA. Q1 now runs eight times Q2's current (xm2 eight times xm1), so
 * dVbe = VT ln(8 x 8) and the same area error weighs half as much against it. Repeated HBTs would average the
 * error instead, but they broke the operating point's Newton steps in the whole core, and a 1 um mirror slowed
-* the start-up threefold.
+* the start-up fourfold.
 xq1 nbase nbase vss vss npn13G2 Nx=1 selft=0
 xq2 ncoll nbase nemit vss npn13G2 Nx=8 selft=0
 * dVbe / R: 108 mV over 5.6 kohm at 27 C

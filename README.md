@@ -35,7 +35,8 @@ Figures from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 77203a
 1.2 V, 27 C; slow_hot and slow_cold: ss with wcs passives, vdd 1.35 V, vdd_lv 1.08 V, 85 C and -20 C;
 fast_cold: ff with bcs passives, vdd 1.65 V, vdd_lv 1.32 V, -20 C). Every row of that run's spec check was
 met; its fault check stopped on a planted fault's patch that no longer applied to the new bias block, and the
-commits after it change only that patch's context, documents and the pending list. qcell is simulated from
+commits after it change only that patch's context, a comment in the bias block, the headroom target's
+corner list, documents and the pending list. qcell is simulated from
 its extracted layout and every other block from its schematic. The datasheet has the rest.
 
 | Row | Specification | Typical | Worst corner | Source |
@@ -79,14 +80,15 @@ schematic, with the bias block as its source), where it runs 28.0 to 28.9 times 
 noise figure comes from .noise with the code held and is referred to a 290 K source (F = 1 + (F_T - 1) T /
 290 at the corner's temperature T). It leaves out the noise that the clocked comparator and logic would add if
 they ran; after lock the comparator's clock is gated off (no clk_cmp edge and no code change after lock at
-any corner in the top bench), and vdd_lv carries only the DAC, the detector's first two stages and the logic.
+any corner in the top bench), and vdd_lv carries only the DAC, the detector's first two stages and the standard-cell drivers.
 
 Records outside CI, in `doc/runs/` (schematic qcell unless named):
 - the DAC's headroom (`make headroom`, extracted qcell, 60 mismatch samples of the qcell deck with the bias
   block at each corner): the sigma of the DAC step is 4.6 to 5.3 %, and with the reference 3 sigma low the
   threshold reaches code 26.9 at worst (slow_hot), 4.1 codes below code 31;
 - the rf bench over 8 mismatch samples at slow_hot and fast_cold (`make mismatch`, extracted qcell):
-  MISMATCH_FIGURES;
+  every row met; 39.8 to 53.2 dB and 36.8 to 45.9 dB over the samples, thresholds at codes 20 to 24 and 13
+  to 16, c_osc at most one code above them;
 - the centring margin (`make centring`): 32.9 to 36.6 dB with 5 fF added across a-b or taken off CN, at every
   corner, made before the DAC's reference and the bias core changed;
 - the kick's ring-down with rfout at 50 ohm, shorted and open (`make loadkick`: 3.08 to 3.57 ns), the
@@ -96,7 +98,11 @@ Records outside CI, in `doc/runs/` (schematic qcell unless named):
   (`make offset`). These were made on earlier designs (before the re-centred tank, the DAC's new reference
   and the bias core) and were not run again.
 
-Time: CI_TIME_TEXT
+Time: CI (`.ci/run` on a clean clone with an empty HOME, nothing else running) of 77203ad took 39 min 3 s of
+wall time (268 minutes of user CPU on 8 cores): 73 s on the build and tests, 2129 s in the signoff spec check
+and 138 s on the faults. That is past the 30 minute aim, which is listed in `signoff/pending`. The spec
+check's critical path is two rf calibrations, then the top bench at fast_cold (its trim rule's calibration
+and its whole run).
 
 ## Using it
 

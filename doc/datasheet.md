@@ -234,7 +234,8 @@ earlier design, and the layout picture by doc/plots/layout_png.py.
 ## What was not run
 
 The rf bench runs mismatch at typical in CI, and at slow_hot and fast_cold by `make mismatch` on this design
-(MISMATCH_NOTE); the slow_cold record is of an earlier design. Steady tones during calibration were run at one
+(every row met: 39.8 to 53.2 dB at slow_hot and 36.8 to 45.9 dB at fast_cold over the samples,
+c_osc at most one code above the threshold); the slow_cold record is of an earlier design. Steady tones during calibration were run at one
 corner and tone at a time and from -60 dBm up on an earlier design (README, Ports): -56 dBm left the search
 unchanged where it was run, -50 dBm moved the code by one at slow_hot (7.3 GHz) and ended in cal_err at
 fast_cold (5.8 GHz); tones during calibration were not run with mismatch, nor as two tones at once. The code
