@@ -229,7 +229,7 @@ this repository at typical unless a corner is named. A run not made yet says so,
        was referred to a source at 85 C or -20 C (slow_hot read 3.21 dB, about 3.7 dB against 290 K).
      - major
      - F = 1 + (F_T - 1) T / 290 in ``measure.noise_figure_db`` and in the model.
-     - Tests of a known factor at 358 K and 253 K. CI's ``signoff run`` of 77203ad, extracted qcell: 2.41, 3.46,
+     - Tests of a known factor at 358 K and 253 K. CI's ``signoff run`` of 7dbcbf6, extracted qcell: 2.41, 3.46,
        2.64 and 1.73 dB at typ, slow_hot, slow_cold and fast_cold. The model agrees within 0.01 dB.
    * - R27
      - a, b, rfin and rfout carried no wire load, the bias lines were counted twice, and the slow corners already
@@ -251,7 +251,7 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - major
      - The configuration's own row ``trap_margin``: the least net conductance across a-b at c_cal + 2 from 5 to
        9 GHz.
-     - CI's ``signoff run`` of 77203ad: 0.506, 0.419, 0.447 and 0.498 mS at typ, slow_hot, slow_cold and
+     - CI's ``signoff run`` of 7dbcbf6: 0.506, 0.419, 0.447 and 0.498 mS at typ, slow_hot, slow_cold and
        fast_cold.
    * - R30
      - The comparator clocked at 100 MHz after lock (harmonics 58 and 73 are 5.8 and 7.3 GHz), and vdd_lv drew
@@ -259,7 +259,7 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - major
      - A kit clock gate (sg13g2_lgcp_1) with its enable from the logic, and the detector's third stage and
        followers off after lock. The second stage stays on, so that the notch does not move.
-     - top in CI's ``signoff run`` of 77203ad: no clk_cmp edge and no code change after lock at any corner;
+     - top in CI's ``signoff run`` of 7dbcbf6: no clk_cmp edge and no code change after lock at any corner;
        vdd_lv 0.817, 0.797, 0.605 and 0.813 mA after lock at typ, slow_hot, slow_cold and fast_cold; 46.9 dB
        and 12.0 mW at typ.
    * - R31
@@ -293,7 +293,7 @@ this repository at typical unless a corner is named. A run not made yet says so,
        source.
      - minor
      - They count into ``flow.violations``. The delay is 0.40 ns from the comparator's fastest decision.
-     - The flow bench in CI's ``signoff run`` of 77203ad: 0 violations, setup 4.672 ns, hold 0.130 ns.
+     - The flow bench in CI's ``signoff run`` of 7dbcbf6: 0 violations, setup 4.672 ns, hold 0.130 ns.
    * - R35
      - The whole tail passed one Via2 cut and a 0.3 um Metal3 trunk.
      - major
@@ -319,5 +319,5 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - major
      - The tank is fitted as its coil, C and G per trim, the pair as G and C per code, with shunts at a and b.
        The matrices stay as the reference figure ``model.ir_network_db``.
-     - The model bench in CI's ``signoff run`` of 77203ad: error 0.27, 0.47, 2.10 and 0.28 dB at typ,
+     - The model bench in CI's ``signoff run`` of 7dbcbf6: error 0.27, 0.47, 2.10 and 0.28 dB at typ,
        slow_hot, slow_cold (61 dB notch) and fast_cold.

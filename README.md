@@ -31,12 +31,11 @@ listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Figures from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 77203ad (typ: tt, vdd 1.5 V, vdd_lv
-1.2 V, 27 C; slow_hot and slow_cold: ss with wcs passives, vdd 1.35 V, vdd_lv 1.08 V, 85 C and -20 C;
-fast_cold: ff with bcs passives, vdd 1.65 V, vdd_lv 1.32 V, -20 C). Every row of that run's spec check was
-met; its fault check stopped on a planted fault's patch that no longer applied to the new bias block, and the
-commits after it change only that patch's context, a comment in the bias block, the headroom target's
-corner list, documents and the pending list. qcell is simulated from
+Figures from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 7dbcbf6, which ended in SIGNOFF PASS
+on both configurations (typ: tt, vdd 1.5 V, vdd_lv 1.2 V, 27 C; slow_hot and slow_cold: ss with wcs passives,
+vdd 1.35 V, vdd_lv 1.08 V, 85 C and -20 C; fast_cold: ff with bcs passives, vdd 1.65 V, vdd_lv 1.32 V, -20 C).
+The commit after it changes only documents and the pending list. The run of 77203ad, the same design, gave the
+same figures. qcell is simulated from
 its extracted layout and every other block from its schematic. The datasheet has the rest.
 
 | Row | Specification | Typical | Worst corner | Source |
@@ -98,11 +97,11 @@ Records outside CI, in `doc/runs/` (schematic qcell unless named):
   (`make offset`). These were made on earlier designs (before the re-centred tank, the DAC's new reference
   and the bias core) and were not run again.
 
-Time: CI (`.ci/run` on a clean clone with an empty HOME, nothing else running) of 77203ad took 39 min 3 s of
-wall time (268 minutes of user CPU on 8 cores): 73 s on the build and tests, 2129 s in the signoff spec check
+Time: CI (`.ci/run` on a clean clone with an empty HOME, nothing else running) of 7dbcbf6 took 40 min 45 s of
+wall time (275 minutes of user CPU on 8 cores): 63 s on the build and tests, 2242 s in the signoff spec check
 and 138 s on the faults. That is past the 30 minute aim, which is listed in `signoff/pending`. The spec
 check's critical path is two rf calibrations, then the top bench at fast_cold (its trim rule's calibration
-and its whole run).
+and its whole run, 1262 s together).
 
 ## Using it
 

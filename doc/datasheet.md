@@ -55,9 +55,9 @@ passives, 1.65 V and 1.32 V, -20 C).
 
 ## Performance
 
-Every figure comes from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 77203ad (qcell from its
-extracted layout, every other block from its schematic), unless its source says otherwise. Every row of that
-run's spec check was met.
+Every figure comes from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 7dbcbf6, which ended in
+SIGNOFF PASS (qcell from its extracted layout, every other block from its schematic), unless its source says
+otherwise.
 
 | Row | Specification | Typical | Worst corner | Source |
 |---|---|---|---|---|
@@ -170,7 +170,7 @@ mismatch either way. The model bench then simulates the transistors at the model
 beside them the rejection of the same network with each block's measured admittance matrix stamped in whole
 (the reference figure ir_network_db), which shows what the element fit leaves out.
 
-Figures of the model bench in CI's `signoff run` of 77203ad (extracted qcell); the transistor columns are the
+Figures of the model bench in CI's `signoff run` of 7dbcbf6 (extracted qcell); the transistor columns are the
 whole core simulated at the model's trim and code.
 
 | Corner | Trim | c_cal | Deepest code | Threshold code | Rejection, model / transistors (error) | Measured-matrix reference | Noise figure, model / transistors | Rejection at c_cal - 1 / + 1 | Worst with the threshold moved one code | Codes with 30 dB |
@@ -228,7 +228,7 @@ one core (the flow bench in CI).
 ![qcell layout](plots/qcell_layout.png)
 
 The S-parameter, noise and calibration plots are drawn by `make plots` (doc/plots/make_plots.py, given the
-typical rf and top runs of CI's sign-off of 77203ad), the rejection plot from the code sweep record of an
+typical rf and top runs of CI's sign-off of 77203ad, whose figures 7dbcbf6's run repeats), the rejection plot from the code sweep record of an
 earlier design, and the layout picture by doc/plots/layout_png.py.
 
 ## What was not run
