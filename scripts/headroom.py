@@ -16,6 +16,8 @@ import statistics
 import sys
 from pathlib import Path
 
+from samples_table import order, run_log
+
 LAST_CODE = 31
 MARGIN_CODES = 2
 SIGMAS = 3.0
@@ -51,21 +53,15 @@ def spread(units):
 
 def sample_units(folder, corner):
     """The unit step of every mismatch sample of one corner; a sample without it fails."""
-    runs = sorted(folder.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rpartition("_")[2]))
+    runs = sorted(folder.glob(f"{corner}_sample_*"), key=order)
     if not runs:
         raise ValueError(f"no mismatch samples of {corner} under {folder}")
-    return [printed(read(run / "run.log"), ["unit_ua"])["unit_ua"] for run in runs]
-
-
-def read(path):
-    if not path.is_file():
-        raise ValueError(f"missing: {path}")
-    return path.read_text()
+    return [printed(run_log(run), ["unit_ua"])["unit_ua"] for run in runs]
 
 
 def corner_line(corner, qcell, model):
-    nominal = printed(read(qcell / corner / "run.log"), ["unit_ua", "pedestal_steps"])
-    chosen = printed(read(model / corner / "command.log"), ["trim", "threshold_code"])
+    nominal = printed(run_log(qcell / corner), ["unit_ua", "pedestal_steps"])
+    chosen = printed(run_log(model / corner), ["trim", "threshold_code"])
     sigma = spread(sample_units(qcell, corner))
     low = moved_threshold(chosen["threshold_code"], nominal["pedestal_steps"], 1.0 - SIGMAS * sigma)
     return {"corner": corner, "trim": int(chosen["trim"]), "threshold": chosen["threshold_code"],
