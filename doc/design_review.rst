@@ -25,8 +25,8 @@ this repository at typical unless a corner is named. A run not made yet says so,
        before the release (R23).
      - The configuration's own rows ``search_error`` (every corner) and ``search_error_mismatch`` (8 samples at
        typ) hold c_osc within one code of the small-signal threshold code in CI's ``signoff run``. ``make
-       codesweep CORNER=...`` (``doc/runs/codesweep_*.txt``, schematic): c_osc 20 against 19 at typ, 24 against
-       22 at slow_hot, 26 against 25 at slow_cold and 16 against 15 at fast_cold. ``make mismatch
+       codesweep CORNER=...`` (``doc/runs/codesweep_*.txt``, schematic): c_osc 19 against 19 at typ, 24 against
+       23 at slow_hot, 23 against 22 at slow_cold and 16 against 15 at fast_cold. ``make mismatch
        CORNER=slow_cold`` (``doc/runs/mismatch_slow_cold.txt``) records the samples there. Where the rows
        miss, ``signoff/pending`` says so with the figures.
    * - R2
@@ -35,16 +35,16 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - blocker
      - Trim by the largest S21(5.8) - S21(7.3) at the calibrated code, in one script (``benches/trim.py``)
        that rf, top and iip3 call. Trim branches resized to binary steps (R16).
-     - ``make codesweep`` at the four corners: 30 dB band at the locked code 160 MHz (typ), 205 MHz (slow_hot),
-       195 MHz (slow_cold) and 130 MHz (fast_cold), against trim steps of 101 to 146 MHz.
+     - ``make codesweep`` at the four corners: 30 dB band at the locked code 215 MHz (typ), 245 MHz (slow_hot),
+       245 MHz (slow_cold) and 165 MHz (fast_cold), against trim steps of 101 to 146 MHz.
    * - R3
      - The code budgets contradict each other: too few codes in the 30 dB window, and floor() biases c_cal up.
      - major
      - A DAC unit of 9.5 uA with a pedestal of 6 units (R24), c_cal = round((c_osc + p)(1 - k)) - p in fixed
        point with saturation, k = 0.64 from the per-code sweep (R17).
-     - ``make codesweep``: codes with at least 30 dB at the chosen trim are 6 (typ), 9 (slow_hot), 10
-       (slow_cold) and 4 (fast_cold), and the locked code is the deepest-notch code at slow_hot, slow_cold and
-       fast_cold (5, 6 and 2) and one below it at typ (3 against 4). The model bench prints the codes in the
+     - ``make codesweep``: codes with at least 30 dB at the chosen trim are 8 (typ), 11 (slow_hot), 11
+       (slow_cold) and 5 (fast_cold), and the locked code is the deepest-notch code at typ, slow_hot and
+       fast_cold (3, 5 and 2) and one below it at slow_cold (4 against 5). The model bench prints the codes in the
        window and the rejection left when the threshold moves by one code either way at every corner, held by
        the own rows ``notch_window`` and ``model_residual`` in CI.
    * - R4
@@ -60,7 +60,7 @@ this repository at typical unless a corner is named. A run not made yet says so,
        conductance turns negative with reactive loads.
      - major
      - 39 ohm in the base and 2 kohm from B to vdd in the buffer; c_cal aimed below the deepest notch.
-     - ``benches/blocks/buffer.sp``: input conductance at B at least 0.37 mS for every load at the crossings.
+     - ``benches/blocks/buffer.sp``: input conductance at B at least 0.36 mS for every load at the crossings.
        rf in CI: mu_min 1.012 or more at c_cal, c_cal + 1 and c_cal + 2 at every corner. ``make loadkick``
        (``doc/runs/loadkick.txt``): the kick at c_cal decays by 40 dB in 3.08 to 3.57 ns with rfout at 50 ohm,
        shorted and open at all four corners.
@@ -104,8 +104,8 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - minor
      - selft=0 on npn13G2 instances under 0.2 mA, a pedestal (now 6 units), a wait of 10 cycles after a two-stage
        reset synchroniser.
-     - ``make bias``: start-up 15 ns at typical; 24 ns at the slow and cold crossing (``make crossings``).
-       top and bias at every corner run in CI.
+     - Bias start-up 26.0 ns at typical and 38.6 ns at slow_cold (CI's signoff run of e4fa8b3); 38.4 ns at the
+       slow and cold crossing (``make crossings``, schematic). top and bias at every corner run in CI.
    * - R11
      - Q1's forward Vbc at slow_cold is 0.5 to 0.55 V, not 0.4 V.
      - minor
@@ -118,8 +118,8 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - blocker
      - The held sample is the quenched envelope, taken as the kick is released; the decision compares the live
        envelope with it through the comparator's deliberate offset.
-     - In ``rtl/cal_sar.sv`` and the detector. ``make codesweep`` at typ: the trials at 24 and 20 read "grows"
-       and those at 16, 18 and 19 "decays", against a small-signal threshold of 18.
+     - In ``rtl/cal_sar.sv`` and the detector. ``make codesweep`` at typ: the trials at 24, 20 and 19 read "grows"
+       and those at 16 and 18 "decays", against a small-signal threshold of 19.
    * - R13
      - With a quiet trap the comparator compares equal inputs, so its random offset decides.
      - major
@@ -208,13 +208,14 @@ this repository at typical unless a corner is named. A run not made yet says so,
        slow_cold.
      - major
      - An arm cycle: the kick stays on for a cycle with the trial code applied.
-     - ``make codesweep CORNER=slow_cold``: c_osc 26 against a threshold of 25 (27 against 24 before). The lock
+     - ``make codesweep CORNER=slow_cold``: c_osc 26 against a threshold of 25 at the time (27 against 24
+       before); on the present design 23 against 22. The lock
        moves to 485 ns.
    * - R24
      - With 7 pedestal units the window at fast_cold held codes 0 to 2 only, cut at code 0.
      - major
      - A pedestal of 6 units; the model showed every threshold one code higher and 4 codes at fast_cold.
-     - ``make codesweep CORNER=fast_cold``: codes 0 to 3 with at least 30 dB. ``make mismatch
+     - ``make codesweep CORNER=fast_cold``: codes 0 to 4 with at least 30 dB on the present design. ``make mismatch
        CORNER=slow_cold`` shows the thresholds that the one unit less moves towards code 31.
    * - R25
      - In ngspice 45 an npn13G2 with selft=0 takes the temperature rise of the self-heating HBT evaluated before

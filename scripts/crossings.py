@@ -52,6 +52,7 @@ TARGETS = {
     "comparator": [("voff_mv", 5, 40, "5 to 40 mV")],
     "kick": [("swing_mv", None, 8, "<= 8 mV")],
     "detector": [("gainf_db_7g3", 20, None, ">= 20 dB")],
+    # gain to A at the trim that the rf bench chose (tester_trim)
     "lna": [("gain_a_db_5g8", 18, 24, "18 to 24 dB"), ("ilna_ma", 3, 5, "3 to 5 mA")],
     "bias": [(f"{name}_ptat", 0.8, 1.2, "0.8 to 1.2") for name in BIAS_DESIGN_UA]
     + [("start_ns_fast", None, 80, "<= 80 ns"), ("start_ns_slow", None, 80, "<= 80 ns")],
@@ -200,9 +201,14 @@ def read_lna(log, corner):
         figures["ilna_ma"] = once(found, "ilna") * 1e3
     if "icc" in found:
         figures["icc_ma"] = once(found, "icc") * 1e3
-    for name in ("vbc_q1", "gain_a_db_5g8", "s11_db_5g8", "s21_db_5g8", "s21_db_7g3", "gain_max"):
+    for name in ("vbc_q1", "s11_db_5g8", "s21_db_5g8", "s21_db_7g3", "gain_max"):
         if name in found:
             figures[name] = once(found, name)
+    # the gain to A at trim 3 stands until the rf bench's trim is known (tester_trim)
+    if "gain_a_db_5g8" in found:
+        figures["gain_a_db_5g8_trim3"] = once(found, "gain_a_db_5g8")
+    for trim, values in echoed(log, "trim").items():
+        figures[f"gain_a_db_5g8_trim{trim}"] = values["gain_a"]
     try:
         figures["nf_db_5g8"] = at_frequency(log, "nf_db", 5.8e9)
     except ReadError:
@@ -249,6 +255,25 @@ def read_buffer(log, corner):
         if f"g_min_{load}" in found:
             figures[f"g_min_{load}_ms"] = once(found, f"g_min_{load}") * 1e3
     return figures
+
+
+def tester_trim(results, names):
+    """The LNA's gain to A at the trim that the rf bench chose at each crossing, judged again.
+
+    The trap in series from A to B isolates A more as the trim lowers the notch, so the gain to A moves by
+    about 9 dB across the trims; at a fixed trim a corner that the tester trims elsewhere would read 5 dB low.
+    """
+    for name in names:
+        lna, rf = results.get(("lna", name)), results.get(("rf", name))
+        if lna is None:
+            continue
+        trim = rf["figures"].get("trim") if rf else None
+        figures = {key: value for key, value in lna["figures"].items() if not key.startswith("gain_a_db_5g8_trim")}
+        if trim is not None and f"gain_a_db_5g8_trim{int(trim)}" in lna["figures"]:
+            figures["gain_a_db_5g8"] = lna["figures"][f"gain_a_db_5g8_trim{int(trim)}"]
+            figures["gain_a_trim"] = trim
+        verdicts = [lna["verdicts"][0]] + judge("lna", figures)
+        results["lna", name] = lna | {"figures": figures, "verdicts": verdicts}
 
 
 READERS = {"rf": read_rf, "notch": read_notch, "comparator": read_comparator, "kick": read_kick,
@@ -396,6 +421,7 @@ def main():
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         results = dict(pool.map(one, jobs))
+    tester_trim(results, corners)
     command = "make crossings" if not args.only else f"scripts/crossings.py --only {' '.join(args.only)}"
     text, misses = table(corners, results, command)
     args.table.parent.mkdir(parents=True, exist_ok=True)

@@ -147,3 +147,38 @@ def test_the_table_shows_every_miss_and_no_blank():
 def test_scalars_keep_repeats_in_order():
     found = crossings.scalars("g_min = 1e-3\ng_min = -2e-3\nstart_ns = 4\n")
     assert found["g_min"] == [1e-3, -2e-3] and math.isclose(found["start_ns"][0], 4)
+
+
+LNA = "ilna = 4.03e-03\ngain_a_db_5g8 = 17.5\ntrim 1 gain_a 12.0\ntrim 3 gain_a 17.5\ntrim 6 gain_a 21.0\n"
+
+
+def lna_at(trim):
+    figures, verdicts, reason = crossings.evaluate("lna", TYPICAL, LNA, 0)
+    results = {("lna", "typ"): {"figures": figures, "verdicts": verdicts, "reason": reason, "cpu": 1.0}}
+    if trim is not None:
+        results["rf", "typ"] = {"figures": {"trim": trim}, "verdicts": [], "reason": None, "cpu": 1.0}
+    crossings.tester_trim(results, {"typ": TYPICAL})
+    lna = results["lna", "typ"]
+    return lna["figures"], dict((name, passed) for name, _, _, passed in lna["verdicts"])
+
+
+@pytest.mark.parametrize("trim, gain, passed", [(6, 21.0, True), (1, 12.0, False), (3, 17.5, False)])
+def test_lna_gain_is_taken_at_the_testers_trim(trim, gain, passed):
+    figures, verdicts = lna_at(trim)
+    assert figures["gain_a_db_5g8"] == pytest.approx(gain) and figures["gain_a_trim"] == trim
+    assert verdicts["gain_a_db_5g8"] is passed and verdicts["ilna_ma"]
+
+
+def test_lna_gain_without_the_rf_trim_fails():
+    figures, verdicts = lna_at(None)
+    assert "gain_a_db_5g8" not in figures and not verdicts["gain_a_db_5g8"]
+
+
+def test_lna_gain_at_a_trim_not_printed_fails():
+    figures, verdicts = lna_at(5)
+    assert "gain_a_db_5g8" not in figures and not verdicts["gain_a_db_5g8"]
+
+
+def test_a_garbled_lna_trim_line_fails():
+    with pytest.raises(ValueError):
+        crossings.read_lna(LNA + "trim 7 gain_a x17\n", TYPICAL)

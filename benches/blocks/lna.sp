@@ -23,10 +23,13 @@ vin s1 0 dc 0 ac 1
 rs s1 rfin 50
 xlna rfin a iblna vdd 0 lna
 
-* the tank at trim 3, its bits held through 200 ohm
-rtrim2 0 trim2 200
-rtrim1 vdd_lv trim1 200
-rtrim0 vdd_lv trim0 200
+* the tank at trim 3, its bits driven through 200 ohm; the last step repeats the gain at every trim
+vtrim2 trim_src2 0 dc 0
+vtrim1 trim_src1 0 dc {vdd_lv}
+vtrim0 trim_src0 0 dc {vdd_lv}
+rtrim2 trim_src2 trim2 200
+rtrim1 trim_src1 trim1 200
+rtrim0 trim_src0 trim0 200
 xtank a b trim2 trim1 trim0 0 tank
 * the pair at code 3, near where the search locks
 rcode4 0 code4 200
@@ -45,6 +48,8 @@ rl rfout 0 50
 .control
 set num_threads=1
 op
+let lv = v(vdd_lv)
+set lvs = $&lv
 let icc = -i(vsup)
 print icc v(xlna.bq) v(xlna.c1) v(xlna.cas) v(a)
 let ilna = @q.xlna.xq1.qnpn13g2[ic]
@@ -78,5 +83,19 @@ noise v(rfout) vin lin 1 5.8e9 5.8e9 1
 setplot noise3
 print onoise_total
 print all
+
+* gain to A at every trim, for the trim that the tester picks at a corner
+foreach trim 0 1 2 3 4 5 6 7
+  let x2 = floor($trim/4)*$lvs
+  let x1 = (floor($trim/2) - 2*floor($trim/4))*$lvs
+  let x0 = ($trim - 2*floor($trim/2))*$lvs
+  alter vtrim2 dc = $&x2
+  alter vtrim1 dc = $&x1
+  alter vtrim0 dc = $&x0
+  ac lin 3 5.7e9 5.9e9
+  let gain_trim = db(v(a)/v(rfin))
+  let gain_at = gain_trim[1]
+  echo trim $trim gain_a $&gain_at
+end
 .endc
 .end

@@ -1,9 +1,12 @@
-* notch: trap, Q-enhancement DAC and kick in the LNA and buffer environment
+* notch: trap, Q-enhancement DAC and kick between the LNA and the buffer
 .include header.spice
 .include $ROOT/cells/coil.spice
+.include $ROOT/cells/lna.spice
 .include $ROOT/cells/tank.spice
 .include $ROOT/cells/qcell.spice
 .include $ROOT/cells/kick.spice
+.include $ROOT/cells/buffer.spice
+.include $ROOT/cells/bias.spice
 .include sg13g2_stdcell.spice
 * trapezoidal rule: gear fails at the kick's release and damps the ring
 .option method=trap reltol=1e-4
@@ -11,26 +14,33 @@
 vvdd vdd 0 {vdd}
 vvlv vdd_lv 0 {vdd_lv}
 
-* node A stands for the LNA output, node B for the buffer input
-xll a vdd coil l=1.5n
-xca a 0 cap_cmim w=15.2u l=15.2u
-xra a vdd 0 rppd w=2u l=15u
-xcb b 0 cap_cmim w=10.6u l=10.6u
+* the LNA from a 50 ohm source at A, the buffer into 50 ohm at B, every bias from the bias block
+rsource rfin 0 50
+xlna rfin a iblna vdd 0 lna
+xbuffer b rfout ibbuf vdd 0 buffer
+rload rfout 0 50
+xbias iblna ibbuf ibq ibdet ibk vdd 0 bias
+rdet ibdet 0 20k
+* kick and detector inputs at b, about 70 fF and 100 fF
+xcb1 b 0 cap_cmim w=6.83u l=6.83u
+xcb2 b 0 cap_cmim w=8.16u l=8.16u
 * 1 A into A, so vm(b) reads in ohms
 iin 0 a dc 0 ac 1
 
 xtank a b t2 t1 t0 0 tank
 xq a b c4 c3 c2 c1 c0 ibq vdd_lv 0 qcell
 xkick b en ibk vdd_lv 0 kick
-iq vdd ibq 20u
-ik vdd ibk 20u
 
-* same trap and DAC between ideal drives, for the A-B admittance
+* same trap and DAC between ideal drives, for the A-B admittance, with its own bias block
 va2 a2 0 dc {vdd} ac 0.5
 vb2 b2 0 dc {vdd} ac 0.5 180
 xtank2 a2 b2 t2d t1d t0d 0 tank
 xq2 a2 b2 c4d c3d c2d c1d c0d ibq2 vdd_lv 0 qcell
-iq2 vdd ibq2 20u
+xbias2 iblna2 ibbuf2 ibq2 ibdet2 ibk2 vdd 0 bias
+rlna2 iblna2 0 5k
+rbuf2 ibbuf2 0 10k
+rdet2 ibdet2 0 20k
+rkick2 ibk2 0 20k
 
 * trim and code bits through 200 ohm
 vt2 t2s 0 dc {vdd_lv}
@@ -71,7 +81,7 @@ let lv = v(vdd_lv)
 set lvs = $&lv
 print v(xq.tail) v(xq.dac) v(xq.gcas) v(xq.xp0.mid) v(xq.xu01.mid) i(vvdd) i(vvlv)
 
-* trim sweep at code 4, near the deepest notch
+* trim sweep at code 4, near the locked codes
 alter vc2 dc = $lvs
 foreach trim 0 1 2 3 4 5 6 7
   let x2 = floor($trim/4)*$lvs
@@ -114,7 +124,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 
 * growth after the kick, around the threshold
-foreach code 4 6 8 10 12 14
+foreach code 14 16 18 20 22 24
   let x4 = floor($code/16)*$lvs
   let x3 = (floor($code/8) - 2*floor($code/16))*$lvs
   let x2 = (floor($code/4) - 2*floor($code/8))*$lvs

@@ -88,20 +88,30 @@ Records outside CI, in `doc/runs/` (schematic qcell unless named):
 - the rf bench over 8 mismatch samples at slow_hot and fast_cold (`make mismatch`, extracted qcell):
   every row met; 39.8 to 53.2 dB and 36.8 to 45.9 dB over the samples, thresholds at codes 20 to 24 and 13
   to 16, c_osc at most one code above them;
-- the centring margin (`make centring`): 32.9 to 36.6 dB with 5 fF added across a-b or taken off CN, at every
-  corner, made before the DAC's reference and the bias core changed;
-- the kick's ring-down with rfout at 50 ohm, shorted and open (`make loadkick`: 3.08 to 3.57 ns), the
-  crossings (`make crossings`), calibration with a steady tone (`make tonecal`), the code sweeps (`make
-  codesweep`), the model's records (`make model-records`), the rf bench over mismatch at slow_cold and typical
-  (`make mismatch`), and the earlier transient rejection at -44 dBm (`make reject44`) and comparator offsets
-  (`make offset`). These were made on earlier designs (before the re-centred tank, the DAC's new reference
-  and the bias core) and were not run again.
+- the centring margin (`make centring`): 32.7 to 36.4 dB with 5 fF added across a-b or taken off CN, at every
+  corner;
+- the kick's ring-down with rfout at 50 ohm, shorted and open (`make loadkick`): 3.07 to 3.63 ns, decaying at
+  every corner;
+- the code sweeps (`make codesweep`): c_osc 19, 24, 23 and 16 against thresholds of 19, 23, 22 and 15 at typ,
+  slow_hot, slow_cold and fast_cold, 8, 11, 11 and 5 codes with 30 dB at the chosen trim, and a 30 dB band of
+  165 MHz or more at the locked code;
+- the model's records (`make model-records`): a threshold anywhere from code 0 to 30 (0 to 22 at fast_cold)
+  still leaves at least 30 dB after the search and back-off;
+- the transient rejection at -44 dBm tones (`make reject44`): 41.9 dB at typ and 40.6 dB at slow_cold;
+- the crossings (`make crossings`): every block's deck runs cleanly and the rf bench meets every row at all four
+  crossings (39.0 to 51.8 dB, c_osc within one code of the threshold). The detector's gain, the LNA's current
+  and the LNA's gain to A miss their first-cut aims at some crossings, which `signoff/pending` lists with the
+  attempts made;
+- calibration with a steady tone (`make tonecal`), the rf bench over mismatch at slow_cold and typical (`make
+  mismatch`) and the comparator offsets (`make offset`) were made on earlier designs (before the re-centred
+  tank, the DAC's new reference and the bias core) and were not run again.
 
-Time: CI (`.ci/run` on a clean clone with an empty HOME, nothing else running) of 7dbcbf6 took 40 min 45 s of
-wall time (275 minutes of user CPU on 8 cores): 63 s on the build and tests, 2242 s in the signoff spec check
-and 138 s on the faults. That is past the 30 minute aim, which is listed in `signoff/pending`. The spec
-check's critical path is two rf calibrations, then the top bench at fast_cold (its trim rule's calibration
-and its whole run, 1262 s together).
+Time: CI (`.ci/run` on a clean clone with an empty HOME, nothing else running) of e4fa8b3 took 39 min 22 s of
+wall time (2362 s, 271 minutes of user CPU on 8 cores): 67 s on the build and tests, 2165 s in the signoff
+spec check and 128 s on the faults. That is past the 30 minute aim, which is listed in `signoff/pending`. The
+spec check's runs take 15345 s between them, over 30 minutes of 8 cores on their own, and signoff starts them
+in the specification's row order, so top at fast_cold starts only after rf there has made its two
+calibrations (doc/failures.md has the analysis).
 
 ## Using it
 

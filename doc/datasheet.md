@@ -119,11 +119,13 @@ the pedestal in steps: 22.6, 26.9, 26.7 and 18.9 at typ, slow_hot, slow_cold and
 codes stay below code 31.
 
 At the crossings of the ranges (slow and cold, fast and hot at low supplies, each device corner against the
-other passive corner) the rf bench met every row on an earlier design (34.1 to 47.4 dB of rejection, `make
-crossings`, schematic), and the kick decays in 3.08 to 3.57 ns with rfout at 50 ohm, shorted and open at every
-corner (`make loadkick`, earlier design). With 5 fF added across the trap, or taken off CN, the trimmed and
-calibrated rejection stays 32.9 to 36.6 dB at every corner (`make centring`, schematic, before the DAC's new
-reference).
+other passive corner) the rf bench meets every row (39.0 to 51.8 dB of rejection, S21 of 14.8 dB and more,
+c_osc within one code of the threshold; `make crossings`, schematic). There the detector's gain at 7.3 GHz
+falls to 16.9 dB, Q1's current reaches 5.09 mA and the LNA's gain to A is 16.2 dB with bcs passives, short
+of the blocks' first-cut aims (20 dB, 3 to 5 mA and 18 dB); the project's pending list gives the attempts.
+The kick decays in 3.07 to 3.63 ns with rfout at 50 ohm, shorted and open at every corner (`make loadkick`).
+With 5 fF added across the trap, or taken off CN, the trimmed and calibrated rejection stays 32.7 to 36.4 dB
+at every corner (`make centring`, schematic).
 
 ## Calibration
 
@@ -188,7 +190,8 @@ runs at the kit's default self-heating in the schematic and the extracted netlis
 The threshold code is the continuous code where the trap's net conductance crosses zero. The search itself is
 not simulated here: the model takes c_osc as the first code above the threshold, while the transistors' search
 lands 0 or 1 code higher (the rf rows above). The model's records in `doc/runs/model_*.txt` (`make
-model-records`, schematic) were made on an earlier design.
+model-records`, schematic) show that a threshold anywhere from code 0 to 30 (0 to 22 at fast_cold) still
+leaves at least 30 dB after the search and back-off.
 
 ![rejection against code and trim](plots/rejection_typ.png)
 
@@ -228,8 +231,8 @@ one core (the flow bench in CI).
 ![qcell layout](plots/qcell_layout.png)
 
 The S-parameter, noise and calibration plots are drawn by `make plots` (doc/plots/make_plots.py, given the
-typical rf and top runs of CI's sign-off of 77203ad, whose figures 7dbcbf6's run repeats), the rejection plot from the code sweep record of an
-earlier design, and the layout picture by doc/plots/layout_png.py.
+typical rf and top runs of CI's sign-off of e4fa8b3, whose figures match 7dbcbf6's run), the rejection plot from the code sweep record at typ
+(`make codesweep`), and the layout picture by doc/plots/layout_png.py.
 
 ## What was not run
 
@@ -238,9 +241,8 @@ The rf bench runs mismatch at typical in CI, and at slow_hot and fast_cold by `m
 c_osc at most one code above the threshold); the slow_cold record is of an earlier design. Steady tones during calibration were run at one
 corner and tone at a time and from -60 dBm up on an earlier design (README, Ports): -56 dBm left the search
 unchanged where it was run, -50 dBm moved the code by one at slow_hot (7.3 GHz) and ended in cal_err at
-fast_cold (5.8 GHz); tones during calibration were not run with mismatch, nor as two tones at once. The code
-sweeps, the crossings, the kick into three loads, the tones, the model's records and the -44 dBm rejection in
-doc/runs/ were made on earlier designs (before the re-centred tank, the DAC's new reference and the bias
-core's new current ratio) and were not run again; the centring record was made before the last two. The
+fast_cold (5.8 GHz); tones during calibration were not run with mismatch, nor as two tones at once. The tones
+record and the comparator offsets in doc/runs/ were made on earlier designs (before the re-centred tank, the
+DAC's new reference and the bias core's new current ratio) and were not run again. The
 rejection band beyond the code sweep's 5.9 to 8.3 GHz, a second offset notch, and layout of any block but qcell
 are not part of this release. The open items are listed in the project's pending list.

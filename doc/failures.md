@@ -203,6 +203,20 @@ parts (the faults phase went from 188 to 85 s), one deck for the trim sweep, sup
 ns tail after lock and a 10 ns tone window, the next run took 33 min 56 s (2036 s), while the host ran slower:
 221 against 197 minutes of user CPU for a little less work. CI stays past its aim.
 
+The design changes since then (the bias core, the DAC's reference) brought CI to 2445 s and 2362 s. In the
+last passing run (e4fa8b3) the spec check's runs took 15345 s between them: rf 7668 s (fifteen calibrations
+over four corners and eight samples), top 4691 s, comparator 1877 s (32 mismatch runs), iip3 603 s and the
+rest 506 s. On 8 cores that is 1918 s before the 67 s of build and tests and the 128 s of faults, so no order
+of the runs brings CI under 1800 s. The order is fixed as well: signoff starts the runs row by row, and the
+rows of the specification put the twelve rf runs ahead of top, so top at a non-typical corner (a calibration
+and then its whole run, about 1150 s) starts only when rf there has made its two calibrations (about 950 s).
+One calibration transient (typ, trim 3, extracted qcell, `rusage`) takes 53835 time points, three Newton
+iterations each, and 2.5 ms to load the matrix per iteration; 407 of its 455 s are loading. The step limit
+binds: 15 ps instead of 10 ps saved 22 % at typ, but at 20 ps the trial at code 27 at slow_hot read "decays"
+and c_osc moved from 27 to 28. The trapezoidal rule shrinks a ring's growth rate by 1 + (w h / 2)^2, 5 % at
+10 ps and 21 % at 20 ps, so a longer step lets marginal trials read "decays". The step stays at 10 ps, and CI
+stays past its aim.
+
 ## Notch moved when the detector idled
 Switching off the detector's second and third stages after lock moved the notch 4 MHz down and cost 0.6 dB of
 rejection at typ (held code 3, trim 3, schematic). Most of it was not the stages' input capacitance but their
@@ -297,3 +311,44 @@ Swapping one "4 3" pair in the DAC map keeps the netlist, so LVS and the qcell r
 centroid moves by 0.6 um. The layout script now computes every bit's and the reference's centroid from the map
 and stops the build when one is more than 0.05 um off the centre unit. tests/test_layout_guard.py builds a
 copy with such a swap and expects the build to stop.
+
+## Crossing decks out of date
+The notch block deck still stood in for the LNA and buffer with the capacitors and resistors of an early
+design and fed the DAC a fixed 20 uA against the bias block's 36 uA, so its notch and threshold no longer
+matched the whole circuit's. It now has the LNA, the buffer and the bias block around the trap, and its
+growth runs sit around the present threshold (codes 14 to 24). The LNA block deck held trim 3, and the trap in
+series from A to B isolates A more as the trim lowers the notch: at typ the gain to A runs from 12.9 dB at
+trim 0 to 22.2 dB at trim 7. With bcs capacitors the tester picks trim 6, so trim 3 read 12.3 dB there. The
+deck now prints the gain at every trim, and `make crossings` judges it at the trim that the rf bench chose at
+the same crossing (no trim from rf is a miss). At the tester's trim the gain to A is 16.2 dB at both bcs
+crossings and 17.5 dB at typ, still under the 18 dB of the first-cut aim, while the whole circuit's S21 is
+17.2 dB at typ against its 15 dB budget. A larger LNA load would cost IIP3 (already short of its stretch row)
+and the stability margin (least mu 1.01 to 1.02), so no change is made.
+
+## Detector gain short of its aim at slow_hot
+The detector's gain from a-b to the followers at 7.3 GHz is 17.0 dB at slow_hot, 19.98 dB at slow_cold and
+16.9 dB with ss devices and bcs passives, against a 20 dB aim (21.3 dB at typ, 24.2 dB at fast_cold; block
+deck). The stages are limited by the slow HBTs' fT, so the gain spreads by 7 dB over the corners. Three
+attempts, none kept:
+- Third-stage loads 8 um instead of 4.2 um: 20.2 dB at slow_hot and 20.5 dB at the crossing, and rf at slow_hot
+  found c_osc at the threshold (23, code 4, 48.2 dB), one code lower than before. At fast_cold the gain rose to
+  27.7 dB, and more at the low frequencies of the kick's step. The calibration at the middle trim read "grows"
+  on the quiet readings after the wait and stopped with cal_err at 155 ns, before any trial (rf at fast_cold,
+  extracted qcell); the tester's rule fell back to trim 0, which failed the same way, and locked at trim 6.
+- Second-stage loads 3.6 um and third-stage loads 6.2 um: 20.4 dB at slow_hot, and the same cal_err at
+  fast_cold's middle trim.
+- Third-stage loads 7 um: fast_cold's middle trim calibrates as before (code 1, c_osc 14), but the gain is
+  19.6 dB at slow_hot and 19.8 dB at the crossing.
+
+The aim at the slow corners and the quiet readings at fast_cold pull the same gain in opposite directions; a
+gain that held its value over the corners would need a stage whose gain does not follow the HBTs' fT. With
+the present detector the search finds c_osc within one code of the threshold at every corner and crossing.
+
+## LNA current outside its first-cut window at a crossing
+Q1's current follows the PTAT reference, so the LNA's gm and gain stay flat over temperature. PTAT alone spans
+358/253 = 1.42 from -20 to 85 C, and with process, supply and the resistors the LNA block deck gives 3.03 mA
+at the slow and cold crossing and 5.09 mA fast and hot at the low supply: a ratio of 1.68 against the 5/3 of
+the 3 to 5 mA window. No mirror ratio fits both ends. Three attempts: the first mirror, set by beta, gave 2.69
+to 5.76 mA; the present one, whose reference tracks beta, gives 3.03 to 5.09 mA; its output mirror at 69 um
+instead of 70 um gave 2.98 to 5.00 mA (block deck only, not kept). A current flatter than PTAT would fit the
+window, at the cost of gain falling when hot.
