@@ -106,12 +106,12 @@ Records outside CI, in `doc/runs/` (schematic qcell unless named):
   mismatch`) and the comparator offsets (`make offset`) were made on earlier designs (before the re-centred
   tank, the DAC's new reference and the bias core) and were not run again.
 
-Time: CI (`.ci/run` on a clean clone with an empty HOME, nothing else running) of e4fa8b3 took 39 min 22 s of
-wall time (2362 s, 271 minutes of user CPU on 8 cores): 67 s on the build and tests, 2165 s in the signoff
-spec check and 128 s on the faults. That is past the 30 minute aim, which is listed in `signoff/pending`. The
-spec check's runs take 15345 s between them, over 30 minutes of 8 cores on their own, and signoff starts them
-in the specification's row order, so top at fast_cold starts only after rf there has made its two
-calibrations (doc/failures.md has the analysis).
+Time: CI (`.ci/run` on a clean clone with an empty HOME, nothing else running) of c47f087 took 35 min 12 s of
+wall time (2112 s, 238 minutes of user CPU on 8 cores): 79 s on the build, tests and layout, 1894 s in the
+signoff spec check and 138 s on the faults. That is past the 30 minute aim, which is listed in
+`signoff/pending`. The spec check's runs take 13328 s between them, about 28 minutes of 8 cores on their own,
+and signoff starts them in the specification's row order, so top at fast_cold starts only after rf there has
+made its two calibrations (doc/failures.md has the analysis).
 
 ## Using it
 

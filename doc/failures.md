@@ -207,14 +207,15 @@ The design changes since then (the bias core, the DAC's reference) brought CI to
 last passing run (e4fa8b3) the spec check's runs took 15345 s between them: rf 7668 s (fifteen calibrations
 over four corners and eight samples), top 4691 s, comparator 1877 s (32 mismatch runs), iip3 603 s and the
 rest 506 s. On 8 cores that is 1918 s before the 67 s of build and tests and the 128 s of faults, so no order
-of the runs brings CI under 1800 s. The order is fixed as well: signoff starts the runs row by row, and the
+of the runs brings CI under 1800 s. The next run (c47f087, the same design) took 2112 s on a quieter host, with
+13328 s of runs (1666 s on 8 cores) and 217 s of build, layout and faults. The order is fixed as well: signoff starts the runs row by row, and the
 rows of the specification put the twelve rf runs ahead of top, so top at a non-typical corner (a calibration
 and then its whole run, about 1150 s) starts only when rf there has made its two calibrations (about 950 s).
 One calibration transient (typ, trim 3, extracted qcell, `rusage`) takes 53835 time points, three Newton
 iterations each, and 2.5 ms to load the matrix per iteration; 407 of its 455 s are loading. The step limit
 binds: 15 ps instead of 10 ps saved 22 % at typ, but at 20 ps the trial at code 27 at slow_hot read "decays"
-and c_osc moved from 27 to 28. The trapezoidal rule shrinks a ring's growth rate by 1 + (w h / 2)^2, 5 % at
-10 ps and 21 % at 20 ps, so a longer step lets marginal trials read "decays". The step stays at 10 ps, and CI
+and c_osc moved from 27 to 28. The trapezoidal rule divides a ring's growth rate by 1 + (w h / 2)^2, which is
+1.05 at 10 ps and 1.21 at 20 ps, so a longer step lets marginal trials read "decays". The step stays at 10 ps, and CI
 stays past its aim.
 
 ## Notch moved when the detector idled
