@@ -204,9 +204,7 @@ def read_lna(log, corner):
     for name in ("vbc_q1", "s11_db_5g8", "s21_db_5g8", "s21_db_7g3", "gain_max"):
         if name in found:
             figures[name] = once(found, name)
-    # the gain to A at trim 3 stands until the rf bench's trim is known (tester_trim)
-    if "gain_a_db_5g8" in found:
-        figures["gain_a_db_5g8_trim3"] = once(found, "gain_a_db_5g8")
+    # the gain to A at every trim; tester_trim keeps the one at the rf bench's trim
     for trim, values in echoed(log, "trim").items():
         figures[f"gain_a_db_5g8_trim{trim}"] = values["gain_a"]
     try:
