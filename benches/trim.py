@@ -1,8 +1,7 @@
-"""Frequency trim as a production tester chooses it, and the calibration run that it repeats.
+"""Frequency trim as a production tester chooses it, and the calibration run that follows it.
 
-Calibrate at the middle trim (at the lowest trim when the middle one finds no growing code), hold that code,
-take S21 at 5.8 and 7.3 GHz at all eight trims, keep the trim with the largest difference, and calibrate again
-there.
+Hold code 0, which cannot ring, take S21 at 5.8 and 7.3 GHz at all eight trims, keep the trim with the largest
+difference, and calibrate there.
 """
 
 import time
@@ -13,7 +12,7 @@ import measure
 from sim import COSIM, SimulationError
 
 MIDDLE_TRIM = 3
-LOWEST_TRIM = 0
+TRIM_CODE = 0            # the code held while the trim is read off the sweep
 CLOCK_NS = 10.0
 RAMP_NS = 10.0
 VALID_NS = 20.0          # rst_n rises here, between clock edges, 10 ns after the rails reach their value
@@ -171,17 +170,11 @@ rload rfout 0 50
 def choose(setup, recalibrate=True):
     """The trim rule; returns the chosen trim, its calibration and the rejection at every trim.
 
-    Without recalibrate, the calibration returned is the one at the middle trim, for a bench whose own
-    transient calibrates again at the chosen trim.
+    At code 0 the pair carries only its pedestal, so the notch is shallow but sits within a few MHz of where the
+    calibrated code puts it. Without recalibrate no calibration runs and None stands for it, for a bench whose
+    own transient calibrates at the chosen trim.
     """
-    first = calibrate(setup, MIDDLE_TRIM)
-    if first["error"] or not first["done"]:
-        # The bank's switches add loss at the upper trims, so a slow part may find no growing code at the
-        # middle trim; the lowest trim has the least loss and the most headroom.
-        step(f"no lock at trim {MIDDLE_TRIM}: calibrating at trim {LOWEST_TRIM}")
-        first = calibrate(setup, LOWEST_TRIM)
-    rejection = rejection_at_trims(setup, first["code"])
+    rejection = rejection_at_trims(setup, TRIM_CODE)
     trim = measure.best_trim(rejection)
-    step(f"trim {trim} chosen at code {first['code']}: {rejection[trim]:.1f} dB")
-    final = first if trim == first["trim"] or not recalibrate else calibrate(setup, trim)
-    return trim, final, rejection
+    step(f"trim {trim} chosen at code {TRIM_CODE}: {rejection[trim]:.1f} dB")
+    return trim, calibrate(setup, trim) if recalibrate else None, rejection

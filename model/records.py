@@ -85,7 +85,7 @@ def main():
     print(f"deepest_code = {deepest}")
     print(f"ir_db = {model.rejection(calibration.trim, calibration.code):.1f}")
     print(f"nf_db = {network.noise_figure_db(parameters, calibration.trim, calibration.code):.2f}")
-    print("rejection by trim at the first calibration's code: "
+    print("rejection by trim at code 0: "
           + " ".join(f"{trim}:{value:.1f}" for trim, value in by_trim.items()))
     print()
     tank_table(parameters)

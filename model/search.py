@@ -118,15 +118,9 @@ class Model:
         return calibrate(self.parameters, trim, self.constants)
 
     def choose(self):
-        """The tester's rule: calibrate at the middle trim (the lowest when nothing grows there), hold the code,
-        keep the trim with the largest rejection, and calibrate again there."""
-        first = self.calibrate(trimming.MIDDLE_TRIM)
-        if first.error:
-            first = self.calibrate(trimming.LOWEST_TRIM)
-        by_trim = {trim: self.rejection(trim, first.code) for trim in decks.TRIMS}
-        trim = measure.best_trim(by_trim)
-        final = first if trim == first.trim else self.calibrate(trim)
-        return final, by_trim
+        """The tester's rule: hold code 0, keep the trim with the largest rejection, and calibrate there."""
+        by_trim = {trim: self.rejection(trim, trimming.TRIM_CODE) for trim in decks.TRIMS}
+        return self.calibrate(measure.best_trim(by_trim)), by_trim
 
     def deepest(self, trim):
         return deepest(decks.CODES, lambda code: self.rejection(trim, code))
