@@ -25,7 +25,9 @@ class SimulationError(RuntimeError):
 class Setup:
     """Where a bench's decks run, and the model and cell lines that open each deck."""
 
-    def __init__(self, name, corner="typ"):
+    def __init__(self, name, corner="typ", seed=None, cells=None):
+        """Outside signoff, `seed` draws the kit's mismatch with that seed, and `cells` replaces the schematic of
+        the named leaf cells with other netlists (for example the extracted core)."""
         if "SIGNOFF_HEADER" in os.environ:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -37,12 +39,13 @@ class Setup:
         else:
             self.corner = corner
             values = run_block.corners()[corner]
-            self.folder = ROOT / "build/benches" / name / corner
+            self.folder = ROOT / "build/benches" / name / (corner if seed is None else f"{corner}_sample_{seed}")
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
-            self.header.write_text(run_block.header(values))
+            self.header.write_text(run_block.header(values, seed))
             self.netlist = self.folder / "cells.spice"
-            self.netlist.write_text("".join((ROOT / f"cells/{cell}.spice").read_text() for cell in LEAF_CELLS))
+            sources = {cell: ROOT / f"cells/{cell}.spice" for cell in LEAF_CELLS} | dict(cells or {})
+            self.netlist.write_text("".join(Path(sources[cell]).read_text() for cell in LEAF_CELLS))
             (self.folder / ".spiceinit").write_text(run_block.spiceinit())
             self.vdd = values["vdd"]
             self.vdd_lv = values["params"]["vdd_lv"]

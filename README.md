@@ -136,10 +136,12 @@ OpenROAD flow), `make plots` (the datasheet's curves), `make signoff`. Each take
 sweeps start at once. The benches outside `signoff` (`make rf`, `make top` and the sweeps) simulate the
 schematic of qcell; `signoff` simulates its extracted layout.
 
-The trim is chosen as a production tester would: calibrate at the middle trim 3 (at trim 0 when it does
-not lock), hold that code, keep the trim with the largest S21(5.8 GHz) -
-S21(7.3 GHz), and calibrate again there (`benches/trim.py`). The long benches print each step as it starts
-and ends.
+The trim is chosen as a production tester would read it off a sweep: hold code 0, which cannot ring, keep the
+trim with the largest S21(5.8 GHz) - S21(7.3 GHz), and calibrate there (`benches/trim.py`). On the one-trap
+design this picked the same trim as the earlier rule (calibrate at the middle trim, hold its code, sweep,
+calibrate again) at the four corners and in all 16 mismatch samples of the records at slow_hot and fast_cold
+(`make trimrule`, `doc/runs/trimrule.txt`, extracted qcell), and it saves one calibration transient in every
+bench whose trim is not the middle one. The long benches print each step as it starts and ends.
 
 ### Tools
 
