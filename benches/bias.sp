@@ -1,7 +1,7 @@
 * bias start-up: 10 ns and 10 us supply ramps
 .param tramp=10n
 vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-xbias lna buf dac det kick vdd 0 bias
+xbias lna buf dac det kick st2 dac2 vdd 0 bias
 
 * loads: the consumers' reference diodes
 vsense_lna lna lna_diode 0
@@ -16,6 +16,11 @@ vsense_det det det_diode 0
 xn_det det_diode det_diode 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vsense_kick kick kick_diode 0
 xn_kick kick_diode kick_diode 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vsense_st2 st2 st2_diode 0
+xq_st2 st2_diode st2_diode st2_emitter 0 npn13G2 Nx=1 selft=0
+xr_st2 st2_emitter 0 0 rppd w=0.5u l=15u
+vsense_dac2 dac2 dac2_diode 0
+xn_dac2 dac2_diode dac2_diode 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .option method=gear reltol=1e-4
 .control

@@ -14,41 +14,55 @@ from sim import Setup
 CODES = range(32)
 # 5 MHz steps; the trap in the core rings down to about 6.3 GHz at the slow corners' middle trim
 FINE = (5.9e9, 8.3e9, 481)
+# each trap's ends as the deck names them, and the held sources of its code
+TRAPS = {1: ("a", "b", "set"), 2: ("xcore.c", "xcore.d", "setb")}
+# the notch band is read over 1 GHz either side of the image, since above the notches the rejection stays high
+BAND = (6.3e9, 8.3e9, 401)
 
 
-def code_steps(setup, analysis, name, codes=CODES):
-    """Control lines that set each code on the held drivers and run one analysis."""
+def code_steps(setup, analysis, name, codes=CODES, prefixes=("set",)):
+    """Control lines that set each code on the held drivers of the named traps and run one analysis."""
     lines = []
     for code in codes:
-        for bit in range(5):
-            lines.append(f"alter vset{bit} dc = {setup.vdd_lv * ((code >> bit) & 1)}")
+        for prefix in prefixes:
+            for bit in range(5):
+                lines.append(f"alter v{prefix}{bit} dc = {setup.vdd_lv * ((code >> bit) & 1)}")
         lines += [analysis, f"wrdata {name}_{code}.txt {{vectors}}"]
     return lines
 
 
-def held_deck(setup, trim, title, sources, analysis, vectors, name, codes=CODES):
-    control = "\n".join(code_steps(setup, analysis, name, codes)).replace("{vectors}", vectors)
-    return (setup.opening(title) + trimming.held_code_circuit(setup, 0, trim) + sources
+def held_deck(setup, trim, title, sources, analysis, vectors, name, codes=CODES, traps=(1,), other=0, wide=False):
+    """A deck that steps the code of the traps named in traps and holds the other trap at code other."""
+    prefixes = [TRAPS[trap][2] for trap in traps]
+    control = "\n".join(code_steps(setup, analysis, name, codes, prefixes)).replace("{vectors}", vectors)
+    code, code_b = (0, other) if traps == (1,) else (other, 0) if traps == (2,) else (0, 0)
+    return (setup.opening(title) + trimming.held_code_circuit(setup, code, trim, code_b=code_b, wide=wide) + sources
             + f"\n.control\n{control}\n.endc\n.end\n")
 
 
-def rejection_by_code(setup, trim):
-    name = f"reject_trim{trim}"
+def rejection_by_code(setup, trim, wide=False):
+    """S21(5.8 GHz) - S21(7.3 GHz) in dB by code, both traps at the same code."""
+    name = f"reject_trim{trim}" + ("_wide" if wide else "")
     sources = "vin rfin_src 0 dc 0 ac 1\nrin rfin_src rfin 50\nrload rfout 0 50\n"
     analysis = f"ac lin 3 {trimming.SIGNAL} {2 * trimming.IMAGE - trimming.SIGNAL}"
-    setup.run(name, held_deck(setup, trim, f"rejection by code at trim {trim}", sources, analysis, "vm(rfout)", name))
+    setup.run(name, held_deck(setup, trim, f"rejection by code at trim {trim}", sources, analysis, "vm(rfout)", name,
+                              traps=(1, 2), wide=wide))
     return {code: measure.db(table[0, 1] / table[1, 1])
             for code, table in ((code, setup.table(f"{name}_{code}.txt")) for code in CODES)}
 
 
-def trap_conductance(setup, trim):
-    """Net conductance across the trap, everything around it included, where its susceptance crosses zero."""
-    name = f"trap_trim{trim}"
+def trap_conductance(setup, trim, trap=1, other=0, wide=False):
+    """Net conductance across one trap, everything around it included, where its susceptance crosses zero.
+
+    The other trap holds code other: 0 for trap 1, as during the search, and the locked code for trap 2.
+    """
+    high, low, _ = TRAPS[trap]
+    name = f"trap{trap}_trim{trim}" + ("_wide" if wide else "")
     sources = ("vin rfin_src 0 0\nrin rfin_src rfin 50\nrload rfout 0 50\n"
-               "iprobe a b dc 0 ac 1\n")
+               f"iprobe {high} {low} dc 0 ac 1\n")
     analysis = f"ac lin {FINE[2]} {FINE[0]} {FINE[1]}"
-    setup.run(name, held_deck(setup, trim, f"trap admittance at trim {trim}", sources, analysis,
-                              "v(b)-v(a)", name))
+    setup.run(name, held_deck(setup, trim, f"trap {trap} admittance at trim {trim}", sources, analysis,
+                              f"v({low})-v({high})", name, traps=(trap,), other=other, wide=wide))
     result = {}
     for code in CODES:
         frequency, (impedance,) = setup.complex_table(f"{name}_{code}.txt", 1)
@@ -64,18 +78,19 @@ def trap_conductance(setup, trim):
     return result
 
 
-def trap_admittance(setup, trim, code, start=5e9, stop=9e9, points=161):
-    """Admittance across the trap at one held code, everything around it included: (frequency, admittance)."""
-    name = f"trap_code{code}_trim{trim}"
-    deck = setup.opening(f"trap admittance at code {code}, trim {trim}") \
-        + trimming.held_code_circuit(setup, code, trim) + f"""
+def trap_admittance(setup, trim, code, start=5e9, stop=9e9, points=161, code_b=None, trap=1, wide=False):
+    """Admittance across one trap at held codes, everything around it included: (frequency, admittance)."""
+    high, low, _ = TRAPS[trap]
+    name = f"trap{trap}_code{code}_{code if code_b is None else code_b}_trim{trim}" + ("_wide" if wide else "")
+    deck = setup.opening(f"trap {trap} admittance at codes {code} and {code_b}, trim {trim}") \
+        + trimming.held_code_circuit(setup, code, trim, code_b=code_b, wide=wide) + f"""
 vin rfin_src 0 0
 rin rfin_src rfin 50
 rload rfout 0 50
-iprobe a b dc 0 ac 1
+iprobe {high} {low} dc 0 ac 1
 .control
 ac lin {points} {start} {stop}
-wrdata {name}.txt v(b)-v(a)
+wrdata {name}.txt v({low})-v({high})
 .endc
 .end
 """
@@ -89,17 +104,18 @@ def threshold(trap):
     return measure.threshold_code([trap[code][1] for code in CODES])
 
 
-def band_30db(setup, trim, code):
-    """Width in MHz of the band around the notch where S21(5.8 GHz) - S21(f) is 30 dB or more."""
-    name = f"band_code{code}"
-    deck = setup.opening(f"notch band at code {code}, trim {trim}") + trimming.held_code_circuit(setup, code, trim) + f"""
+def rejection_curve(setup, trim, code, code_b=None, wide=False, span=BAND):
+    """(frequency, S21(5.8 GHz) - S21(f) in dB) over span at held codes."""
+    name = f"band_code{code}_{code if code_b is None else code_b}" + ("_wide" if wide else "")
+    deck = setup.opening(f"notch band at codes {code} and {code_b}, trim {trim}") \
+        + trimming.held_code_circuit(setup, code, trim, code_b=code_b, wide=wide) + f"""
 vin rfin_src 0 dc 0 ac 1
 rin rfin_src rfin 50
 rload rfout 0 50
 .control
 ac lin 1 {trimming.SIGNAL} {trimming.SIGNAL}
 wrdata {name}_signal.txt vm(rfout)
-ac lin {FINE[2]} {FINE[0]} {FINE[1]}
+ac lin {span[2]} {span[0]} {span[1]}
 wrdata {name}.txt vm(rfout)
 .endc
 .end
@@ -107,10 +123,13 @@ wrdata {name}.txt vm(rfout)
     setup.run(name, deck)
     signal = setup.table(f"{name}_signal.txt")[0, 1]
     frequency, magnitude = setup.table(f"{name}.txt").T
-    deep = measure.db(signal / magnitude) >= 30
-    if not deep.any():
-        return 0.0
-    return (frequency[deep].max() - frequency[deep].min()) / 1e6
+    return frequency, measure.db(signal / magnitude)
+
+
+def band_30db(setup, trim, code, code_b=None, wide=False):
+    """Width in MHz of the band around the image where S21(5.8 GHz) - S21(f) is 30 dB or more."""
+    frequency, rejection = rejection_curve(setup, trim, code, code_b, wide)
+    return measure.band_width(frequency, rejection, 30.0, trimming.IMAGE)[0] / 1e6
 
 
 def main():

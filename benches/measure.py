@@ -219,3 +219,38 @@ def threshold_code(conductances):
 def trial_steps(found):
     """Trials as printed in the recorded runs: code, then g (grew) or d (decayed)."""
     return " ".join(f"{code}{'g' if grew else 'd'}" for code, grew in found)
+
+
+def band_width(frequency, rejection, level, centre):
+    """(width, low edge, high edge) in Hz of the contiguous band around centre where rejection >= level.
+
+    Edges are interpolated between samples. A band that reaches the end of the sweep stops there, and a centre
+    below the level gives a width of 0 with both edges at the centre.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    rejection = np.asarray(rejection, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != rejection.shape or frequency.size < 3:
+        raise MeasureError("frequency and rejection must be equal 1-D arrays of 3 or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(rejection))):
+        raise MeasureError("non-finite rejection")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must increase")
+    if not frequency[0] <= centre <= frequency[-1]:
+        raise MeasureError(f"centre {centre:g} Hz outside the sweep {frequency[0]:g}..{frequency[-1]:g} Hz")
+    middle = int(np.argmin(abs(frequency - centre)))
+    if rejection[middle] < level:
+        return 0.0, float(centre), float(centre)
+
+    def edge(inside, outside):
+        share = (rejection[inside] - level) / (rejection[inside] - rejection[outside])
+        return float(frequency[inside] + share * (frequency[outside] - frequency[inside]))
+
+    low = middle
+    while low > 0 and rejection[low - 1] >= level:
+        low -= 1
+    high = middle
+    while high < frequency.size - 1 and rejection[high + 1] >= level:
+        high += 1
+    low_edge = float(frequency[0]) if low == 0 else edge(low, low - 1)
+    high_edge = float(frequency[-1]) if high == frequency.size - 1 else edge(high, high + 1)
+    return high_edge - low_edge, low_edge, high_edge

@@ -12,12 +12,14 @@ xrb ab b 0 rsil w=2u l=4u
 * the reference from the bias block itself, so that a mismatch run covers the whole reference path
 * (PTAT core, its mirror and the reference units); vref only reads the current
 .include $ROOT/cells/bias.spice
-xbias ib_lna ib_buf ib_dac ib_det ib_kick vdd 0 bias
+xbias ib_lna ib_buf ib_dac ib_det ib_kick ib_st2 ib_dac2 vdd 0 bias
 vref ib_dac ib dc 0
 vlna ib_lna 0 dc 0.8
 vbuf ib_buf 0 dc 0.8
 vdet ib_det 0 dc 0.8
 vkick ib_kick 0 dc 0.8
+vst2 ib_st2 0 dc 0.8
+vdac2 ib_dac2 0 dc 0.8
 
 * code bits from standard cells, their inputs through 200 ohm
 vc0 c0s 0 dc 0

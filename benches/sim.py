@@ -15,7 +15,7 @@ import run_block  # noqa: E402
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COSIM = ROOT / "build/rtl/cal_sar_cosim.so"
-LEAF_CELLS = ["coil", "lna", "tank", "qcell", "kick", "buffer", "detector", "comparator", "bias"]
+LEAF_CELLS = ["coil", "lna", "tank", "qcell", "stage2", "kick", "buffer", "detector", "comparator", "bias"]
 
 
 class SimulationError(RuntimeError):

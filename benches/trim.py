@@ -48,8 +48,8 @@ def trim_sources(trim, name="trim"):
                      for bit, level in zip((2, 1, 0), bits(trim)))
 
 
-def calibration_circuit(setup, trim, extra=""):
-    """The whole IP from a cold start: supplies ramp, clock, rst_n at supply-valid, quiet input."""
+def calibration_circuit(setup, trim, extra="", wide=False):
+    """The whole IP from a cold start: supplies ramp, clock, rst_n at supply-valid, quiet input, mode pin held."""
     return "\n".join([
         f'.model cal_sar_logic d_cosim simulation="{COSIM}" delay=10p',
         supplies(setup),
@@ -58,12 +58,23 @@ def calibration_circuit(setup, trim, extra=""):
         f"vreset rst_src 0 pwl(0 0 {VALID_NS}n 0 {VALID_NS + 0.1}n {{vdd_lv}})",
         "rreset rst_src rst_n 200",
         trim_sources(trim),
+        mode_source(wide, ramp_ns=RAMP_NS),
         extra or "vin rfin_src 0 0\nrin rfin_src rfin 50",
         "rload rfout 0 50",
-        "xip rfin rfout clk rst_n trim2 trim1 trim0 cal_done cal_err code4 code3 code2 code1 code0 vdd vdd_lv 0 ratnotch",
+        "xip rfin rfout clk rst_n trim2 trim1 trim0 wide cal_done cal_err code4 code3 code2 code1 code0"
+        " vdd vdd_lv 0 ratnotch",
         "cload_done cal_done 0 10f\ncload_err cal_err 0 10f",
         "",
     ])
+
+
+def mode_source(wide, ramp_ns=None):
+    """The wide pin through 200 ohm, tied to vdd_lv (wide) or to ground (deep); it follows a ramped rail."""
+    if not wide:
+        return "vwide wide_src 0 0\nrwide wide_src wide 200"
+    if ramp_ns is None:
+        return "vwide wide_src 0 {vdd_lv}\nrwide wide_src wide 200"
+    return f"vwide wide_src 0 pwl(0 0 {ramp_ns}n {{vdd_lv}})\nrwide wide_src wide 200"
 
 
 def step(text):
@@ -125,18 +136,22 @@ wrdata {name}.txt v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(c
     }
 
 
-def held_code_circuit(setup, code, trim):
-    """The core as the logic leaves it after lock: the code on the DAC drivers, kick off, hold closed, the
-    comparator's clock gated and the detector's gain stages off."""
-    levels = [(code >> shift) & 1 for shift in (4, 3, 2, 1, 0)]
-    lines = [f"vsupply vdd 0 {{vdd}}", f"vsupply_lv vdd_lv 0 {{vdd_lv}}", trim_sources(trim)]
-    for bit, level in zip((4, 3, 2, 1, 0), levels):
-        lines.append(f"vset{bit} set_src{bit} 0 {{{level}*vdd_lv}}\nrset{bit} set_src{bit} set{bit} 200")
+def held_code_circuit(setup, code, trim, code_b=None, wide=False):
+    """The core as the logic leaves it after lock: the codes on both traps' DAC drivers (trap 2's the same as
+    trap 1's unless code_b is given), kick off, hold closed, the comparator's clock gated and the detector's gain
+    stages off, the mode pin held."""
+    code_b = code if code_b is None else code_b
+    lines = [f"vsupply vdd 0 {{vdd}}", f"vsupply_lv vdd_lv 0 {{vdd_lv}}", trim_sources(trim), mode_source(wide)]
+    for prefix, value in (("set", code), ("setb", code_b)):
+        for bit in (4, 3, 2, 1, 0):
+            level = (value >> bit) & 1
+            lines.append(f"v{prefix}{bit} {prefix}_src{bit} 0 {{{level}*vdd_lv}}\n"
+                         f"r{prefix}{bit} {prefix}_src{bit} {prefix}{bit} 200")
     lines += [
         "vkick set_kick 0 0", "vtrack set_track 0 {vdd_lv}", "vclk set_clk 0 0",
         "vclk_en set_clk_en 0 0", "vdetector set_detector_en 0 0",
-        "xcore rfin rfout a b trim2 trim1 trim0 set4 set3 set2 set1 set0 set_kick set_track set_clk set_clk_en"
-        " set_detector_en grows vdd vdd_lv 0 ratnotch_core",
+        "xcore rfin rfout a b trim2 trim1 trim0 wide set4 set3 set2 set1 set0 setb4 setb3 setb2 setb1 setb0"
+        " set_kick set_track set_clk set_clk_en set_detector_en grows vdd vdd_lv 0 ratnotch_core",
         "cload_grows grows 0 5f",
     ]
     return "\n".join(lines) + "\n"

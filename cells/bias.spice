@@ -1,5 +1,5 @@
 * bias: PTAT reference and current outputs
-.subckt bias ib_lna ib_buf ib_dac ib_det ib_kick vdd vss
+.subckt bias ib_lna ib_buf ib_dac ib_det ib_kick ib_st2 ib_dac2 vdd vss
 
 * PTAT core, 20 uA in Q2's side and 160 uA in Q1
 * The core runs at tens of uA, so the self-heating network is off (selft=0) in every HBT here.
@@ -27,4 +27,6 @@ xmbuf ib_buf ncoll vdd vdd sg13_hv_pmos w=25u l=0.5u ng=5 as=12.5p ad=12.5p ps=6
 xmdac ib_dac ncoll vdd vdd sg13_hv_pmos w=17.8u l=0.5u ng=4 as=8.9p ad=8.9p ps=42.72u pd=42.72u
 xmdet ib_det ncoll vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=5p ad=5p ps=24u pd=24u
 xmkickout ib_kick ncoll vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=5p ad=5p ps=24u pd=24u
+xmst2 ib_st2 ncoll vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4 as=10p ad=10p ps=48u pd=48u
+xmdac2 ib_dac2 ncoll vdd vdd sg13_hv_pmos w=17.8u l=0.5u ng=4 as=8.9p ad=8.9p ps=42.72u pd=42.72u
 .ends bias

@@ -1,13 +1,16 @@
-* tank: 7.3 GHz image trap with 3-bit capacitor trim
-.subckt tank a b trim2 trim1 trim0 vss
+* tank: 7.3 GHz image trap with 3-bit capacitor trim and a mode offset branch
+.subckt tank a b trim2 trim1 trim0 shift vss wn=11.37u wshift=4.4u wshift_sw=6u
 xln a b coil l=2n
 * CN puts typ at trim 3, the slow corners at trim 1 and fast_cold at trim 6
-xcn a b cap_cmim w=11.37u l=11.37u
+xcn a b cap_cmim w={wn} l={wn}
 
 * trim bank, about 135 MHz per step, so that the corners span trims 1 to 6 and a few fF either way still fit
 xbit0 a b trim0 vss tank_branch wc=4.18u wsw=6u
 xbit1 a b trim1 vss tank_branch wc=5.68u wsw=12u
 xbit2 a b trim2 vss tank_branch wc=7.86u wsw=24u
+
+* mode offset
+xshift a b shift vss tank_branch wc={wshift} wsw={wshift_sw}
 .ends tank
 
 .subckt tank_branch a b on vss wc=4u wsw=10u

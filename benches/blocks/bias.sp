@@ -5,7 +5,7 @@
 .param tramp=10n
 vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vlv vlv 0 {vdd_lv}
-xbias lna buf dac det kick vdd 0 bias
+xbias lna buf dac det kick st2 dac2 vdd 0 bias
 
 * loads: npn diodes for lna and buffer, lv NMOS diodes on 0.5 V for the rest
 vmlna lna lnad 0
@@ -19,6 +19,10 @@ vmdet det detd 0
 xndet detd detd half 0 sg13_lv_nmos w=2u l=1u ng=1 as=1p ad=1p ps=4u pd=4u
 vmkick kick kickd 0
 xnkick kickd kickd half 0 sg13_lv_nmos w=2u l=1u ng=1 as=1p ad=1p ps=4u pd=4u
+vmst2 st2 st2d 0
+xqst2 st2d st2d 0 0 npn13G2 Nx=1 selft=0
+vmdac2 dac2 dac2d 0
+xndac2 dac2d dac2d half 0 sg13_lv_nmos w=2u l=1u ng=1 as=1p ad=1p ps=4u pd=4u
 
 .option method=gear reltol=1e-4
 .control

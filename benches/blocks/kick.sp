@@ -17,7 +17,7 @@ xca a 0 cap_cmim w=15.2u l=15.2u
 xra a vdd 0 rppd w=2u l=15u
 xcb b 0 cap_cmim w=10.6u l=10.6u
 
-xtank a b t2 0 0 0 tank
+xtank a b t2 0 0 0 0 tank
 xq a b c4 c3 c2 c1 c0 ibq vdd_lv 0 qcell
 vkick b bk 0
 xkick bk en ibk vdd_lv 0 kick

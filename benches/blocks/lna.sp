@@ -9,7 +9,7 @@
 
 vsup vdd 0 {vdd}
 vsup_lv vdd_lv 0 {vdd_lv}
-xbias iblna_src ibbuf ibdac ibdet ibkick vdd 0 bias
+xbias iblna_src ibbuf ibdac ibdet ibkick ibst2 ibdac2 vdd 0 bias
 vref iblna_src iblna 0
 * the bias line, 300 um
 xwire iblna 0 cap_cmim w=5u l=5u
@@ -19,6 +19,8 @@ rkelvin kelvin 0 1k
 * the detector's and kick's bias outputs into diode-like loads
 rdet ibdet 0 20k
 rkick ibkick 0 20k
+rst2 ibst2 0 20k
+rdac2 ibdac2 0 20k
 vin s1 0 dc 0 ac 1
 rs s1 rfin 50
 xlna rfin a iblna vdd 0 lna
@@ -30,7 +32,7 @@ vtrim0 trim_src0 0 dc {vdd_lv}
 rtrim2 trim_src2 trim2 200
 rtrim1 trim_src1 trim1 200
 rtrim0 trim_src0 trim0 200
-xtank a b trim2 trim1 trim0 0 tank
+xtank a b trim2 trim1 trim0 0 0 tank
 * the pair at code 3, near where the search locks
 rcode4 0 code4 200
 rcode3 0 code3 200

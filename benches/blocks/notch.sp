@@ -19,7 +19,9 @@ rsource rfin 0 50
 xlna rfin a iblna vdd 0 lna
 xbuffer b rfout ibbuf vdd 0 buffer
 rload rfout 0 50
-xbias iblna ibbuf ibq ibdet ibk vdd 0 bias
+xbias iblna ibbuf ibq ibdet ibk ibst2 ibqb vdd 0 bias
+rst2 ibst2 0 20k
+rqb ibqb 0 20k
 rdet ibdet 0 20k
 * kick and detector inputs at b, about 70 fF and 100 fF
 xcb1 b 0 cap_cmim w=6.83u l=6.83u
@@ -27,20 +29,22 @@ xcb2 b 0 cap_cmim w=8.16u l=8.16u
 * 1 A into A, so vm(b) reads in ohms
 iin 0 a dc 0 ac 1
 
-xtank a b t2 t1 t0 0 tank
+xtank a b t2 t1 t0 0 0 tank
 xq a b c4 c3 c2 c1 c0 ibq vdd_lv 0 qcell
 xkick b en ibk vdd_lv 0 kick
 
 * same trap and DAC between ideal drives, for the A-B admittance, with its own bias block
 va2 a2 0 dc {vdd} ac 0.5
 vb2 b2 0 dc {vdd} ac 0.5 180
-xtank2 a2 b2 t2d t1d t0d 0 tank
+xtank2 a2 b2 t2d t1d t0d 0 0 tank
 xq2 a2 b2 c4d c3d c2d c1d c0d ibq2 vdd_lv 0 qcell
-xbias2 iblna2 ibbuf2 ibq2 ibdet2 ibk2 vdd 0 bias
+xbias2 iblna2 ibbuf2 ibq2 ibdet2 ibk2 ibst2b ibq2b vdd 0 bias
 rlna2 iblna2 0 5k
 rbuf2 ibbuf2 0 10k
 rdet2 ibdet2 0 20k
 rkick2 ibk2 0 20k
+rst2b ibst2b 0 20k
+rq2b ibq2b 0 20k
 
 * trim and code bits through 200 ohm
 vt2 t2s 0 dc {vdd_lv}
