@@ -1,28 +1,33 @@
-// Start-up calibration of the notch's Q-enhancement DAC.
-// A successive-approximation search kicks the quenched trap at each trial code and takes the comparator's
-// verdict on growth, MSB first, to find the largest code that still decays. One above it is c_osc, the
-// lowest oscillating code; the back-off c_cal = round((c_osc + p)(1 - k)) - p is then kicked once more to
-// verify that it decays, and held. The comparator must read "decays" whenever the trap is quiet (the end of
-// the wait and every quench). A trial's verdict counts only once the quench after it reads quiet, so one busy
-// reading discards that verdict and repeats the trial; a second ends the search with cal_err. Once locked,
-// the comparator's clock is gated and the detector's last stage is switched off, so nothing clocks near the
-// RF band and the low rail idles.
+// Start-up calibration of the two notches' Q-enhancement DACs. A successive-approximation search kicks trap 1
+// at each trial code, MSB first, and takes the comparator's verdict on growth to find c_osc, its lowest
+// growing code. The back-off c_cal = round((c_osc + p)(1 - k)) - p is verified with one more kick and held,
+// and trap 2 then takes c_cal plus the offset of the mode that the wide pin selects. Every error holds
+// SAFE_CODE on both traps with cal_err, and once locked the detector is off and both the comparator's clock
+// and the logic's own clock stop, so nothing clocks until rst_n is asserted again.
 module cal_sar #(
   parameter int unsigned WAIT_CYCLES = 10,
   // p counts the DAC's always-on units; k = 0.64 puts c_cal about half a unit below the deepest notch
   parameter int unsigned PEDESTAL    = 6,
-  parameter int unsigned KEEP_Q8     = 92    // round(256 (1 - k))
+  parameter int unsigned KEEP_Q8     = 92,   // round(256 (1 - k))
+  // trap 2's code against trap 1's, by mode
+  parameter int          OFFSET_DEEP = 0,
+  parameter int          OFFSET_WIDE = 0,
+  // held on every error path; code 0 keeps only the pedestal, far below every threshold
+  parameter int unsigned SAFE_CODE   = 0
 ) (
   input  logic       clk,
   input  logic       rst_n,    // asynchronous, low until both rails are valid
   input  logic       grows,    // comparator, latched on the previous rising edge
+  input  logic       wide,     // static mode pin: high for the wide band, low for the deep notch
   output logic [4:0] code,
+  output logic [4:0] code_b,   // trap 2
   output logic       kick,     // sink on; its falling edge kicks the trap
   output logic       track,    // hold switch closed
   output logic       cal_done,
   output logic       cal_err,
   output logic       clk_cmp_en,   // comparator clock gate
-  output logic       detector_en   // detector's last stage and followers on
+  output logic       detector_en,  // detector's last stage and followers on
+  output logic       logic_clk_en  // this module's own clock gate
 );
 
   typedef enum logic [3:0] {
@@ -59,6 +64,15 @@ module cal_sar #(
     else                                 return 5'(level - 16'(PEDESTAL));
   endfunction
 
+  // trap 2's code, saturating at both ends
+  function automatic logic [4:0] offset_code(input logic [4:0] locked, input logic wide_band);
+    int level;
+    level = int'(locked) + (wide_band ? OFFSET_WIDE : OFFSET_DEEP);
+    if (level < 0)       return 5'd0;
+    else if (level > 31) return 5'd31;
+    else                 return 5'(level);
+  endfunction
+
   wire [4:0] trial_code  = verify ? cal_code : (found | (5'd1 << bit_index));
   wire [4:0] found_next  = verdict ? found : trial_code;
   wire       search_done = verdict_due && !verify && bit_index == 3'd0;
@@ -67,7 +81,7 @@ module cal_sar #(
   phase_t     phase_d;
   logic [3:0] count_d;
   logic [2:0] bit_index_d;
-  logic [4:0] found_d, cal_code_d, code_d;
+  logic [4:0] found_d, cal_code_d, code_d, code_b_d;
   logic       verify_d, decision_due_d, verdict_due_d, verdict_d, busy_seen_d, cal_done_d, cal_err_d;
 
   always_comb begin
@@ -84,6 +98,7 @@ module cal_sar #(
     cal_done_d     = cal_done;
     cal_err_d      = cal_err;
     code_d         = code;
+    code_b_d       = code_b;
 
     unique case (phase)
       WAIT: begin
@@ -93,6 +108,7 @@ module cal_sar #(
           if (grows && busy_seen) begin
             phase_d   = LOCKED;
             cal_err_d = 1'b1;
+            code_d    = 5'(SAFE_CODE);
           end else if (grows) begin
             busy_seen_d = 1'b1;
           end else begin
@@ -122,6 +138,7 @@ module cal_sar #(
           if (busy_seen) begin
             phase_d   = LOCKED;
             cal_err_d = 1'b1;
+            code_d    = 5'(SAFE_CODE);
           end else begin
             phase_d     = QUENCH;
             busy_seen_d = 1'b1;
@@ -131,7 +148,7 @@ module cal_sar #(
           if (search_done) begin
             if (found_next == 5'd31) begin
               phase_d   = LOCKED;
-              code_d    = 5'd31;
+              code_d    = 5'(SAFE_CODE);
               cal_err_d = 1'b1;
             end else begin
               cal_code_d = back_off(found_next);
@@ -166,7 +183,7 @@ module cal_sar #(
         phase_d = LOCKED;
         if (grows) begin
           cal_err_d = 1'b1;
-          code_d    = (cal_code == 5'd0) ? 5'd0 : cal_code - 5'd1;
+          code_d    = 5'(SAFE_CODE);
         end
       end
 
@@ -176,6 +193,9 @@ module cal_sar #(
     endcase
 
     if (phase_d == LOCKED) cal_done_d = 1'b1;
+
+    // trap 2 waits for the lock
+    if (phase_d == LOCKED && phase != LOCKED) code_b_d = cal_err_d ? 5'(SAFE_CODE) : offset_code(code_d, wide);
   end
 
   // registered strobes, so that no decoding glitch reaches the hold switch or the kick
@@ -194,10 +214,12 @@ module cal_sar #(
       cal_done     <= 1'b0;
       cal_err      <= 1'b0;
       code         <= '0;
+      code_b       <= '0;
       kick         <= 1'b0;
       track        <= 1'b1;
       clk_cmp_en   <= 1'b1;
       detector_en  <= 1'b1;
+      logic_clk_en <= 1'b1;
     end else if (run) begin
       phase        <= phase_d;
       count        <= count_d;
@@ -212,6 +234,7 @@ module cal_sar #(
       cal_done     <= cal_done_d;
       cal_err      <= cal_err_d;
       code         <= code_d;
+      code_b       <= code_b_d;
       kick         <= (phase_d == KICK) || (phase_d == ARM);
       track        <= (phase_d == WAIT) || (phase_d == KICK) || (phase_d == ARM) || (phase_d == LOCKED);
 
@@ -219,6 +242,9 @@ module cal_sar #(
       // detector stays on one cycle longer to avoid disturbing the held sample while the comparator regenerates.
       clk_cmp_en   <= (phase_d != READ) && (phase_d != LOCKED);
       detector_en  <= phase_d != LOCKED;
+
+      // The lock edge sets every output to its final value, so it is the last edge that the gate passes.
+      logic_clk_en <= phase_d != LOCKED;
     end
   end
 

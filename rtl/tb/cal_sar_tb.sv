@@ -186,7 +186,7 @@ module cal_sar_tb;
 
     prepare(32);
     calibrate();
-    expect_error("no_growing_code", 31);
+    expect_error("no_growing_code", 0);
 
     // comparator faults
     prepare(20);
@@ -197,7 +197,7 @@ module cal_sar_tb;
     prepare(20);
     trap.stuck_low = 1'b1;
     calibrate();
-    expect_error("stuck_low", 31);
+    expect_error("stuck_low", 0);
 
     // bursts seen by quiet readings, each costing one repeat: eight cycles for a trial (its verdict is dropped,
     // so the quench and the six cycles of the trial run again), ten for the wait
@@ -232,7 +232,7 @@ module cal_sar_tb;
     prepare(20);
     trap.growing_kick = 6;
     calibrate();
-    expect_error("growing_verify", backed_off(20) - 1);
+    expect_error("growing_verify", 0);
 
     prepare(5);
     trap.growing_kick = 6;
@@ -242,7 +242,7 @@ module cal_sar_tb;
     prepare(31);
     trap.growing_kick = 6;
     calibrate();
-    expect_error("growing_verify_top", backed_off(31) - 1);
+    expect_error("growing_verify_top", 0);
 
     if (cases_run != CASES) $display("ran %0d cases of %0d", cases_run, CASES);
     $display("failures = %0d", failures);
