@@ -11,8 +11,9 @@ from sim import ROOT, SimulationError
 DESIGN = ["rtl/cal_sar.sv"]
 # top module: its own sources, and its summary lines in order with the figure each one gives
 RUNS = {
-    "cal_sar_tb": (["rtl/tb/trap_model.sv", "rtl/tb/cal_sar_tb.sv"], {"failures": "bench_failures"}),
-    "cal_sar_reset_tb": (["rtl/tb/trap_model.sv", "rtl/tb/cal_sar_reset_tb.sv"],
+    "cal_sar_tb": (["rtl/tb/trap_model.sv", "rtl/tb/clock_gate.sv", "rtl/tb/cal_sar_tb.sv"],
+                   {"failures": "bench_failures"}),
+    "cal_sar_reset_tb": (["rtl/tb/trap_model.sv", "rtl/tb/clock_gate.sv", "rtl/tb/cal_sar_reset_tb.sv"],
                          {"wrong_locks": "reset_wrong_locks", "unknowns": "reset_unknowns"}),
 }
 DECLARED = re.compile(r"cases = (\d+)")

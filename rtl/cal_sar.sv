@@ -1,8 +1,8 @@
 // Start-up calibration of the two notches' Q-enhancement DACs. A successive-approximation search kicks trap 1
-// at each trial code, MSB first, and takes the comparator's verdict on growth to find c_osc, its lowest
-// growing code. The back-off c_cal = round((c_osc + p)(1 - k)) - p is verified with one more kick and held,
-// and trap 2 then takes c_cal plus the offset of the mode that the wide pin selects. Every error holds
-// SAFE_CODE on both traps with cal_err, and once locked the detector is off and both the comparator's clock
+// at each trial code, MSB first, and reads the comparator's verdict on growth to find c_osc, its lowest
+// growing code. The back-off c_cal = round((c_osc + p)(1 - k)) - p is verified with one more kick and held on
+// trap 1, while trap 2 takes c_cal plus the offset of the mode that the wide pin selects, or both take
+// SAFE_CODE with cal_err when the search fails. Once locked, the detector is off and the comparator's clock
 // and the logic's own clock stop, so nothing clocks until rst_n is asserted again.
 module cal_sar #(
   parameter int unsigned WAIT_CYCLES = 10,
@@ -12,7 +12,7 @@ module cal_sar #(
   // trap 2's code against trap 1's, by mode
   parameter int          OFFSET_DEEP = 0,
   parameter int          OFFSET_WIDE = 0,
-  // held on every error path; code 0 keeps only the pedestal, far below every threshold
+  // held on every error path, where code 0 leaves only the pedestal on, far below every threshold
   parameter int unsigned SAFE_CODE   = 0
 ) (
   input  logic       clk,
@@ -44,7 +44,7 @@ module cal_sar #(
   logic       decision_due; // the comparator's next reading is a trial's verdict
   logic       verdict_due;  // a verdict is held until the quench reading after it
   logic       verdict;      // that verdict: the trial grew
-  logic       busy_seen;
+  logic       busy_seen;    // one busy reading seen, and a second ends the search with cal_err
 
   // synchronous release of the asynchronous reset
   always_ff @(posedge clk or negedge rst_n)
@@ -100,6 +100,7 @@ module cal_sar #(
     code_d         = code;
     code_b_d       = code_b;
 
+    // The trap is quiet at the end of the wait and at every quench, so "grows" there means a busy input.
     unique case (phase)
       WAIT: begin
         count_d = count + 4'd1;
@@ -195,7 +196,8 @@ module cal_sar #(
     if (phase_d == LOCKED) cal_done_d = 1'b1;
 
     // trap 2 waits for the lock
-    if (phase_d == LOCKED && phase != LOCKED) code_b_d = cal_err_d ? 5'(SAFE_CODE) : offset_code(code_d, wide);
+    if (phase_d == LOCKED && phase != LOCKED)
+      code_b_d = cal_err_d ? 5'(SAFE_CODE) : offset_code(code_d, wide);
   end
 
   // registered strobes, so that no decoding glitch reaches the hold switch or the kick

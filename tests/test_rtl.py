@@ -96,6 +96,11 @@ SLIPS = {
     "cal_sar_done_low_on_error": "bench_failures",
     "cal_sar_track_open_locked": "bench_failures",
     "cal_sar_verify_wrap": "bench_failures",
+    "cal_sar_error_code_31": "bench_failures",
+    "cal_sar_code_b_early": "bench_failures",
+    "cal_sar_offset_swapped": "bench_failures",
+    "cal_sar_logic_clock_free": "bench_failures",
+    "cal_sar_logic_clock_unreset": "reset_wrong_locks",
     "cal_sar_verdict_due_unreset": "reset_unknowns",
     "cal_sar_cal_code_unreset": "reset_unknowns",
 }
