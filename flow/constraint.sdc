@@ -12,7 +12,7 @@ set_load 0.010 [all_outputs]
 set_max_fanout 8 [current_design]
 
 # port budgets, a quarter of the period each way
-set inputs [get_ports {grows rst_n}]
+set inputs [get_ports {grows rst_n wide}]
 set_input_delay -clock clk -max [expr {0.25 * $clk_period}] $inputs
 
 # grows moves no sooner than the comparator decides, at least 495 ps after its own clock at fast_cold over
@@ -24,6 +24,11 @@ set_input_delay -clock clk -min 0.40 [get_ports grows]
 # because run holds every other register for two more cycles, so this budget is nominal.
 set_input_delay -clock clk -min 0.5 [get_ports rst_n]
 
+# wide is a static pin, and it is read only on the lock edge, so its budget is nominal too.
+set_input_delay -clock clk -min 0.5 [get_ports wide]
+
+# logic_clk_en goes to the top level's clock gate, whose latch closes on the rising edge of clk, so it takes
+# the same budget as the other outputs.
 set_output_delay -clock clk -max [expr {0.25 * $clk_period}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 

@@ -19,7 +19,8 @@ write_spef $spef
 read_spef $spef
 
 # An unannotated or partly annotated driver is timed without its wire, so it counts as a violation, unless
-# its output pin has no net (the clock tree's dummy loads, clkload*), where there is no wire to annotate.
+# its output pin has no net (the clock tree's dummy loads, clkload*) or it is an input port that no cell
+# reads (wide, while both of trap 2's offsets are 0), where there is no wire to annotate.
 sta::redirect_string_begin
 report_parasitic_annotation -report_unannotated
 set annotation [sta::redirect_string_end]
@@ -37,8 +38,21 @@ foreach line [split $annotation "\n"] {
   if {[string trim $line] eq ""} {
     continue
   }
-  if {$section eq "" || ![regexp {^\s+(\S+/\S+)$} $line -> pin_name]} {
+  if {$section eq "" || ![regexp {^\s+(\S+)$} $line -> pin_name]} {
     error "unread line in the annotation report: $line"
+  }
+  if {[string first / $pin_name] < 0} {
+    set bterm [$block findBTerm $pin_name]
+    if {$bterm eq "NULL" || $bterm eq ""} {
+      error "unannotated driver $pin_name is not in the database"
+    }
+    set net [$bterm getNet]
+    if {$section eq "unannotated" && ($net eq "NULL" || $net eq "" || ![llength [$net getITerms]])} {
+      incr unloaded
+    } else {
+      incr unannotated
+    }
+    continue
   }
   set iterm [$block findITerm $pin_name]
   if {$iterm eq "NULL" || $iterm eq ""} {
