@@ -8,11 +8,24 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+set via_metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+
 # square via of 0.2 um between two metals, with pads of both metals
 proc via {cut x y {pad 0.15}} {
-    set metals [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}} $cut]
-    foreach metal $metals { rect $metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}] }
+    global via_metals
+    foreach metal [dict get $via_metals $cut] { rect $metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}] }
     rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# 2 x 2 cuts of 0.2 um at a 0.45 um pitch, with pads of both metals
+proc via_quad {cut x y} {
+    global via_metals
+    foreach metal [dict get $via_metals $cut] { rect $metal [expr {$x - 0.375}] [expr {$y - 0.375}] [expr {$x + 0.375}] [expr {$y + 0.375}] }
+    foreach dx {-0.225 0.225} {
+        foreach dy {-0.225 0.225} {
+            rect $cut [expr {$x + $dx - 0.1}] [expr {$y + $dy - 0.1}] [expr {$x + $dx + 0.1}] [expr {$y + $dy + 0.1}]
+        }
+    }
 }
 
 proc place {cell x y {orient ""}} {
@@ -115,10 +128,13 @@ foreach {index net} {0 ib 1 vdd_lv 2 vss 3 code0 4 code1 5 code2 6 code3 7 code4
 }
 
 # trunk centres and half widths
-# vss, vdd_lv and dac carry the whole DAC current, up to 0.7 mA (fast process, code 31, 125 C, reference
-# 3 sigma high). The limits are Metal3 at 2 mA/um above 0.3 um width and 0.4 mA per Via2 (SG13G2 Process
-# Specification, section 2.15 Maximum Current Densities, 11 years at 105 C). We halve them for 125 C, so these
-# trunks are 1 um wide and every via on the tail path is one of at least four cuts.
+# The tail reaches 0.7 mA (fast process, code 31, 125 C, reference 3 sigma high), about 19 uA a unit, and vss
+# takes it with the four reference units, about 0.78 mA. The kit rates Metal3 at 2 mA/um above 0.3 um width
+# and each Via1 to Via4 cut at 0.4 mA (SG13G2 Process Specification, section 2.15 Maximum Current Densities,
+# 11 years at 105 C). We halve both for 125 C, so the vss, vdd_lv and dac trunks are 1 um wide and no cut
+# on the tail path carries more than 0.2 mA. Every row's taps on those three trunks, each collector's Via1
+# and Via2 and the emitters' Via2 have 2 x 2 cuts. The cascode's five drain and six source fingers share the
+# tail over single Via2 cuts, and each unit's own Via1 carries one unit.
 set trunk_nets {gcas vss vdd_lv ib code0 code1 code2 code3 code4 code0b code1b code2b code3b code4b dac}
 array set trunk {gcas -12.0 vss -10.9 vdd_lv -9.6 ib -8.6 dac -1.6}
 foreach net {code0 code1 code2 code3 code4 code0b code1b code2b code3b code4b} index {0 1 2 3 4 5 6 7 8 9} {
@@ -177,13 +193,22 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 
     # row tracks, each from its trunk across the row
-    foreach {net level} [concat $track_a $track_b] {
-        if {$net eq "mid"} continue
-        set level [expr {$y + $level}]
-        set right [expr {$width - 0.1}]
-        if {$row == 0 && $net eq "vdd_lv" && $level < 1} { set right 53.2 }
-        rect metal2 [expr {$trunk($net) - 0.15}] [expr {$level - 0.13}] $right [expr {$level + 0.13}]
-        via via2 $trunk($net) $level
+    # A row carries at most nine units (0.17 mA, 43 uA a cut) to its vss, vdd_lv and dac trunks. Their 2 x 2
+    # taps stand 0.245 um off the track, so that the pad's edge lines up with the track's edge on the side of
+    # the nearest other track.
+    foreach {track shifts} [list $track_a {vss 0.245 vdd_lv 0.245 dac 0.245} $track_b {vss 0.245 vdd_lv -0.245}] {
+        foreach {net level} $track {
+            if {$net eq "mid"} continue
+            set level [expr {$y + $level}]
+            set right [expr {$width - 0.1}]
+            if {$row == 0 && $net eq "vdd_lv" && $level < 1} { set right 53.2 }
+            rect metal2 [expr {$trunk($net) - 0.15}] [expr {$level - 0.13}] $right [expr {$level + 0.13}]
+            if {[dict exists $shifts $net]} {
+                via_quad via2 $trunk($net) [expr {$level + [dict get $shifts $net]}]
+            } else {
+                via via2 $trunk($net) $level
+            }
+        }
     }
 }
 
@@ -253,13 +278,9 @@ rect metal3 [expr {$axis - 0.5}] 98.2 [expr {$axis + 0.5}] [expr {$yc - 0.35}]
 place npn13G2 [expr {$axis - $half}] $yp
 place npn13G2 [expr {$axis + $half}] $yp h
 
-# tail: both emitters, then down to the cascode's drains through four Via2 cuts
+# tail: both emitters, then down to the cascode's drains, 0.175 mA a cut
 rect metal2 [expr {$axis - 2.7}] [expr {$yp - 0.4}] [expr {$axis + 2.7}] [expr {$yp + 0.4}]
-foreach dx {-0.225 0.225} {
-    foreach dy {-0.225 0.225} {
-        rect via2 [expr {$axis + $dx - 0.1}] [expr {$yp + $dy - 0.1}] [expr {$axis + $dx + 0.1}] [expr {$yp + $dy + 0.1}]
-    }
-}
+via_quad via2 $axis $yp
 rect metal3 [expr {$axis - 0.5}] [expr {$yc + 0.35}] [expr {$axis + 0.5}] [expr {$yp + 0.4}]
 
 # cross-coupling: each net drops from its collector and rises to the other base
@@ -273,14 +294,19 @@ foreach {net side level} {a -1 0.4 b 1 -0.4} {
     via via3 $outer $h
     via via3 $inner $h
 
-    # collector strip and base strip
-    foreach {x y} [list $outer [expr {$yp + 1.13}] $inner [expr {$yp - 1.14}]] {
-        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
-        rect metal2 [expr {$x - 0.35}] [expr {$y - 0.11}] [expr {$x + 0.35}] [expr {$y + 0.11}]
-        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    }
+    # collector strip
+    # A collector can take the whole tail as the pair limits, 0.175 mA a cut. The cuts stand 0.27 um above
+    # the strip's centre to keep their Metal2 pad 0.255 um clear of the emitter's Metal2 below it.
+    via_quad via1 $outer [expr {$yp + 1.4}]
+    via_quad via2 $outer [expr {$yp + 1.4}]
+
+    # base strip
+    set y [expr {$yp - 1.14}]
+    rect metal1 [expr {$inner - 0.15}] [expr {$y - 0.11}] [expr {$inner + 0.15}] [expr {$y + 0.11}]
+    rect metal2 [expr {$inner - 0.35}] [expr {$y - 0.11}] [expr {$inner + 0.35}] [expr {$y + 0.11}]
+    rect via1 [expr {$inner - 0.1}] [expr {$y - 0.1}] [expr {$inner + 0.1}] [expr {$y + 0.1}]
+    rect via2 [expr {$inner - 0.1}] [expr {$y - 0.1}] [expr {$inner + 0.1}] [expr {$y + 0.1}]
+    rect metal3 [expr {$inner - 0.15}] [expr {$y - 0.15}] [expr {$inner + 0.15}] [expr {$y + 0.15}]
     pin $net metal3 [expr {$outer - 0.15}] [expr {$ytop - 0.3}] [expr {$outer + 0.15}] $ytop
 }
 
