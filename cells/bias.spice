@@ -16,7 +16,8 @@ xm1 ncoll ncoll vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=5p ad=5p ps=24u pd=24u
 xm2 nbase ncoll vdd vdd sg13_hv_pmos w=80u l=0.5u ng=16 as=40p ad=40p ps=192u pd=192u
 
 * start-up
-* A quarter-unit copy of the core current lifts nsense over a ~1 uA pull-down and turns the kick off.
+* A quarter-unit copy of the core current lifts nsense over the pull-down and turns the kick off. The pull-down
+* takes about 1.8 uA at typ and 1.0 to 3.3 uA over the corners, since its gate sits at vdd.
 xmcopy nsense ncoll vdd vdd sg13_hv_pmos w=2.5u l=0.5u ng=1 as=1.25p ad=1.25p ps=7u pd=7u
 xmpull nsense vdd vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u
 xmkick nbase nsense vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u

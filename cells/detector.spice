@@ -8,8 +8,10 @@ xqref ib ib tailref vss npn13G2 Nx=1 selft=0
 xrref tailref vss vss rppd w=0.5u l=19u
 xcvb ib vss cap_cmim w=10u l=10u
 
-* While stage 3 is off, this sink draws its base current (about 6 uA) from ib in its place. Without it ib rose
-* 12 mV at lock, stage 1's bias with it, and the notch lost 0.4 dB at typical.
+* While stage 3 is off, this sink draws about 1.1 uA from ib at typ (0.80 to 1.33 uA over the corners) in place
+* of stage 3's base current, 0.73 uA at typ (0.27 to 1.62 uA). ib sets stage 1's bias, and stage 1's input is
+* what a and b see. Without the sink ib rises 7.7 mV at lock at typ (2.6 to 17.8 mV), and with it ib moves by
+* -3.8 mV at typ (-10.4 to +7.3 mV).
 xsink_ib ib enable sink_ib vdd_lv sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrsink_ib sink_ib vss vss rhigh w=0.5u l=260u
 

@@ -353,3 +353,28 @@ the 3 to 5 mA window. No mirror ratio fits both ends. Three attempts: the first 
 to 5.76 mA; the present one, whose reference tracks beta, gives 3.03 to 5.09 mA; its output mirror at 69 um
 instead of 70 um gave 2.98 to 5.00 mA (block deck only, not kept). A current flatter than PTAT would fit the
 window, at the cost of gain falling when hot.
+
+## Detector sink figure in its comment
+The detector's comment gave the ib sink that stands in for the third stage's base current as about 6 uA. That
+is what the stage's 0.6 mA would draw at a beta of 100, but the npn13G2 runs near 800 there (0.577 mA and
+0.73 uA at typ), and the rhigh of 0.5 by 260 um passes about 1.1 uA at the 0.92 V of ib. An operating point
+of the detector at each corner, schematic, with the bias block as its source and enable low and then high,
+gives these figures (the last column from a copy of the cell without the sink):
+
+| Corner | Sink, stage 3 off | Stage 3 base current | ib at lock, with the sink | ib at lock, without it |
+|---|---|---|---|---|
+| typ | 1.09 uA | 0.73 uA | -3.8 mV | +7.7 mV |
+| slow_hot | 0.96 uA | 1.62 uA | +7.3 mV | +17.8 mV |
+| slow_cold | 0.80 uA | 0.61 uA | -2.1 mV | +7.0 mV |
+| fast_cold | 1.33 uA | 0.27 uA | -10.4 mV | +2.6 mV |
+
+The comment now gives the sink's and the base current's figures from these runs. Only the comment changed.
+The sink still draws five times the base current at fast_cold, where ib moves more with it than without it.
+
+## Start-up pull-down figure in the bias block
+The bias block's comment, like the first entry here, put the start-up pull-down at about 1 uA. Its gate sits
+at vdd, so it takes more at the high supply and with fast devices. An operating point of the bias block at
+each corner, schematic, with the loads of its block deck, gives 1.81 uA at typ, 0.98 uA at slow_hot, 1.06 uA
+at slow_cold and 3.25 uA at fast_cold. At fast_cold the copy still lifts nsense to 1.57 V of 1.65 V, and the
+kick stays off. The comment now gives about 1.8 uA at typ and 1.0 to 3.3 uA over the corners. Only the
+comment changed.
