@@ -20,6 +20,9 @@ IDLE_SKIP_NS = 10.0    # the supplies settle after the last edges of the search
 CODE_SETTLE_NS = 2.0   # the code pins follow cal_done within a buffer delay
 TONE_DBM = -50.0
 TONE_RELTOL = 1e-4     # at 1e-3 the transient rejection reads 8 dB low (doc/failures.md)
+# time, rfout, cal_done, cal_err, a - b, kick, both supplies' currents, code[4:0], comparator clock, logic clock,
+# trap 2's code[4:0]
+COLUMNS = 20
 
 
 def tone_volts(dbm, ohms=50.0):
@@ -27,8 +30,9 @@ def tone_volts(dbm, ohms=50.0):
     return np.sqrt(8 * ohms * 1e-3 * 10 ** (dbm / 10))
 
 
-def whole_run(setup, trim, dbm=TONE_DBM):
-    """One transient from a cold start; the run pauses at lock and starts the tones IDLE_NS later.
+def whole_run(setup, trim, dbm=TONE_DBM, wide=False):
+    """One transient from a cold start in the mode that the wide pin holds; the run pauses at lock and starts
+    the tones IDLE_NS later.
 
     Without a lock the tones would start after the lock limit, and the run goes on to its end.
     """
@@ -42,9 +46,9 @@ def whole_run(setup, trim, dbm=TONE_DBM):
         "rin rfin_src rfin 50",
     ])
     deck = setup.opening("ratnotch from a cold start", method="trap", reltol=TONE_RELTOL) \
-        + trimming.calibration_circuit(setup, trim, sources) + f"""
+        + trimming.calibration_circuit(setup, trim, sources, wide) + f"""
 .control
-save v(rfout) v(cal_done) v(cal_err) v(xip.a) v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.xcore.clk_cmp)
+save v(rfout) v(cal_done) v(cal_err) v(xip.a) v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.xcore.clk_cmp) v(xip.clk_logic) v(xip.setb4) v(xip.setb3) v(xip.setb2) v(xip.setb1) v(xip.setb0)
 stop when v(cal_done) > {0.5 * setup.vdd_lv}
 tran 10p {stop + 1}n 0 10p
 let tones = {latest * 1e-9}
@@ -63,11 +67,11 @@ if paused < {limit}
   stop when time > $tail_end
   resume
 end
-wrdata top.txt v(rfout) v(cal_done) v(cal_err) v(xip.a)-v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.xcore.clk_cmp)
+wrdata top.txt v(rfout) v(cal_done) v(cal_err) v(xip.a)-v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.xcore.clk_cmp) v(xip.clk_logic) v(xip.setb4) v(xip.setb3) v(xip.setb2) v(xip.setb1) v(xip.setb0)
 .endc
 .end
 """
-    trimming.step(f"whole run at trim {trim}: started")
+    trimming.step(f"whole run at trim {trim}, {'wide' if wide else 'deep'} mode: started")
     started = time.monotonic()
     log = setup.run("top", deck)
     trimming.step(f"whole run at trim {trim}: {time.monotonic() - started:.0f} s")
@@ -105,12 +109,13 @@ def analyse(setup, table, tones, dbm=TONE_DBM):
     """Figures of the whole run; `tones` is the tones' start in seconds."""
     valid = trimming.VALID_NS
     emf = tone_volts(dbm)
-    if table.ndim != 2 or table.shape[1] != 14:
-        raise measure.MeasureError(f"expected 14 columns in the run's table, found {table.shape}")
+    if table.ndim != 2 or table.shape[1] != COLUMNS:
+        raise measure.MeasureError(f"expected {COLUMNS} columns in the run's table, found {table.shape}")
     time, rfout, done, error, trap, kick, i_vdd, i_lv = table.T[:8]
     bits = table.T[8:13]
     levels = table[-1, 8:13]
-    clock = table[:, 13]
+    clock, logic_clock = table[:, 13], table[:, 14]
+    bits_b = table.T[15:20]
     half = 0.5 * setup.vdd_lv
     locked = measure.crossing(time, done, half)
     if locked > (valid + LOCK_LIMIT_NS) * 1e-9:
@@ -137,6 +142,9 @@ def analyse(setup, table, tones, dbm=TONE_DBM):
         "code": measure.code_from_levels(levels, setup.vdd_lv),
         "code_changes_after_lock": changes_after(time, bits, half, locked + CODE_SETTLE_NS * 1e-9),
         "clk_edges_after_lock": edges_after(time, clock, half, locked),
+        "logic_clk_edges_after_lock": edges_after(time, logic_clock, half, locked),
+        "code_b": measure.code_from_levels(table[-1, 15:20], setup.vdd_lv),
+        "code_b_changes_after_lock": changes_after(time, bits_b, half, locked + CODE_SETTLE_NS * 1e-9),
         "idle_lv_ma": mean_current(time, i_lv, idle, tones) * 1e3,
     }
 
@@ -145,10 +153,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--dbm", type=float, default=TONE_DBM)
+    parser.add_argument("--wide", action="store_true", help="wide pin high from power-up")
     args = parser.parse_args()
-    setup = Setup("top" if args.dbm == TONE_DBM else f"top{args.dbm:+.0f}dbm", args.corner)
+    name = ("top" if args.dbm == TONE_DBM else f"top{args.dbm:+.0f}dbm") + ("_wide" if args.wide else "")
+    setup = Setup(name, args.corner)
     trim, _, _ = trimming.choose(setup, recalibrate=False)
-    figures = whole_run(setup, trim, args.dbm)
+    figures = whole_run(setup, trim, args.dbm, args.wide)
     print(f"trim = {trim}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -28,7 +28,7 @@ def clock(time, stop):
 
 
 def whole_run(tones=TONES, signal=0.1, image=0.001, tau=1e-9, code=3, lv_ma=1 / 1.2, clock_stop=LOCK - 10e-9,
-              code_after=None):
+              code_after=None, logic_stop=LOCK, code_b=5):
     """A run with known figures: lock, a ring of time constant tau, 10 mW idle, and two tones at rfout."""
     time = np.arange(0, tones + 51e-9, 2e-12)
     on = time >= tones
@@ -44,7 +44,10 @@ def whole_run(tones=TONES, signal=0.1, image=0.001, tau=1e-9, code=3, lv_ma=1 / 
     after = code if code_after is None else code_after
     bits = [np.where(time < LOCK + 20e-9, 1.2 * ((code >> shift) & 1), 1.2 * ((after >> shift) & 1))
             for shift in (4, 3, 2, 1, 0)]
-    return np.column_stack([time, rfout, done, error, trap, kick, i_vdd, i_lv, *bits, clock(time, clock_stop)])
+    # trap 2 holds code 0 until lock
+    bits_b = [np.where(time < LOCK, 0.0, 1.2 * ((code_b >> shift) & 1)) for shift in (4, 3, 2, 1, 0)]
+    return np.column_stack([time, rfout, done, error, trap, kick, i_vdd, i_lv, *bits, clock(time, clock_stop),
+                            clock(time, logic_stop), *bits_b])
 
 
 def test_known_run():
@@ -56,7 +59,10 @@ def test_known_run():
     assert figures["code"] == 3
     assert figures["cal_err"] == 0
     assert figures["clk_edges_after_lock"] == 0
+    assert figures["logic_clk_edges_after_lock"] == 0
     assert figures["code_changes_after_lock"] == 0
+    assert figures["code_b"] == 5
+    assert figures["code_b_changes_after_lock"] == 0
     assert figures["idle_lv_ma"] == pytest.approx(1 / 1.2, rel=1e-3)
 
 
@@ -73,6 +79,18 @@ def test_a_clock_that_runs_on_is_counted():
     assert figures["clk_edges_after_lock"] == 3
     running = top.analyse(Setup, whole_run(clock_stop=1.0), TONES)
     assert running["clk_edges_after_lock"] == pytest.approx(round((TONES + 51e-9 - LOCK) / 10e-9), abs=1)
+
+
+def test_a_logic_clock_that_runs_on_is_counted_apart_from_the_comparator_clock():
+    figures = top.analyse(Setup, whole_run(logic_stop=LOCK + 30e-9), TONES)
+    assert figures["logic_clk_edges_after_lock"] == 3
+    assert figures["clk_edges_after_lock"] == 0
+
+
+def test_trap_2_code_is_read_after_lock_msb_first():
+    # 6 is 00110: bits swapped end for end would read 12
+    assert top.analyse(Setup, whole_run(code_b=6), TONES)["code_b"] == 6
+    assert top.analyse(Setup, whole_run(code_b=12), TONES)["code_b"] == 12
 
 
 def test_a_code_that_moves_after_lock_is_counted():
@@ -93,6 +111,11 @@ def test_edges_are_rising_only():
 def test_a_table_without_the_clock_fails():
     with pytest.raises(measure.MeasureError):
         top.analyse(Setup, whole_run()[:, :13], TONES)
+
+
+def test_a_table_without_trap_2_code_fails():
+    with pytest.raises(measure.MeasureError):
+        top.analyse(Setup, whole_run()[:, :19], TONES)
 
 
 def test_image_above_signal_reads_negative():
