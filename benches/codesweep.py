@@ -166,8 +166,14 @@ def main():
     print(f"c_osc_found = {calibration['c_osc']}")
     print(f"c_cal = {calibration['code']}")
     print(f"band_30db_mhz_locked = {band_30db(setup, trim, calibration['code']):.0f}")
+    print(f"band_30db_mhz_locked_wide = {band_30db(setup, trim, calibration['code'], wide=True):.0f}")
     print(f"rejection_locked_db = {rejection[calibration['code']]:.2f}")
 
+    second = trap_conductance(setup, trim, trap=2, other=calibration["code"])
+    print(f"\ntrim {trim}: net conductance by code of trap 1 (trap 2 at 0) and trap 2 (trap 1 at {calibration['code']})")
+    for code in CODES:
+        print(f"{code:4d} {trap[code][1] * 1e3:8.3f} mS {second[code][1] * 1e3:8.3f} mS")
+    print(f"threshold2_code = {threshold(second)}")
 
 if __name__ == "__main__":
     try:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Small-signal figures at the calibrated code: trim by the tester's rule, S-parameters and noise."""
+"""Small-signal figures at the calibrated code in both modes: trim by the tester's rule, S-parameters and noise."""
 
 import argparse
 import sys
@@ -7,17 +7,27 @@ import sys
 import numpy as np
 
 import codesweep
+import loadkick
 import measure
 import trim as trimming
 from sim import Setup
 
-# the trap's own margin is taken two codes above the locked one, over the band where it can ring
+# the traps' own margin is taken two codes above the locked one, over the band where they can ring
 MARGIN_CODES = 2
 TRAP_BAND = (5e9, 9e9)
+# the logic's safe code, which it holds on every error path
+SAFE_CODE = 0
+
+# trap 2's kick: the project's kick cell at d, its reference from vdd_lv through a kit resistor (about 19 uA,
+# as the bias block gives trap 1's kick)
+KICK_ON_NS = 5.0
+KICK_OFF_NS = 15.0
+EDGE_NS = 0.06
+OBSERVE_NS = 110.0
 
 
-def ports(setup, code, trim):
-    return trimming.held_code_circuit(setup, code, trim) + "\n".join([
+def ports(setup, code, trim, code_b=None, wide=False):
+    return trimming.held_code_circuit(setup, code, trim, code_b=code_b, wide=wide) + "\n".join([
         "vport1 rfin_port 0 dc 0 ac 1 portnum 1 z0 50",
         "rport1 rfin_port rfin 1m",
         "vport2 rfout_port 0 dc 0 ac 1 portnum 2 z0 50",
@@ -26,9 +36,11 @@ def ports(setup, code, trim):
     ])
 
 
-def s_parameters(setup, code, trim, name):
+def s_parameters(setup, code, trim, name, code_b=None, wide=False):
     """S at 5.8 and 7.3 GHz, across 0.1 to 20 GHz, and finely around the notch."""
-    deck = setup.opening(f"S-parameters at code {code}, trim {trim}") + ports(setup, code, trim) + f"""
+    mode = "wide" if wide else "deep"
+    deck = setup.opening(f"S-parameters at code {code}, trim {trim}, {mode} mode") \
+        + ports(setup, code, trim, code_b, wide) + f"""
 .control
 sp lin 3 {trimming.SIGNAL} {2 * trimming.IMAGE - trimming.SIGNAL}
 wrdata {name}_spot.txt S_1_1 S_2_1 S_1_2 S_2_2
@@ -41,44 +53,95 @@ wrdata {name}_notch.txt S_2_1
 """
     setup.run(name, deck)
     _, spot = setup.complex_table(f"{name}_spot.txt", 4)
-    _, wide = setup.complex_table(f"{name}_wide.txt", 4)
+    _, wide_sweep = setup.complex_table(f"{name}_wide.txt", 4)
     frequency, (notch,) = setup.complex_table(f"{name}_notch.txt", 1)
     return {
         "s21_db": measure.db(spot[1][0]),
         "s11_db": measure.db(spot[0][0]),
         "s22_db": measure.db(spot[3][0]),
         "ir_db": measure.db(spot[1][0] / spot[1][1]),
-        "mu_min": float(np.min(measure.mu(*wide))),
+        "mu_min": float(np.min(measure.mu(*wide_sweep))),
         "notch_offset_mhz": (frequency[np.argmin(abs(notch))] - trimming.IMAGE) / 1e6,
     }
 
 
-def noise_figure(setup, code, trim):
-    deck = setup.opening(f"noise at code {code}, trim {trim}") + trimming.held_code_circuit(setup, code, trim) + f"""
+def noise_figure(setup, code, trim, code_b=None, wide=False, name="noise"):
+    deck = setup.opening(f"noise at code {code}, trim {trim}") \
+        + trimming.held_code_circuit(setup, code, trim, code_b=code_b, wide=wide) + f"""
 vsource rfin_src 0 dc 0 ac 1
 rsource rfin_src rfin 50
 rload rfout 0 50 noisy=0
 .control
 noise v(rfout) vsource lin 1 {trimming.SIGNAL} {trimming.SIGNAL}
 setplot noise1
-wrdata noise.txt inoise_spectrum
+wrdata {name}.txt inoise_spectrum
 destroy all
 noise v(rfout) vsource lin 31 5e9 8e9
 setplot noise1
-wrdata noise_sweep.txt inoise_spectrum
+wrdata {name}_sweep.txt inoise_spectrum
 .endc
 .end
 """
-    setup.run("noise", deck)
-    density = setup.table("noise.txt")[0, 1]
+    setup.run(name, deck)
+    density = setup.table(f"{name}.txt")[0, 1]
     temperature = float(setup.header.read_text().split(".temp")[1].split()[0])
     return measure.noise_figure_db(density, 50.0, temperature + 273.15)
 
 
-def trap_margin(setup, code, trim):
-    """Least net conductance across the trap over TRAP_BAND, in S; below zero the trap can oscillate."""
-    frequency, admittance = codesweep.trap_admittance(setup, trim, code, *TRAP_BAND)
+def trap_margin(setup, code, trim, code_b=None, trap=1, wide=False):
+    """Least net conductance across one trap over TRAP_BAND, in S; below zero the trap can oscillate."""
+    frequency, admittance = codesweep.trap_admittance(setup, trim, code, *TRAP_BAND, code_b=code_b, trap=trap,
+                                                      wide=wide)
     return measure.least_conductance(frequency, admittance, *TRAP_BAND)
+
+
+def bands(setup, code, trim, wide):
+    """30 and 40 dB bands around the image at held codes, in MHz, with the 30 dB band's edges in GHz."""
+    frequency, rejection = codesweep.rejection_curve(setup, trim, code, wide=wide)
+    width30, low30, high30 = measure.band_width(frequency, rejection, 30.0, trimming.IMAGE)
+    width40 = measure.band_width(frequency, rejection, 40.0, trimming.IMAGE)[0]
+    return width30 / 1e6, width40 / 1e6, low30 / 1e9, high30 / 1e9
+
+
+def trap2_ring(setup, code, trim, wide=False):
+    """Ring-down time of trap 2 by 40 dB after a kick at d, both traps at the held code, in s."""
+    on, off = KICK_ON_NS, KICK_OFF_NS
+    stop = off + OBSERVE_NS
+    deck = setup.opening(f"trap 2 kick at code {code}, trim {trim}", method="trap") \
+        + trimming.held_code_circuit(setup, code, trim, wide=wide) + f"""
+rin rfin 0 50
+rload rfout 0 50
+* kick strobe through a kit buffer, as the core drives its own kick
+vkick2 kick2_src 0 pwl(0 0 {on}n 0 {on + EDGE_NS}n {{vdd_lv}} {off}n {{vdd_lv}} {off + EDGE_NS}n 0)
+rkick2 kick2_src kick2_in 200
+xdrive_kick2 kick2 kick2_in vdd_lv 0 sg13g2_buf_1
+xkick2 xcore.d kick2 kick2_ref vdd_lv 0 kick
+xref_kick2 vdd_lv kick2_ref 0 rppd w=0.5u l=60u
+.control
+save v(xcore.c) v(xcore.d) v(kick2)
+tran 10p {stop}n 0 10p
+wrdata trap2_kick.txt v(xcore.c)-v(xcore.d) v(kick2)
+.endc
+.end
+"""
+    setup.run("trap2_kick", deck)
+    time, trap, kick = setup.table("trap2_kick.txt").T
+    ring, _ = loadkick.ring_down(time, trap, kick, setup.vdd_lv, stop * 1e-9)
+    return ring
+
+
+def mode_figures(setup, code, trim, wide):
+    """S-parameters, noise and mu at the locked code and two codes above it, trap 2 at trap 1's code."""
+    suffix = "_wide" if wide else ""
+    figures = s_parameters(setup, code, trim, f"sp{suffix}", wide=wide)
+    figures["nf_db"] = noise_figure(setup, code, trim, wide=wide, name=f"noise{suffix}")
+    for step in (1, 2):
+        if code + step <= 31:
+            figures[f"mu_min_plus{step}"] = s_parameters(setup, code + step, trim, f"sp{suffix}_plus{step}",
+                                                         wide=wide)["mu_min"]
+    figures["band30_mhz"], figures["band40_mhz"], figures["band30_low_ghz"], figures["band30_high_ghz"] = bands(
+        setup, code, trim, wide)
+    return figures
 
 
 def main():
@@ -88,12 +151,17 @@ def main():
     setup = Setup("rf", args.corner)
     trim, calibration, _ = trimming.choose(setup)
     code = calibration["code"]
-    figures = s_parameters(setup, code, trim, "sp")
-    figures["nf_db"] = noise_figure(setup, code, trim)
-    for step in (1, 2):
-        if code + step <= 31:
-            figures[f"mu_min_plus{step}"] = s_parameters(setup, code + step, trim, f"sp_plus{step}")["mu_min"]
-    figures["trap_margin_ms"] = trap_margin(setup, min(code + MARGIN_CODES, 31), trim) * 1e3
+    deep = mode_figures(setup, code, trim, wide=False)
+    margin_code = min(code + MARGIN_CODES, 31)
+    deep["trap_margin_ms"] = trap_margin(setup, margin_code, trim) * 1e3
+    deep["trap2_margin_ms"] = trap_margin(setup, margin_code, trim, trap=2) * 1e3
+    deep["safe_margin_ms"] = min(trap_margin(setup, SAFE_CODE, trim, trap=trap) for trap in (1, 2)) * 1e3
+    deep["ring2_ns"] = trap2_ring(setup, code, trim) * 1e9
+
+    wide_calibration = trimming.calibrate(setup, trim, wide=True)
+    wide_code = wide_calibration["code"]
+    wide = mode_figures(setup, wide_code, trim, wide=True)
+
     print(f"trim = {trim}")
     print(f"code = {code}")
     print(f"c_osc = {calibration['c_osc']}")
@@ -101,7 +169,25 @@ def main():
     print(f"threshold_code = {threshold}")
     print(f"search_error_codes = {calibration['c_osc'] - threshold}")
     print(f"cal_err = {int(calibration['error'])}")
-    for name, value in figures.items():
+    print(f"code_wide = {wide_code}")
+    print(f"c_osc_wide = {wide_calibration['c_osc']}")
+    print(f"cal_err_wide = {int(wide_calibration['error'])}")
+    for name in ("s21_db", "s11_db", "s22_db", "ir_db", "mu_min", "notch_offset_mhz", "nf_db", "mu_min_plus1",
+                 "mu_min_plus2", "trap_margin_ms", "trap2_margin_ms", "safe_margin_ms", "ring2_ns"):
+        if name in deep:
+            print(f"{name} = {deep[name]:.4g}")
+    print(f"band30_deep_mhz = {deep['band30_mhz']:.4g}")
+    print(f"band40_deep_mhz = {deep['band40_mhz']:.4g}")
+    print(f"band30_deep_low_ghz = {deep['band30_low_ghz']:.4g}")
+    print(f"band30_deep_high_ghz = {deep['band30_high_ghz']:.4g}")
+    print(f"band30_wide_mhz = {wide['band30_mhz']:.4g}")
+    print(f"band40_wide_mhz = {wide['band40_mhz']:.4g}")
+    print(f"band30_wide_low_ghz = {wide['band30_low_ghz']:.4g}")
+    print(f"band30_wide_high_ghz = {wide['band30_high_ghz']:.4g}")
+    mu_wide = min(wide[name] for name in ("mu_min", "mu_min_plus1", "mu_min_plus2") if name in wide)
+    for name, value in (("s21_wide_db", wide["s21_db"]), ("s11_wide_db", wide["s11_db"]),
+                        ("ir_wide_db", wide["ir_db"]), ("nf_wide_db", wide["nf_db"]), ("mu_min_wide", mu_wide),
+                        ("notch_offset_wide_mhz", wide["notch_offset_mhz"])):
         print(f"{name} = {value:.4g}")
 
 

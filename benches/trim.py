@@ -82,14 +82,16 @@ def step(text):
     print(f"[{time.strftime('%H:%M:%S')}] {text}", flush=True)
 
 
-def calibrate(setup, trim, name=None):
-    """Locked code, flags and lock time of one calibration transient."""
-    name = name or f"calibrate_trim{trim}"
-    deck = setup.opening(f"calibration at trim {trim}", **CALIBRATION) + calibration_circuit(setup, trim)
-    step(f"calibration at trim {trim}: started")
+def calibrate(setup, trim, name=None, wide=False):
+    """Locked code, flags and lock time of one calibration transient, in the mode that the wide pin holds."""
+    mode = "wide" if wide else "deep"
+    name = name or f"calibrate_trim{trim}" + ("_wide" if wide else "")
+    deck = setup.opening(f"calibration at trim {trim}, {mode} mode", **CALIBRATION) \
+        + calibration_circuit(setup, trim, wide=wide)
+    step(f"calibration at trim {trim}, {mode} mode: started")
     started = time.monotonic()
-    result = calibrate_deck(setup, deck, name) | {"trim": trim}
-    step(f"calibration at trim {trim}: code {result['code']}, c_osc {result['c_osc']}, "
+    result = calibrate_deck(setup, deck, name) | {"trim": trim, "wide": wide}
+    step(f"calibration at trim {trim}, {mode} mode: code {result['code']}, c_osc {result['c_osc']}, "
          f"{time.monotonic() - started:.0f} s")
     return result
 

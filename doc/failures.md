@@ -353,3 +353,25 @@ the 3 to 5 mA window. No mirror ratio fits both ends. Three attempts: the first 
 to 5.76 mA; the present one, whose reference tracks beta, gives 3.03 to 5.09 mA; its output mirror at 69 um
 instead of 70 um gave 2.98 to 5.00 mA (block deck only, not kept). A current flatter than PTAT would fit the
 window, at the cost of gain falling when hot.
+
+## Shared trim lines bypassed trap 2
+With both banks on one set of trim drivers, the rejection at typ stopped at 40 dB and trap 2 made no notch of
+its own in the chain (d over c never fell below 0.5 from 6.8 to 10 GHz), while a current injected at c showed
+trap 2 notching on its own (d over c down to 0.045 at 7.37 GHz). The switches' gate capacitance put 0.38 V of
+trap 1's 7.3 GHz swing on each trim line, and the lines carried it into trap 2's switches. Trap 2's bank now
+has its own three drivers from the trim pins, and the rejection at 7.3 GHz rose to 77 dB at typ (held code 3,
+trim 3, schematic).
+
+## Second stage compresses first
+The two-tone intercept at typ fell to -23.0 dBm (held code 3, trim 3, schematic qcell, `iip3.two_tones`), from
+-12.93 dBm with the buffer at b. In the same transient the third-order products sit at -41 dBc at b, -19 dBc at
+stage 2's follower output and -14 dBc at c. The follower runs 0.65 mA in an Nx=4 device, kept at the buffer's
+size so that b sees the buffer's input capacitance, and drives about 60 ohm (the series resistor and the
+common-base emitter). At 5.8 GHz it passes only 0.44 of b's swing. Attempts, none kept:
+- follower at 1.3 mA: -22.5 dBm, 18.3 dB of gain;
+- follower at 1.3 mA and the common-base stage at 2 mA: -22.1 dBm, 18.6 dB;
+- as the last, with twice the series resistor: -20.9 dBm, 16.3 dB.
+
+The follower and the common-base stage carry the same signal current as the LNA's output stage for the same
+swing at c, so a stage 2 as linear as the LNA needs about the LNA's current, which the power budget does not
+hold. Open.
