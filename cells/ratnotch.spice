@@ -132,9 +132,13 @@ xrst_in rst_sync rst_n vdd_lv vss sg13g2_buf_1
 xwide_in wide_in wide vdd_lv vss sg13g2_buf_1
 
 * the logic's own clock, gated by the logic once locked; the comparator's gate takes the same clock
-xgate_logic clk_logic clk_pad set_logic_clk_en vdd_lv vss sg13g2_lgcp_1
-* gated clock beside the logic, about 50 um: 5 fF
+* The gate is held open while rst_n is low. The logic's enable leaves d_cosim low until the logic has seen a
+* clock edge, so a gate on the enable alone never opened.
+xopen_logic clk_logic_en set_logic_clk_en rst_sync vdd_lv vss sg13g2_nand2b_1
+xgate_logic clk_logic clk_pad clk_logic_en vdd_lv vss sg13g2_lgcp_1
+* gated clock beside the logic, about 50 um (5 fF), and the gate's enable beside the gate, about 20 um (2 fF)
 xw_clk_logic clk_logic vss cap_cmim w=1.77u l=1.77u
+xw_clk_logic_en clk_logic_en vss cap_cmim w=1.1u l=1.1u
 
 * logic boundary; bridge delays stand for the flip-flops' clock-to-output time
 aread [wide_in grows rst_sync clk_logic] [d_wide d_grows d_rst d_clk] read_logic

@@ -375,3 +375,10 @@ common-base emitter). At 5.8 GHz it passes only 0.44 of b's swing. Attempts, non
 The follower and the common-base stage carry the same signal current as the LNA's output stage for the same
 swing at c, so a stage 2 as linear as the LNA needs about the LNA's current, which the power budget does not
 hold. Open.
+
+## The logic's clock gate never opened
+With the logic's own enable on the gate alone, the calibration transient at typ locked nothing: no code moved
+and cal_done stayed low for 630 ns (rf at typ, schematic). The enable comes out of d_cosim low, and the logic
+sets it only on a clock edge, which the closed gate never passed. A kit NAND with one inverted input now holds
+the gate open while rst_n is low, so the clock runs through the reset and the logic raises its enable before
+the release.
