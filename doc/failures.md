@@ -378,3 +378,32 @@ each corner, schematic, with the loads of its block deck, gives 1.81 uA at typ, 
 at slow_cold and 3.25 uA at fast_cold. At fast_cold the copy still lifts nsense to 1.57 V of 1.65 V, and the
 kick stays off. The comment now gives about 1.8 uA at typ and 1.0 to 3.3 uA over the corners. Only the
 comment changed.
+
+## Shared trim lines bypassed trap 2
+With both banks on one set of trim drivers, the rejection at typ stopped at 40 dB and trap 2 made no notch of
+its own in the chain (d over c never fell below 0.5 from 6.8 to 10 GHz), while a current injected at c showed
+trap 2 notching on its own (d over c down to 0.045 at 7.37 GHz). The switches' gate capacitance put 0.38 V of
+trap 1's 7.3 GHz swing on each trim line, and the lines carried it into trap 2's switches. Trap 2's bank now
+has its own three drivers from the trim pins, and the rejection at 7.3 GHz rose to 77 dB at typ (held code 3,
+trim 3, schematic).
+
+## Second stage compresses first
+The two-tone intercept at typ fell to -23.0 dBm (held code 3, trim 3, schematic qcell, `iip3.two_tones`), from
+-12.93 dBm with the buffer at b. In the same transient the third-order products sit at -41 dBc at b, -19 dBc at
+stage 2's follower output and -14 dBc at c. The follower runs 0.65 mA in an Nx=4 device, kept at the buffer's
+size so that b sees the buffer's input capacitance, and drives about 60 ohm (the series resistor and the
+common-base emitter). At 5.8 GHz it passes only 0.44 of b's swing. Attempts, none kept:
+- follower at 1.3 mA: -22.5 dBm, 18.3 dB of gain;
+- follower at 1.3 mA and the common-base stage at 2 mA: -22.1 dBm, 18.6 dB;
+- as the last, with twice the series resistor: -20.9 dBm, 16.3 dB.
+
+The follower and the common-base stage carry the same signal current as the LNA's output stage for the same
+swing at c, so a stage 2 as linear as the LNA needs about the LNA's current, which the power budget does not
+hold. Open.
+
+## The logic's clock gate never opened
+With the logic's own enable on the gate alone, the calibration transient at typ locked nothing: no code moved
+and cal_done stayed low for 630 ns (rf at typ, schematic). The enable comes out of d_cosim low, and the logic
+sets it only on a clock edge, which the closed gate never passed. A kit NAND with one inverted input now holds
+the gate open while rst_n is low, so the clock runs through the reset and the logic raises its enable before
+the release.
