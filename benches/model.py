@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The Python model from block decks at one corner, against the transistors at the model's trim and code."""
+"""The Python model from block decks at one corner, against the transistors at the model's trim and codes."""
 
 import argparse
 import math
@@ -11,23 +11,124 @@ ROOT = Path(__file__).resolve().parents[1]
 # the model package goes ahead of this file, which has its name
 sys.path.insert(0, str(ROOT))
 
+import codesweep  # noqa: E402
+import measure  # noqa: E402
 import rf  # noqa: E402
 import trim as trimming  # noqa: E402
 from sim import Setup, SimulationError  # noqa: E402
 
-from model import blocks, network, search  # noqa: E402
+from model import blocks, decks, network, search  # noqa: E402
+
+# held-code S21 of the core in wide mode, 5 MHz steps; the second span is taken when the band reaches the first's end
+BAND_SPANS = [(6.3e9, 8.3e9, 401), (5.9e9, 8.8e9, 581)]
+BAND_LEVELS = (30.0, 40.0)
 
 
 def describe(parameters, model, calibration):
     lna = parameters.lna.noise_parameters
-    tank = parameters.tanks[calibration.trim]
+    stage2 = parameters.stage2.noise_parameters
+    tank = parameters.tanks[1, decks.shift(1, False), calibration.trim]
     pair = parameters.pairs[calibration.code]
     trimming.step(f"model: lna Fmin {10 * math.log10(lna.fmin):.2f} dB, Rn {lna.rn:.1f} ohm; "
-                  f"tank at trim {calibration.trim}: {tank.inductance * 1e9:.3f} nH with {tank.resistance:.2f} ohm, "
+                  f"stage 2 Fmin {10 * math.log10(stage2.fmin):.2f} dB, Rn {stage2.rn:.1f} ohm; "
+                  f"tank 1 at trim {calibration.trim}: {tank.inductance * 1e9:.3f} nH with {tank.resistance:.2f} ohm, "
                   f"{tank.capacitance * 1e15:.1f} fF, {tank.conductance_at(trimming.IMAGE) * 1e3:.3f} mS; "
                   f"pair at code {calibration.code}: {pair.conductance * 1e3:.3f} mS, {pair.capacitance * 1e15:.2f} fF")
-    trimming.step(f"model: trim {calibration.trim}, threshold {calibration.threshold:.2f}, c_osc {calibration.c_osc}, "
-                  f"c_cal {calibration.code}, {model.rejection(calibration.trim, calibration.code):.1f} dB")
+
+
+def held_circuit(setup, state):
+    return trimming.held_code_circuit(setup, state.code, state.trim, code_b=state.second, wide=state.wide)
+
+
+def second_code_sources(setup, state):
+    """Names of the sources that set trap 2's code bits in the held-code core, bit 0 first.
+
+    They are found as the one source line that changes when trap 2's code moves from 0 to each bit alone, so
+    that the sweep follows held_code_circuit whatever it names them.
+    """
+    base = set(held_circuit(setup, network.State(state.trim, state.code, 0, state.wide)).splitlines())
+    names = []
+    for bit in range(5):
+        moved = held_circuit(setup, network.State(state.trim, state.code, 1 << bit, state.wide)).splitlines()
+        changed = [line for line in moved if line not in base]
+        if len(changed) != 1 or not changed[0].lower().startswith("v"):
+            raise SimulationError(f"trap 2's code bit {bit} is not one source of the held-code core")
+        names.append(changed[0].split()[0])
+    return names
+
+
+def second_trap_conductance(setup, state):
+    """Trap 2's net conductance across c and d at every code of its own, trap 1 held as in state."""
+    name = "trap2"
+    sources = second_code_sources(setup, state)
+    lines = []
+    for code in decks.CODES:
+        lines += [f"alter {source} dc = {setup.vdd_lv * ((code >> bit) & 1)}" for bit, source in enumerate(sources)]
+        lines += [f"ac lin {codesweep.FINE[2]} {codesweep.FINE[0]} {codesweep.FINE[1]}",
+                  f"wrdata {name}_{code}.txt v(d)-v(c)"]
+    for code in decks.CODES:
+        (setup.folder / f"{name}_{code}.txt").unlink(missing_ok=True)
+    deck = setup.opening(f"trap 2 admittance by code at trim {state.trim}, trap 1 at code {state.code}") \
+        + held_circuit(setup, network.State(state.trim, state.code, 0, state.wide)) \
+        + "vin rfin_src 0 0\nrin rfin_src rfin 50\nrload rfout 0 50\niprobe c d dc 0 ac 1\n" \
+        + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    setup.run(name, deck)
+    found = {}
+    for code in decks.CODES:
+        frequency, (impedance,) = setup.complex_table(f"{name}_{code}.txt", 1)
+        found[code] = network.resonance(frequency, 1 / impedance)
+    return found
+
+
+def rejection(setup, state, name):
+    """S21(5.8 GHz) - S21(7.3 GHz) of the held-code core."""
+    deck = setup.opening(f"rejection at trim {state.trim}, codes {state.code} and {state.second}") \
+        + held_circuit(setup, state) + f"""
+vin rfin_src 0 dc 0 ac 1
+rin rfin_src rfin 50
+rload rfout 0 50
+.control
+ac lin 3 {trimming.SIGNAL} {2 * trimming.IMAGE - trimming.SIGNAL}
+wrdata {name}.txt vm(rfout)
+.endc
+.end
+"""
+    (setup.folder / f"{name}.txt").unlink(missing_ok=True)
+    setup.run(name, deck)
+    table = setup.table(f"{name}.txt")
+    return measure.db(table[0, 1] / table[1, 1])
+
+
+def transistor_band(setup, state, level):
+    """Width in MHz of the held-code core's band with at least level dB around 7.3 GHz."""
+    for index, (start, stop, points) in enumerate(BAND_SPANS):
+        name = f"band_span{index}"
+        deck = setup.opening(f"rejection band at trim {state.trim}, codes {state.code} and {state.second}, "
+                             f"{'wide' if state.wide else 'deep'} mode") + held_circuit(setup, state) + f"""
+vin rfin_src 0 dc 0 ac 1
+rin rfin_src rfin 50
+rload rfout 0 50
+.control
+ac lin 1 {trimming.SIGNAL} {trimming.SIGNAL}
+wrdata {name}_signal.txt vm(rfout)
+ac lin {points} {start} {stop}
+wrdata {name}.txt vm(rfout)
+.endc
+.end
+"""
+        for path in (f"{name}.txt", f"{name}_signal.txt"):
+            (setup.folder / path).unlink(missing_ok=True)
+        setup.run(name, deck)
+        signal = setup.table(f"{name}_signal.txt")[0, 1]
+        frequency, magnitude = setup.table(f"{name}.txt").T
+        try:
+            return network.band_mhz(frequency, measure.db(signal / magnitude), level)
+        except network.BandError:
+            if index == len(BAND_SPANS) - 1:
+                raise
+            trimming.step(f"transistors: the {level:g} dB band reaches the end of "
+                          f"{start / 1e9:g} to {stop / 1e9:g} GHz, so the sweep is widened")
+    raise SimulationError("no band span")
 
 
 def main():
@@ -39,46 +140,87 @@ def main():
 
     parameters = blocks.build(setup, args.jobs)
     model = search.Model(parameters)
-    calibration, _ = model.choose()
-    trim, code = calibration.trim, calibration.code
-    describe(parameters, model, calibration)
-    if calibration.error:
-        trimming.step(f"model: no code grows at trim {trim}, so the search holds code {code}")
+    deep, _ = model.choose()
+    wide = model.calibrate(deep.trim, wide=True)
+    trim = deep.trim
+    describe(parameters, model, deep)
+    for calibration in (deep, wide):
+        mode = "wide" if calibration.wide else "deep"
+        trimming.step(f"model, {mode} mode: trim {trim}, threshold {calibration.threshold:.2f}, "
+                      f"c_osc {calibration.c_osc}, c_cal {calibration.code}, trap 2 at {calibration.second}, "
+                      f"{model.rejection(calibration.state()):.1f} dB")
+        if calibration.error:
+            trimming.step(f"model, {mode} mode: no code grows at trim {trim}, so the search holds code "
+                          f"{calibration.code}")
+    threshold_2, _ = model.second_trap(deep)
 
-    trimming.step(f"transistors: rejection and noise at trim {trim}, code {code}")
+    trimming.step(f"transistors: rejection, noise and trap 1's code sweep at trim {trim}, codes {deep.code} and "
+                  f"{deep.second}; trap 2's code sweep; the wide-mode band at codes {wide.code} and {wide.second}")
     with ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
-        rejection = pool.submit(trimming.rejection_at_trims, setup, code, [trim])
-        noise = pool.submit(rf.noise_figure, setup, code, trim)
-        ir_transistor, nf_transistor = rejection.result()[trim], noise.result()
+        futures = {
+            "ir": pool.submit(rejection, setup, deep.state(), "held_deep"),
+            "nf": pool.submit(rf.noise_figure, setup, deep.code, trim),
+            "trap1": pool.submit(codesweep.trap_conductance, setup, trim),
+            "trap2": pool.submit(second_trap_conductance, setup, deep.state()),
+            "band30": pool.submit(transistor_band, setup, wide.state(), 30.0),
+        }
+        found = {key: future.result() for key, future in futures.items()}
 
-    ir = model.rejection(trim, code)
-    below, above = search.neighbour(code, -1), search.neighbour(code, 1)
+    below, above = search.neighbour(deep.code, -1), search.neighbour(deep.code, 1)
     for step, neighbour in ((-1, below), (1, above)):
-        if neighbour != code + step:
-            trimming.step(f"model: code {code + step} is outside the DAC, so code {neighbour} stands for it")
-    _, ir_residual = model.residual(calibration)
-    deepest = model.deepest(trim)
+        if neighbour != deep.code + step:
+            trimming.step(f"model: code {deep.code + step} is outside the DAC, so code {neighbour} stands for it")
+    _, ir_residual = model.residual(deep)
+    deepest = model.deepest(deep)
+    notches = {"deep": model.notches(deep), "wide": model.notches(wide)}
+    band30_wide = model.band_mhz(wide, 30.0)
     figures = {
-        "ir_db": ir,
-        "ir_transistor_db": ir_transistor,
-        "ir_error_db": abs(ir - ir_transistor),
-        "ir_network_db": model.rejection(trim, code, measured=True),
-        "threshold_code": calibration.threshold,
-        "nf_db": network.noise_figure_db(parameters, trim, code),
-        "nf_transistor_db": nf_transistor,
-        "ir_cal_minus1_db": model.rejection(trim, below),
-        "ir_cal_plus1_db": model.rejection(trim, above),
+        "ir_db": model.rejection(deep.state()),
+        "ir_transistor_db": found["ir"],
+        "ir_error_db": abs(model.rejection(deep.state()) - found["ir"]),
+        "ir_network_db": model.rejection(deep.state(), measured=True),
+        "threshold_code": deep.threshold,
+        "threshold_transistor_code": search.threshold([found["trap1"][code][1] for code in decks.CODES]),
+        "threshold2_code": threshold_2,
+        "threshold2_transistor_code": search.threshold([found["trap2"][code][1] for code in decks.CODES]),
+        "nf_db": network.noise_figure_db(parameters, deep.state()),
+        "nf_transistor_db": found["nf"],
+        "ir_cal_minus1_db": model.locked(deep, below),
+        "ir_cal_plus1_db": model.locked(deep, above),
         "ir_residual_db": ir_residual,
-        "window_codes": sum(model.rejection(trim, other) >= 30.0 for other in range(search.TOP_CODE + 1)),
+        "window_codes": model.window(deep),
+        "threshold_wide_code": wide.threshold,
+        "ir_wide_db": model.rejection(wide.state()),
+        "notch1_deep_ghz": notches["deep"][0] / 1e9,
+        "notch2_deep_ghz": notches["deep"][1] / 1e9,
+        "notch1_wide_ghz": notches["wide"][0] / 1e9,
+        "notch2_wide_ghz": notches["wide"][1] / 1e9,
+        "band30_deep_mhz": model.band_mhz(deep, 30.0),
+        "band40_deep_mhz": model.band_mhz(deep, 40.0),
+        "band30_wide_mhz": band30_wide,
+        "band40_wide_mhz": model.band_mhz(wide, 40.0),
+        "band30_wide_transistor_mhz": found["band30"],
     }
+    if not found["band30"] > 0:
+        raise SimulationError("the transistors show no 30 dB band at 7.3 GHz in wide mode")
+    figures["band_error_pct"] = 100 * abs(band30_wide - found["band30"]) / found["band30"]
     for name, value in figures.items():
         if not math.isfinite(value):
             raise SimulationError(f"{name} is not finite")
+
+    print("trap 2 holds code 0 during the search and trap 1's locked code with the mode's offset after it "
+          f"(deep {model.logic.offset_deep:+d}, wide {model.logic.offset_wide:+d}); the residual and the window "
+          "move trap 1's code in deep mode with trap 2 following it, and trap 2's threshold is taken with trap 1 "
+          "at its locked code")
     print(f"trim = {trim}")
-    print(f"code = {code}")
-    print(f"c_osc = {calibration.c_osc}")
+    print(f"code = {deep.code}")
+    print(f"code2 = {deep.second}")
+    print(f"c_osc = {deep.c_osc}")
+    print(f"code_wide = {wide.code}")
+    print(f"code2_wide = {wide.second}")
+    print(f"c_osc_wide = {wide.c_osc}")
     print(f"deepest_code = {deepest}")
-    print(f"residual_code = {code - deepest}")
+    print(f"residual_code = {deep.code - deepest}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

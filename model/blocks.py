@@ -36,9 +36,12 @@ class ElementBlock:
 
 @dataclass
 class Parameters:
+    """One corner's blocks. Tanks are keyed by (trap, shift, trim) and pairs by code; both traps share the
+    pair's data, since they are one drawn cell."""
     frequency: np.ndarray
     kelvin: float
     lna: Block
+    stage2: Block
     buffer: Block
     detector: Block
     kick: Block
@@ -47,15 +50,17 @@ class Parameters:
     tanks: dict = field(default_factory=dict)
     pairs: dict = field(default_factory=dict)
 
-    def trap(self, trim, code, measured=False):
-        """The tank and the pair as blocks of the cascade: from their fitted elements, or measured as they are.
+    def trap(self, number, trim, code, wide=False, measured=False):
+        """Trap 1 or 2 as the tank and the pair, blocks of the cascade: from their fitted elements, or measured
+        as they are.
 
         A passive tank's noise follows from its admittance. The pair's noise currents are taken as measured,
         since G and C do not describe an active cell's noise.
         """
+        key = (number, decks.shift(number, wide), trim)
         if measured:
-            return self.tank[trim], self.pair[code]
-        tank = self.tanks[trim]
+            return self.tank[key], self.pair[code]
+        tank = self.tanks[key]
         at = self.index(decks.SIGNAL)
         tank_y = tank.y(self.frequency)
         return (ElementBlock(tank_y, noise.passive_correlation(tank_y[at], self.kelvin)),
@@ -124,32 +129,36 @@ def load(folder, kelvin):
     """Every block's parameters from one run folder."""
     folder = Path(folder)
     lna = network(folder / "lna.txt")
+    stage2 = network(folder / "stage2.txt")
     buffer = network(folder / "buffer.txt")
     lna_parameters, lna_noise = two_port_noise(folder, "lna_noise", decks.LNA_SOURCES, kelvin, lna)
+    stage2_parameters, stage2_noise = two_port_noise(folder, "stage2_noise", decks.STAGE2_SOURCES, kelvin, stage2)
     buffer_parameters, buffer_noise = two_port_noise(folder, "buffer_noise", decks.BUFFER_SOURCES, kelvin, buffer)
     kick = network(folder / "kick.txt")
     parameters = Parameters(
         frequency=lna.f,
         kelvin=kelvin,
         lna=Block(lna, lna_noise, lna_parameters),
+        stage2=Block(stage2, stage2_noise, stage2_parameters),
         buffer=Block(buffer, buffer_noise, buffer_parameters),
         detector=Block(network(folder / "detector.txt"), correlation(folder / "detector_noise.txt")),
         # the spare second port is open beside the kick, so port 1 alone is the block
         kick=Block(kick.subnetwork([0]), correlation(folder / "kick_noise.txt")[:1, :1]),
-        tank={trim: Block(network(folder / f"tank_{trim}.txt"), correlation(folder / f"tank_{trim}_noise.txt"))
-              for trim in decks.TRIMS},
+        tank={key: Block(network(folder / f"{decks.tank_name(*key)}.txt"),
+                         correlation(folder / f"{decks.tank_name(*key)}_noise.txt"))
+              for key in decks.tank_keys()},
         pair={code: Block(network(folder / f"pair_{code}.txt"), correlation(folder / f"pair_{code}_noise.txt"))
               for code in decks.CODES},
     )
-    blocks = [parameters.buffer, parameters.detector, parameters.kick, *parameters.tank.values(),
-              *parameters.pair.values()]
+    blocks = [parameters.stage2, parameters.buffer, parameters.detector, parameters.kick,
+              *parameters.tank.values(), *parameters.pair.values()]
     for block in blocks:
         if block.network.f.shape != lna.f.shape or not np.allclose(block.network.f, lna.f, rtol=1e-9):
             raise SimulationError("the block decks do not share one frequency grid")
     parameters.index(decks.SIGNAL)
     parameters.index(decks.IMAGE)
     try:
-        parameters.tanks = {trim: trap.fit_tank(lna.f, block.y) for trim, block in parameters.tank.items()}
+        parameters.tanks = {key: trap.fit_tank(lna.f, block.y) for key, block in parameters.tank.items()}
         parameters.pairs = {code: trap.fit_pair(lna.f, block.y) for code, block in parameters.pair.items()}
     except trap.FitError as error:
         raise SimulationError(f"trap elements: {error}") from error

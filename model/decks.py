@@ -1,8 +1,11 @@
-"""Block decks for the model: every block that touches a or b alone, at the levels it has in the held-code core."""
+"""Block decks for the model: every block on the path between rfin and rfout alone, at the levels it has in the
+held-code core."""
 
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,14 +14,18 @@ import codesweep  # noqa: E402
 import trim as trimming  # noqa: E402
 from sim import SimulationError  # noqa: E402
 
+CORE = ROOT / "cells/ratnotch.spice"
 SIGNAL = trimming.SIGNAL
 IMAGE = trimming.IMAGE
 GRID = (SIGNAL, 2 * IMAGE - SIGNAL, 601)
 CODES = range(32)
 CODES_PER_DECK = 8       # the level and pair decks each split the codes over a few decks that run at once
 TRIMS = range(8)
-# a and b move by about a millivolt over the codes, so every block but qcell takes the levels at mid-scale
+TRAPS = (1, 2)
+SHIFTS = (0, 1)
+# the trap nodes move by about a millivolt over the codes, so every block but qcell takes the levels at mid-scale
 LEVEL_CODE = 16
+LEVEL_NODES = ("a", "b", "c", "d")
 SETTLE_STEPS = 5
 STIFF_STEPS = 24
 LEVEL_TOLERANCE = 1e-3
@@ -27,34 +34,140 @@ SHORTEST_HENRY = 1e-15
 # series R and L, so that the source also carries the input's DC level
 LNA_SOURCES = [(50, 0), (25, 0), (100, 0), (50, 1.4e-9), (25, 0.7e-9), (100, 2.7e-9)]
 BUFFER_SOURCES = [(50, 0), (300, 0), (1000, 0), (200, 5e-9), (600, 16e-9), (1000, 27e-9)]
+# stage 2 sits on b, a high-impedance node like the buffer's input
+STAGE2_SOURCES = BUFFER_SOURCES
 
-SUPPLIES_AND_BIAS = """vsupply vdd 0 {vdd}
-vsupply_lv vdd_lv 0 {vdd_lv}
-xbias ib_lna ib_buf ib_dac ib_det ib_kick vdd 0 bias
-xw_ib_lna ib_lna 0 cap_cmim w=5u l=5u
-xw_ib_buf ib_buf 0 cap_cmim w=5u l=5u
-xw_ib_dac ib_dac 0 cap_cmim w=5u l=5u
-xw_ib_det ib_det 0 cap_cmim w=5u l=5u
-xw_ib_kick ib_kick 0 cap_cmim w=5u l=5u
-"""
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    nodes: tuple
+    cell: str
+    parameters: tuple
+
+    def line(self, rename=None):
+        """The instance line with its nodes renamed (vss to 0 and the like)."""
+        rename = rename or {}
+        nodes = " ".join(rename.get(node, node) for node in self.nodes)
+        parameters = "".join(f" {key}={value}" for key, value in self.parameters)
+        return f"{self.name} {nodes} {self.cell}{parameters}\n"
+
+
+def core_instances(path=CORE):
+    """The instance lines of ratnotch_core, continuation lines joined and comments dropped."""
+    text = Path(path).read_text()
+    match = re.search(r"^\.subckt\s+ratnotch_core\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"no ratnotch_core in {path}")
+    lines = []
+    for line in match.group(1).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    found = []
+    for line in lines[1:]:
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        settings = tuple(tuple(word.split("=", 1)) for word in words[1:] if "=" in word)
+        if len(positional) < 2:
+            raise SimulationError(f"garbled instance in ratnotch_core: {line.strip()}")
+        found.append(Instance(words[0], tuple(positional[:-1]), positional[-1], settings))
+    return found
+
+
+def core_ports(path=CORE):
+    text = Path(path).read_text()
+    match = re.search(r"^\.subckt\s+ratnotch_core\s+((?:.*\n\+.*)*.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"no ratnotch_core in {path}")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def instance(cell, path=CORE):
+    """The one instance of cell in ratnotch_core."""
+    found = [item for item in core_instances(path) if item.cell == cell]
+    if len(found) != 1:
+        raise SimulationError(f"ratnotch_core should hold one {cell}, found {len(found)}")
+    return found[0]
+
+
+def tank_instances(path=CORE):
+    """Trap 1's and trap 2's tanks as ratnotch_core places them: {1: a to b, 2: c to d}."""
+    found = {item.nodes[:2]: item for item in core_instances(path) if item.cell == "tank"}
+    if set(found) != {("a", "b"), ("c", "d")}:
+        raise SimulationError(f"ratnotch_core should hold one tank from a to b and one from c to d, found {sorted(found)}")
+    for item in found.values():
+        if len(item.nodes) != 7:
+            raise SimulationError(f"{item.name}: a tank has the nodes a b trim2 trim1 trim0 shift vss")
+    return {1: found["a", "b"], 2: found["c", "d"]}
+
+
+def wire_loads(nodes, path=CORE):
+    """The estimated wire loads (cap_cmim named xw_...) of ratnotch_core that lie on nodes alone or to vss."""
+    allowed = set(nodes) | {"vss"}
+    return [item for item in core_instances(path)
+            if item.cell == "cap_cmim" and item.name.startswith("xw_") and set(item.nodes) <= allowed
+            and set(item.nodes) != {"vss"}]
+
+
+def shift(number, wide):
+    """Level of a tank's shift pin: trap 1 follows wide, trap 2 takes its inverse."""
+    return int(wide) if number == 1 else int(not wide)
+
+
+def tank_name(number, shift_level, trim):
+    return f"tank{number}_shift{shift_level}_trim{trim}"
+
+
+def tank_keys():
+    return [(number, shift_level, trim) for number in TRAPS for shift_level in SHIFTS for trim in TRIMS]
+
+
+GROUND = {"vss": "0"}
+
+
+def supplies_and_bias():
+    """Rails and the bias block as the core wires it, with its lines' wire loads."""
+    bias = instance("bias")
+    outputs = [node for node in bias.nodes if node.startswith("ib_")]
+    return "vsupply vdd 0 {vdd}\nvsupply_lv vdd_lv 0 {vdd_lv}\n" + bias.line(GROUND) + "".join(
+        load.line(GROUND) for load in wire_loads(outputs))
+
 
 # the pads, ESD diodes and RF wire loads of the top level go with the block on their node
-LNA = """xlna rfin a ib_lna vdd 0 lna
-xesd_rfin_vdd vdd rfin 0 diodevdd_2kv
-xesd_rfin_vss vdd rfin 0 diodevss_2kv
-xpad_rfin rfin 0 cap_cmim w=4.5u l=4.5u
-xw_rfin rfin 0 cap_cmim w=2.5u l=2.5u
+PADS = """xesd_{node}_vdd vdd {node} 0 diodevdd_2kv
+xesd_{node}_vss vdd {node} 0 diodevss_2kv
+xpad_{node} {node} 0 cap_cmim w=4.5u l=4.5u
+xw_{node} {node} 0 cap_cmim w=2.5u l=2.5u
 """
-BUFFER = """xbuffer b rfout ib_buf vdd 0 buffer
-xesd_rfout_vdd vdd rfout 0 diodevdd_2kv
-xesd_rfout_vss vdd rfout 0 diodevss_2kv
-xpad_rfout rfout 0 cap_cmim w=4.5u l=4.5u
-xw_rfout rfout 0 cap_cmim w=2.5u l=2.5u
-"""
-TANK = trimming.trim_sources(trimming.MIDDLE_TRIM) + "\n" + "".join(
-    f"xdrive_trim{bit} trim_b{bit} trim{bit} vdd_lv 0 sg13g2_buf_1\n" for bit in (2, 1, 0)) + (
-    "xtank a b trim_b2 trim_b1 trim_b0 0 tank\n"
-    "xw_a a 0 cap_cmim w=3.55u l=3.55u\nxw_b b 0 cap_cmim w=3.07u l=3.07u\nxw_ab a b cap_cmim w=1.3u l=1.3u\n")
+
+
+def lna_circuit():
+    return instance("lna").line(GROUND) + PADS.format(node="rfin")
+
+
+def stage2_circuit():
+    return instance("stage2").line(GROUND)
+
+
+def buffer_circuit():
+    return instance("buffer").line(GROUND) + PADS.format(node="rfout")
+
+
+def tank_circuit(number):
+    """One trap's tank with drivers on its trim and shift pins, and the wire loads on and across its nodes."""
+    tank = tank_instances()[number]
+    first, second, *_ = tank.nodes
+    drivers = trimming.trim_sources(trimming.MIDDLE_TRIM) + "\n" + "".join(
+        f"xdrive_trim{bit} trim_b{bit} trim{bit} vdd_lv 0 sg13g2_buf_1\n" for bit in (2, 1, 0))
+    drivers += "vshift set_shift 0 dc 0\nxdrive_shift shift set_shift vdd_lv 0 sg13g2_buf_1\n"
+    rename = dict(zip(tank.nodes, (first, second, "trim_b2", "trim_b1", "trim_b0", "shift", "0")))
+    return drivers + tank.line(rename) + "".join(load.line(GROUND) for load in wire_loads((first, second)))
+
+
 PAIR = "".join(
     f"vset{bit} set_src{bit} 0 0\nrset{bit} set_src{bit} set{bit} 200\n"
     f"xdrive{bit} code{bit} set{bit} vdd_lv 0 sg13g2_buf_1\nxw_code{bit} code{bit} 0 cap_cmim w=3.6u l=3.6u\n"
@@ -93,14 +206,21 @@ def code_parts():
     return [codes[first:first + CODES_PER_DECK] for first in range(0, len(codes), CODES_PER_DECK)]
 
 
+def core_node(node):
+    """A node of the core as the held-code deck names it: a port of ratnotch_core, or one inside xcore."""
+    return node if node in core_ports() else f"xcore.{node}"
+
+
 def levels(setup, workers=4):
-    """DC levels of a and b in the held-code core at every code: {code: (a, b)}, from a few decks at once."""
+    """DC levels of a, b, c and d in the held-code core at every code of trap 1, trap 2 at code 0:
+    {code: {node: level}}, from a few decks at once."""
     fresh(setup, *(f"level_{code}" for code in CODES))
     sources = "vin rfin_src 0 dc 0\nrin rfin_src rfin 50\nrload rfout 0 50\n"
+    vectors = " ".join(f"v({core_node(node)})" for node in LEVEL_NODES)
 
     def run_part(codes):
-        deck = codesweep.held_deck(setup, trimming.MIDDLE_TRIM, f"levels of a and b, codes {codes[0]} to {codes[-1]}",
-                                   sources, "op", "v(a) v(b)", "level", codes)
+        deck = codesweep.held_deck(setup, trimming.MIDDLE_TRIM, f"levels of the trap nodes, codes {codes[0]} to "
+                                   f"{codes[-1]}", sources, "op", vectors, "level", codes)
         setup.run(f"level_from{codes[0]}", deck)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -109,9 +229,9 @@ def levels(setup, workers=4):
     found = {}
     for code in CODES:
         table = setup.table(f"level_{code}.txt")
-        if table.shape != (1, 3):
-            raise SimulationError(f"level_{code}.txt: expected one operating point of a and b")
-        found[code] = (float(table[0, 1]), float(table[0, 2]))
+        if table.shape != (1, 1 + len(LEVEL_NODES)):
+            raise SimulationError(f"level_{code}.txt: expected one operating point of {', '.join(LEVEL_NODES)}")
+        found[code] = dict(zip(LEVEL_NODES, (float(value) for value in table[0, 1:])))
     return found
 
 
@@ -159,7 +279,7 @@ def deck(setup, title, circuit, control):
     so the cell goes last, where it is evaluated first, as in the core.
     """
     control = "\n".join(control)
-    return setup.opening(title) + circuit + SUPPLIES_AND_BIAS + f"\n.control\n{control}\n.endc\n.end\n"
+    return setup.opening(title) + circuit + supplies_and_bias() + f"\n.control\n{control}\n.endc\n.end\n"
 
 
 def two_port_block(setup, name, circuit, nodes, levels_at, steps=SETTLE_STEPS):
@@ -173,40 +293,51 @@ def two_port_block(setup, name, circuit, nodes, levels_at, steps=SETTLE_STEPS):
 
 
 def lna(setup, level):
-    two_port_block(setup, "lna", LNA, ["rfin", "a"], [0.0, level[0]], STIFF_STEPS)
+    two_port_block(setup, "lna", lna_circuit(), ["rfin", "a"], [0.0, level["a"]], STIFF_STEPS)
+
+
+def stage2(setup, level):
+    two_port_block(setup, "stage2", stage2_circuit(), ["b", "c"], [level["b"], level["c"]], STIFF_STEPS)
 
 
 def buffer(setup, level):
-    two_port_block(setup, "buffer", BUFFER, ["b", "rfout"], [level[1], 0.0])
+    two_port_block(setup, "buffer", buffer_circuit(), ["d", "rfout"], [level["d"], 0.0])
 
 
 def detector(setup, level):
-    two_port_block(setup, "detector", DETECTOR, ["a", "b"], level)
+    two_port_block(setup, "detector", DETECTOR, ["a", "b"], [level["a"], level["b"]])
 
 
 def kick(setup, level):
     """The kick on b; the second port stands open beside it, since sp needs two."""
-    two_port_block(setup, "kick", KICK, ["b", "spare"], [level[1], 0.0])
+    two_port_block(setup, "kick", KICK, ["b", "spare"], [level["b"], 0.0])
 
 
-def tank(setup, level):
-    """The tank at every trim, both ends at the mean level of a and b.
+def tank(setup, part):
+    """One trap's tank at every shift and trim, both ends at the mean level of its nodes.
 
-    The core's DC current through the coil is left out, which changes nothing in a linear coil, and the ports
-    then carry no current to settle.
+    part: (trap number, levels). The core's DC current through the coil is left out, which changes nothing in a
+    linear coil, and the ports then carry no current to settle.
     """
-    fresh(setup, *(f"tank_{trim}" for trim in TRIMS))
-    middle = (level[0] + level[1]) / 2
-    targets = [("vport1", "a", middle), ("vport2", "b", middle)]
+    number, level = part
+    first, second = ("a", "b") if number == 1 else ("c", "d")
+    names = [tank_name(number, shift_level, trim) for shift_level in SHIFTS for trim in TRIMS]
+    fresh(setup, *names)
+    middle = (level[first] + level[second]) / 2
+    targets = [("vport1", first, middle), ("vport2", second, middle)]
     control = []
-    for trim in TRIMS:
-        control += [f"alter vtrim{bit} dc = {setup.vdd_lv * value}"
-                    for bit, value in zip((2, 1, 0), trimming.bits(trim))]
-        control += settle(targets, f"tank_{trim}") + s_parameters(f"tank_{trim}", 2)
-    circuit = TANK + port(1, "a", middle) + port(2, "b", middle)
-    setup.run("tank", deck(setup, "tank: network parameters by trim", circuit, control))
-    for trim in TRIMS:
-        check_levels(setup, f"tank_{trim}", targets)
+    for shift_level in SHIFTS:
+        control.append(f"alter vshift dc = {setup.vdd_lv * shift_level}")
+        for trim in TRIMS:
+            name = tank_name(number, shift_level, trim)
+            control += [f"alter vtrim{bit} dc = {setup.vdd_lv * value}"
+                        for bit, value in zip((2, 1, 0), trimming.bits(trim))]
+            control += settle(targets, name) + s_parameters(name, 2)
+    circuit = tank_circuit(number) + port(1, first, middle) + port(2, second, middle)
+    setup.run(f"tank{number}", deck(setup, f"tank of trap {number}: network parameters by shift and trim", circuit,
+                                    control))
+    for name in names:
+        check_levels(setup, name, targets)
 
 
 def pair(setup, part):
@@ -220,15 +351,15 @@ def pair(setup, part):
     control = []
     for code in codes:
         control += [f"alter vset{bit} dc = {setup.vdd_lv * ((code >> bit) & 1)}" for bit in range(5)]
-        targets = [("vport1", "a", levels_by_code[code][0]), ("vport2", "b", levels_by_code[code][1])]
+        targets = [("vport1", "a", levels_by_code[code]["a"]), ("vport2", "b", levels_by_code[code]["b"])]
         control += settle(targets, f"pair_{code}") + s_parameters(f"pair_{code}", 2)
     first = levels_by_code[codes[0]]
-    circuit = PAIR + port(1, "a", first[0]) + port(2, "b", first[1])
+    circuit = PAIR + port(1, "a", first["a"]) + port(2, "b", first["b"])
     setup.run(f"pair_from{codes[0]}", deck(setup, f"qcell: network parameters, codes {codes[0]} to {codes[-1]}",
                                           circuit, control))
     for code in codes:
-        check_levels(setup, f"pair_{code}", [("vport1", "a", levels_by_code[code][0]),
-                                             ("vport2", "b", levels_by_code[code][1])])
+        check_levels(setup, f"pair_{code}", [("vport1", "a", levels_by_code[code]["a"]),
+                                             ("vport2", "b", levels_by_code[code]["b"])])
 
 
 def noise_block(setup, name, circuit, node, level, output, sources, held=(), steps=SETTLE_STEPS):
@@ -251,24 +382,31 @@ def noise_block(setup, name, circuit, node, level, output, sources, held=(), ste
 
 def lna_noise(setup, level):
     # a is held at its level by a silent load
-    load = f"rload a load 50 noisy=0\nvload load 0 dc {level[0]:.9f}\n"
-    noise_block(setup, "lna_noise", LNA + load, "rfin", 0.0, "a", LNA_SOURCES, [("vload", "a", level[0])],
-                STIFF_STEPS)
+    load = f"rload a load 50 noisy=0\nvload load 0 dc {level['a']:.9f}\n"
+    noise_block(setup, "lna_noise", lna_circuit() + load, "rfin", 0.0, "a", LNA_SOURCES,
+                [("vload", "a", level["a"])], STIFF_STEPS)
+
+
+def stage2_noise(setup, level):
+    load = f"rload c load 50 noisy=0\nvload load 0 dc {level['c']:.9f}\n"
+    noise_block(setup, "stage2_noise", stage2_circuit() + load, "b", level["b"], "c", STAGE2_SOURCES,
+                [("vload", "c", level["c"])], STIFF_STEPS)
 
 
 def buffer_noise(setup, level):
-    noise_block(setup, "buffer_noise", BUFFER + "rload rfout 0 50 noisy=0\n", "b", level[1], "rfout",
+    noise_block(setup, "buffer_noise", buffer_circuit() + "rload rfout 0 50 noisy=0\n", "d", level["d"], "rfout",
                 BUFFER_SOURCES)
 
 
 def run(setup, workers=4):
     """Every block deck at the setup's corner; returns the core's levels by code."""
-    trimming.step("model: levels of a and b in the held-code core")
+    trimming.step("model: levels of the trap nodes in the held-code core")
     levels_by_code = levels(setup, workers)
     level = levels_by_code[LEVEL_CODE]
     pair_parts = [(pair, (levels_by_code, codes)) for codes in code_parts()]
-    jobs = pair_parts + [(tank, level), (lna, level), (lna_noise, level), (buffer, level), (buffer_noise, level),
-                         (detector, level), (kick, level)]
+    jobs = pair_parts + [(tank, (number, level)) for number in TRAPS] + [
+        (lna, level), (lna_noise, level), (stage2, level), (stage2_noise, level), (buffer, level),
+        (buffer_noise, level), (detector, level), (kick, level)]
     started = time.monotonic()
     trimming.step(f"model: {len(jobs)} block decks, {workers} at once")
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -4,6 +4,7 @@ the search when the threshold moves."""
 import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -19,16 +20,38 @@ LOGIC = ROOT / "rtl/cal_sar.sv"
 TOP_CODE = 31
 
 
+@dataclass(frozen=True)
+class Logic:
+    """The search's constants: its pedestal and keep factor, and trap 2's offset from trap 1's code by mode."""
+    pedestal: int
+    keep_q8: int
+    offset_deep: int = 0
+    offset_wide: int = 0
+
+    def search(self, grows):
+        return search(grows, self.pedestal, self.keep_q8)
+
+    def second(self, code, wide):
+        """Trap 2's code after lock: trap 1's with the mode's offset, held within the DAC's range."""
+        return neighbour(code, self.offset_wide if wide else self.offset_deep)
+
+
 def logic_constants(path=LOGIC):
-    """PEDESTAL and KEEP_Q8 as the logic's source sets them."""
+    """The search's constants as the logic's source sets them; an offset that it does not set is 0."""
     text = Path(path).read_text()
-    found = {}
-    for name in ("PEDESTAL", "KEEP_Q8"):
-        match = re.search(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)", text)
-        if not match:
-            raise ValueError(f"no parameter {name} in {path}")
-        found[name] = int(match.group(1))
-    return found["PEDESTAL"], found["KEEP_Q8"]
+
+    def parameter(name):
+        match = re.search(rf"parameter\s+(?:int\s+)?(?:unsigned\s+|signed\s+)?{name}\s*=\s*(-?\d+)\b", text)
+        if match:
+            return int(match.group(1))
+        if re.search(rf"\b{name}\s*=", text):
+            raise ValueError(f"{name} in {path} is not a plain integer parameter")
+        return None
+
+    pedestal, keep_q8 = parameter("PEDESTAL"), parameter("KEEP_Q8")
+    if pedestal is None or keep_q8 is None:
+        raise ValueError(f"no parameter PEDESTAL or KEEP_Q8 in {path}")
+    return Logic(pedestal, keep_q8, parameter("OFFSET_DEEP") or 0, parameter("OFFSET_WIDE") or 0)
 
 
 def back_off(decays_at, pedestal, keep_q8):
@@ -78,57 +101,92 @@ def threshold(conductances):
 
 
 class Calibration:
-    """The logic's result at one trim for a trap whose threshold is known, and its result when that moves."""
+    """The logic's result at one trim and mode for a trap 1 whose threshold is known, and its result when that
+    moves. Trap 2 takes trap 1's code with the mode's offset after lock."""
 
-    def __init__(self, trim, threshold_code, constants, trap=None):
+    def __init__(self, trim, threshold_code, logic, wide=False, trap=None):
         self.trim = trim
         self.threshold = threshold_code
-        self.constants = constants
+        self.logic = logic
+        self.wide = wide
         self.trap = trap or {}
         nominal = self.at(0.0)
         self.code, self.c_osc, self.error = nominal["code"], nominal["c_osc"], nominal["error"]
+        self.second = logic.second(self.code, wide)
 
     def at(self, shift):
         """The search with the threshold moved by shift codes."""
         moved = self.threshold + shift
-        return search(lambda code: code > moved, *self.constants)
+        return self.logic.search(lambda code: code > moved)
+
+    def state(self, code=None):
+        """The pins and codes after lock, with trap 1 at code (the locked code unless given)."""
+        code = self.code if code is None else code
+        return network.State(self.trim, code, self.logic.second(code, self.wide), self.wide)
 
 
-def calibrate(parameters, trim, constants):
-    """The model's calibration at one trim, from the trap's net conductance at every code."""
-    trap = {code: network.trap_conductance(parameters, trim, code) for code in decks.CODES}
-    return Calibration(trim, threshold([trap[code][1] for code in decks.CODES]), constants, trap)
+def calibrate(parameters, trim, logic, wide=False):
+    """The model's calibration at one trim and mode, from trap 1's net conductance at every code while trap 2
+    holds code 0, as it does during the search."""
+    trap = {code: network.trap_conductance(parameters, network.State(trim, code, 0, wide)) for code in decks.CODES}
+    return Calibration(trim, threshold([trap[code][1] for code in decks.CODES]), logic, wide, trap)
 
 
 class Model:
-    """Rejection by trim and code, the trim rule and the search on one corner's parameters."""
+    """Rejection by trim, codes and mode, the trim rule and the search on one corner's parameters."""
 
-    def __init__(self, parameters, constants=None):
+    def __init__(self, parameters, logic=None):
         self.parameters = parameters
-        self.constants = constants or logic_constants()
+        self.logic = logic or logic_constants()
         self._rejection = {}
 
-    def rejection(self, trim, code, measured=False):
+    def rejection(self, state, measured=False):
         """Rejection of the model, or with measured=True of the block decks' own matrices for reference."""
-        if (trim, code, measured) not in self._rejection:
-            self._rejection[trim, code, measured] = network.rejection_db(self.parameters, trim, code, measured)
-        return self._rejection[trim, code, measured]
+        if (state, measured) not in self._rejection:
+            self._rejection[state, measured] = network.rejection_db(self.parameters, state, measured)
+        return self._rejection[state, measured]
 
-    def calibrate(self, trim):
-        return calibrate(self.parameters, trim, self.constants)
+    def calibrate(self, trim, wide=False):
+        return calibrate(self.parameters, trim, self.logic, wide)
 
     def choose(self):
-        """The tester's rule: hold code 0, keep the trim with the largest rejection, and calibrate there."""
-        by_trim = {trim: self.rejection(trim, trimming.TRIM_CODE) for trim in decks.TRIMS}
+        """The tester's rule: both traps at code 0 in deep mode, keep the trim with the largest rejection, and
+        calibrate there."""
+        by_trim = {trim: self.rejection(network.State(trim, trimming.TRIM_CODE, trimming.TRIM_CODE))
+                   for trim in decks.TRIMS}
         return self.calibrate(measure.best_trim(by_trim)), by_trim
 
-    def deepest(self, trim):
-        return deepest(decks.CODES, lambda code: self.rejection(trim, code))
+    def locked(self, calibration, code):
+        """Rejection with trap 1 held at code and trap 2 following it as after lock."""
+        return self.rejection(calibration.state(code))
+
+    def deepest(self, calibration):
+        return deepest(decks.CODES, lambda code: self.locked(calibration, code))
+
+    def window(self, calibration, level=30.0):
+        """Codes of trap 1, trap 2 following, with at least level dB."""
+        return sum(self.locked(calibration, code) >= level for code in decks.CODES)
 
     def residual(self, calibration, shift=1.0):
         """(code, rejection) of the worst code that the search holds when the threshold moves by up to shift
         either way."""
-        return worst(reachable(calibration, shift), lambda code: self.rejection(calibration.trim, code))
+        return worst(reachable(calibration, shift), lambda code: self.locked(calibration, code))
+
+    def second_trap(self, calibration):
+        """Trap 2's threshold code and its net conductance by code, with trap 1 at its locked code."""
+        trap = {code: network.trap_conductance(self.parameters, network.State(
+            calibration.trim, calibration.code, code, calibration.wide), 2) for code in decks.CODES}
+        return threshold([trap[code][1] for code in decks.CODES]), trap
+
+    def notches(self, calibration):
+        """Resonances of trap 1's and trap 2's net admittance after lock, in Hz."""
+        state = calibration.state()
+        return tuple(network.trap_conductance(self.parameters, state, number)[0] for number in (1, 2))
+
+    def band_mhz(self, calibration, level):
+        """Width of the band around 7.3 GHz with at least level dB after lock."""
+        curve = network.rejection_curve(self.parameters, calibration.state())
+        return network.band_mhz(self.parameters.frequency, curve, level)
 
 
 def reachable(calibration, shift):
@@ -139,7 +197,7 @@ def reachable(calibration, shift):
     """
     low = math.floor(calibration.threshold - shift)
     high = math.floor(calibration.threshold + shift)
-    codes = {search(lambda code, moved=whole + 0.5: code > moved, *calibration.constants)["code"]
+    codes = {calibration.logic.search(lambda code, moved=whole + 0.5: code > moved)["code"]
              for whole in range(low, high + 1)}
     return sorted(codes)
 
@@ -166,5 +224,5 @@ def worst(codes, rejection):
 
 
 def neighbour(code, step):
-    """A code one step away, held within the DAC's range as the logic's back-off holds it."""
+    """A code step away, held within the DAC's range as the logic's back-off holds it."""
     return min(max(code + step, 0), TOP_CODE)

@@ -8,11 +8,12 @@ ROOT = Path(__file__).resolve().parents[1]
 # the model package ahead of benches/model.py, which has its name
 sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
-from model import blocks, network, noise, search, trap  # noqa: E402
+from model import blocks, decks, network, noise, search, trap  # noqa: E402
 from sim import SimulationError  # noqa: E402
 
 CASES = ROOT / "tests/cases"
 PEDESTAL, KEEP_Q8 = 7, 92
+LOGIC = search.Logic(PEDESTAL, KEEP_Q8)
 
 
 def floating(admittance):
@@ -281,17 +282,17 @@ def test_missing_conductance_below_the_threshold_fails():
 
 
 def test_residual_codes_with_the_threshold_moved_one_code():
-    calibration = search.Calibration(3, 16.77, (PEDESTAL, KEEP_Q8))
+    calibration = search.Calibration(3, 16.77, LOGIC)
     # c_osc 17 gives code 2; 16 gives 1 and 18 gives 2
     assert calibration.code == 2 and calibration.c_osc == 17
     assert list(search.reachable(calibration, 1.0)) == [1, 2]
-    calibration = search.Calibration(3, 19.5, (PEDESTAL, KEEP_Q8))
+    calibration = search.Calibration(3, 19.5, LOGIC)
     assert list(search.reachable(calibration, 1.0)) == [2, 3]
 
 
 def test_residual_at_both_ends_of_the_range():
-    assert list(search.reachable(search.Calibration(0, 0.5, (PEDESTAL, KEEP_Q8)), 1.0)) == [0]
-    top = search.Calibration(0, 30.5, (PEDESTAL, KEEP_Q8))
+    assert list(search.reachable(search.Calibration(0, 0.5, LOGIC), 1.0)) == [0]
+    top = search.Calibration(0, 30.5, LOGIC)
     assert list(search.reachable(top, 1.0)) == [6, 7, 31]
 
 
@@ -310,7 +311,22 @@ def test_neighbour_stays_in_the_range():
 
 
 def test_logic_constants_from_the_source():
-    assert search.logic_constants(CASES / "model_logic_parameters.sv") == (5, 100)
+    assert search.logic_constants(CASES / "model_logic_parameters.sv") == search.Logic(5, 100, 0, 0)
+
+
+def test_trap_2_offsets_from_the_source():
+    logic = search.logic_constants(CASES / "model_logic_offsets.sv")
+    assert logic == search.Logic(6, 92, 1, -2)
+    assert logic.second(10, wide=False) == 11
+    assert logic.second(10, wide=True) == 8
+    # held within the DAC's range
+    assert logic.second(31, wide=False) == 31
+    assert logic.second(1, wide=True) == 0
+
+
+def test_offset_that_is_no_plain_integer_fails():
+    with pytest.raises(ValueError):
+        search.logic_constants(CASES / "model_logic_offset_garbled.sv")
 
 
 def test_logic_source_without_the_constants_fails():
@@ -358,3 +374,250 @@ def test_temperature_of_a_header():
     assert blocks.temperature(CASES / "model_header.spice") == pytest.approx(253.15)
     with pytest.raises(SimulationError):
         blocks.temperature(CASES / "model_logic_parameters.sv")
+
+
+# the two-trap chain on synthetic blocks
+
+GS = 1 / 50
+
+
+def stage_y(transconductance, input_conductance=GS, output_conductance=GS):
+    y = np.array([[input_conductance, 0], [transconductance, output_conductance]], dtype=complex)
+    return np.broadcast_to(y, (GRID.size, 2, 2)).copy()
+
+
+def element(y, correlation=None):
+    if correlation is None:
+        correlation = np.zeros((y.shape[-1],) * 2, dtype=complex)
+    return blocks.ElementBlock(y, correlation)
+
+
+NO_SHUNT = trap.Shunt((0.0, 0.0), (0.0, 0.0))
+
+
+def conductance_tank(conductance):
+    """A tank that is a plain conductance: a coil too large to count and no capacitance."""
+    return trap.Tank(1e3, 0.0, 0.0, (conductance, 0.0), NO_SHUNT, NO_SHUNT)
+
+
+def lc_tank(resonance, conductance, inductance=2e-9):
+    capacitance = 1 / ((2 * np.pi * resonance) ** 2 * inductance)
+    return trap.Tank(inductance, 0.0, capacitance, (conductance, 0.0), NO_SHUNT, NO_SHUNT)
+
+
+def synthetic(tanks, lna=None, stage2=None, buffer=None, pair_step=-1e-3):
+    """Parameters of the chain with ideal two-ports, the given tanks by (trap, shift) at every trim, and a pair
+    of pair_step siemens per code."""
+    pairs = {code: trap.Pair(pair_step * code, 0.0, NO_SHUNT, NO_SHUNT) for code in decks.CODES}
+    return blocks.Parameters(
+        frequency=GRID, kelvin=KELVIN,
+        lna=lna or element(stage_y(0.06)), stage2=stage2 or element(stage_y(0.12)),
+        buffer=buffer or element(stage_y(0.04)),
+        detector=element(np.zeros((GRID.size, 2, 2), dtype=complex)),
+        kick=element(np.zeros((GRID.size, 1, 1), dtype=complex)),
+        pair={code: element(None, np.zeros((2, 2), dtype=complex)) for code in decks.CODES},
+        tanks={(number, shift, trim): tanks[number, shift] for number, shift, trim in decks.tank_keys()},
+        pairs=pairs)
+
+
+def chain_s21(gm, trap_1, trap_2):
+    """Ideal stages with 20 mS at every port, each trap a conductance in series between them.
+
+    Each trap and the next stage's input make a divider after a stage whose output sees 20 mS beside it:
+    v_out / v_in = -gm G / (g (g + 2 G)), and the buffer drives 20 mS into the 20 mS load.
+    """
+    gain = 0.5
+    for transconductance, conductance in zip(gm[:2], (trap_1, trap_2)):
+        gain *= -transconductance * conductance / (GS * (GS + 2 * conductance))
+    return 2 * gain * -gm[2] / (2 * GS)
+
+
+MODE_TANKS = {(1, 0): conductance_tank(30e-3), (1, 1): conductance_tank(50e-3),
+              (2, 1): conductance_tank(10e-3), (2, 0): conductance_tank(40e-3)}
+
+
+def test_cascade_of_ideal_stages_has_its_known_gain():
+    parameters = synthetic(MODE_TANKS)
+    # pair at code 10 takes 10 mS off trap 1, so trap 1 is 20 mS and trap 2 at code 0 is 10 mS
+    gain = network.s21(parameters, network.State(0, 10, 0))
+    expected = chain_s21((0.06, 0.12, 0.04), 20e-3, 10e-3)
+    assert gain == pytest.approx(np.full(GRID.size, expected), rel=1e-9)
+    # the values by hand: 0.5 V at rfin, -0.5 V at b, 0.75 V at d, S21 -1.5
+    assert expected == pytest.approx(-1.5, rel=1e-12)
+
+
+def test_each_trap_takes_its_own_code():
+    parameters = synthetic(MODE_TANKS)
+    first = network.s21(parameters, network.State(0, 5, 0))[0]
+    second = network.s21(parameters, network.State(0, 0, 5))[0]
+    assert first == pytest.approx(chain_s21((0.06, 0.12, 0.04), 25e-3, 10e-3), rel=1e-9)
+    assert second == pytest.approx(chain_s21((0.06, 0.12, 0.04), 30e-3, 5e-3), rel=1e-9)
+
+
+@pytest.mark.parametrize("wide, trap_1, trap_2", [(False, 30e-3, 10e-3), (True, 50e-3, 40e-3)])
+def test_mode_sets_trap_1_shift_to_wide_and_trap_2_to_its_inverse(wide, trap_1, trap_2):
+    parameters = synthetic(MODE_TANKS)
+    gain = network.s21(parameters, network.State(0, 0, 0, wide))[0]
+    assert gain == pytest.approx(chain_s21((0.06, 0.12, 0.04), trap_1, trap_2), rel=1e-9)
+
+
+def test_noise_of_stage_2_enters_through_the_lna_gain():
+    # a silent LNA of 80 mS has an available gain of 625 gm^2 = 4 from 50 ohm, and stage 2 at its Yopt adds
+    # (F2 - 1) / 4, with the traps as shorts and a silent buffer
+    stage2_y = stage_y(0.12)
+    stage2_noise = noise.admittance_correlation(
+        noise.chain_correlation(noise.NoiseParameters(2.0, 20.0, GS), KELVIN), stage2_y[0])
+    shorts = {key: conductance_tank(1e6) for key in MODE_TANKS}
+    parameters = synthetic(shorts, lna=element(stage_y(0.08)), stage2=element(stage2_y, stage2_noise))
+    assert network.noise_figure_db(parameters, network.State(0, 0, 0)) == pytest.approx(
+        10 * np.log10(1.25), abs=1e-6)
+    silent = synthetic(shorts, lna=element(stage_y(0.08)))
+    assert network.noise_figure_db(silent, network.State(0, 0, 0)) == pytest.approx(0.0, abs=1e-6)
+
+
+def resonant_chain():
+    """Traps that resonate at 7.0 and 7.6 GHz in wide mode and at 7.3 GHz in deep mode, on stages of 1 mS at
+    the trap nodes, so that each trap sees 0.5 mS of loop beside it."""
+    tanks = {(1, 0): lc_tank(7.3e9, 2e-3), (1, 1): lc_tank(7.0e9, 2e-3),
+             (2, 1): lc_tank(7.3e9, 1e-3), (2, 0): lc_tank(7.6e9, 1e-3)}
+    milli = 1e-3
+    return synthetic(tanks, lna=element(stage_y(0.06, GS, milli)), stage2=element(stage_y(0.06, milli, milli)),
+                     buffer=element(stage_y(0.04, milli, GS)), pair_step=-0.1e-3)
+
+
+def test_threshold_of_each_trap_from_its_own_nodes():
+    model = search.Model(resonant_chain(), LOGIC)
+    # trap 1: 2 mS + 0.5 mS of loop against 0.1 mS a code; trap 2: 1 mS + 0.5 mS
+    calibration = model.calibrate(0)
+    assert calibration.threshold == pytest.approx(25.0, abs=1e-6)
+    threshold_2, trap_2 = model.second_trap(calibration)
+    assert threshold_2 == pytest.approx(15.0, abs=1e-6)
+    assert trap_2[0][0] == pytest.approx(7.3e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("wide, notches", [(False, (7.3e9, 7.3e9)), (True, (7.0e9, 7.6e9))])
+def test_notches_of_both_traps_by_mode(wide, notches):
+    model = search.Model(resonant_chain(), LOGIC)
+    found = model.notches(model.calibrate(0, wide))
+    assert found == pytest.approx(notches, rel=1e-6)
+
+
+def test_locked_state_takes_trap_2_from_trap_1_with_the_offset():
+    calibration = search.Calibration(2, 16.77, search.Logic(PEDESTAL, KEEP_Q8, 1, -1), wide=True)
+    assert calibration.code == 2 and calibration.second == 1
+    assert calibration.state() == network.State(2, 2, 1, True)
+    assert calibration.state(5) == network.State(2, 5, 4, True)
+
+
+@pytest.mark.parametrize("by_trim, chosen", [
+    ({0: 10.0, 1: 25.0, 2: 18.0, 3: 12.0, 4: 9.0, 5: 8.0, 6: 7.0, 7: 6.0}, 1),
+    ({0: 6.0, 1: 7.0, 2: 8.0, 3: 9.0, 4: 12.0, 5: 18.0, 6: 25.0, 7: 10.0}, 6),
+    ({0: 6.0, 1: 25.0, 2: 8.0, 3: 9.0, 4: 12.0, 5: 25.0, 6: 20.0, 7: 10.0}, 1),
+])
+def test_trim_rule_reads_both_traps_at_code_0_in_deep_mode(by_trim, chosen):
+    model = search.Model(None, LOGIC)
+
+    def rejection(state, measured=False):
+        # any other state than both traps at code 0 in deep mode reads as no value
+        return by_trim[state.trim] if (state.code, state.second, state.wide) == (0, 0, False) else float("nan")
+
+    model.rejection = rejection
+    model.calibrate = lambda trim, wide=False: (trim, wide)
+    calibration, found = model.choose()
+    assert calibration == (chosen, False)
+    assert found == by_trim
+
+
+# rejection band
+
+BAND_GRID = np.linspace(6.3e9, 8.3e9, 401)
+
+
+def parabola(frequency, centre, width_low, width_high, peak=50.0, level=30.0):
+    """A notch of peak dB whose level dB edges sit width_low below and width_high above centre."""
+    below = frequency < centre
+    scale = np.where(below, width_low, width_high)
+    return peak - (peak - level) * ((frequency - centre) / scale) ** 2
+
+
+def test_band_of_a_notch_of_known_edges():
+    rejection = parabola(BAND_GRID, 7.25e9, 120e6, 200e6)
+    low, high = network.band(BAND_GRID, rejection, 30.0)
+    assert low == pytest.approx(7.13e9, abs=0.5e6)
+    assert high == pytest.approx(7.45e9, abs=0.5e6)
+    assert network.band_mhz(BAND_GRID, rejection, 30.0) == pytest.approx(320.0, abs=1.0)
+    # 40 dB is reached at 1 / sqrt(2) of the 30 dB half-widths
+    assert network.band_mhz(BAND_GRID, rejection, 40.0) == pytest.approx(320.0 / np.sqrt(2), abs=1.0)
+
+
+TWO_NOTCHES = np.maximum(parabola(BAND_GRID, 7.05e9, 150e6, 150e6), parabola(BAND_GRID, 7.55e9, 100e6, 100e6))
+
+
+@pytest.mark.parametrize("centre, edges", [(7.1e9, (6.9e9, 7.2e9)), (7.5e9, (7.45e9, 7.65e9))])
+def test_band_holds_the_notch_around_its_centre_alone(centre, edges):
+    # the two notches fall far below 30 dB between 7.2 and 7.45 GHz
+    assert network.band(BAND_GRID, TWO_NOTCHES, 30.0, centre=centre) == pytest.approx(edges, abs=0.5e6)
+
+
+def test_band_across_the_saddle_of_two_notches():
+    rejection = np.maximum(parabola(BAND_GRID, 7.2e9, 150e6, 150e6), parabola(BAND_GRID, 7.4e9, 100e6, 100e6))
+    # the parabolas meet at 7.32 GHz with 37.2 dB, so the 30 dB band runs from 7.05 to 7.5 GHz
+    assert network.band(BAND_GRID, rejection, 30.0) == pytest.approx((7.05e9, 7.5e9), abs=0.5e6)
+
+
+def test_band_with_the_centre_short_of_the_level_is_empty():
+    rejection = parabola(BAND_GRID, 7.0e9, 100e6, 100e6)
+    assert network.band_mhz(BAND_GRID, rejection, 30.0) == 0.0
+
+
+@pytest.mark.parametrize("rejection", [parabola(BAND_GRID, 7.3e9, 2e9, 200e6), parabola(BAND_GRID, 7.3e9, 200e6, 2e9)])
+def test_band_that_reaches_the_sweep_end_fails(rejection):
+    with pytest.raises(network.BandError):
+        network.band(BAND_GRID, rejection, 30.0)
+
+
+@pytest.mark.parametrize("frequency, rejection", [
+    (BAND_GRID[::-1], parabola(BAND_GRID, 7.3e9, 100e6, 100e6)),
+    (BAND_GRID, parabola(BAND_GRID, 7.3e9, 100e6, 100e6)[:-1]),
+    (BAND_GRID, np.where(BAND_GRID > 7.4e9, np.nan, 35.0)),
+    (np.linspace(7.4e9, 8.3e9, 181), np.full(181, 35.0)),
+])
+def test_garbled_band_input_fails(frequency, rejection):
+    with pytest.raises(network.BandError):
+        network.band(frequency, rejection, 30.0)
+
+
+# the core's netlist and the stage 2 deck
+
+def test_tanks_read_from_the_core():
+    tanks = decks.tank_instances(CASES / "model_core_two_traps.spice")
+    assert tanks[1].name == "xtank1" and tanks[2].name == "xtank2"
+    assert tanks[1].parameters == (("wcn", "11.37u"), ("woff", "3.1u"))
+    assert tanks[2].parameters == (("wcn", "10.2u"), ("woff", "2.5u"))
+    assert tanks[2].line({"vss": "0", "shift2": "shift"}) == \
+        "xtank2 c d trim_b2 trim_b1 trim_b0 shift 0 tank wcn=10.2u woff=2.5u\n"
+
+
+def test_wire_loads_on_trap_2_alone():
+    loads = decks.wire_loads(("c", "d"), CASES / "model_core_two_traps.spice")
+    assert [load.name for load in loads] == ["xw_c", "xw_d", "xw_cd"]
+
+
+def test_core_without_its_second_tank_fails():
+    with pytest.raises(SimulationError):
+        decks.tank_instances(CASES / "model_core_one_trap.spice")
+    with pytest.raises(SimulationError):
+        decks.instance("bias", CASES / "model_core_one_trap.spice")
+
+
+def test_core_ports_across_continuation_lines():
+    assert decks.core_ports(CASES / "model_core_two_traps.spice")[:6] == ["rfin", "rfout", "a", "b", "c", "d"]
+
+
+@pytest.mark.parametrize("stage2_file", [None, "model_garbled_sp.txt"])
+def test_missing_or_garbled_stage_2_output_fails(tmp_path, stage2_file):
+    (tmp_path / "lna.txt").write_text((CASES / "model_amplifier_sp.txt").read_text())
+    if stage2_file:
+        (tmp_path / "stage2.txt").write_text((CASES / stage2_file).read_text())
+    with pytest.raises(SimulationError, match="stage2"):
+        blocks.load(tmp_path, KELVIN)
