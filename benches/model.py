@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 
 import codesweep  # noqa: E402
 import measure  # noqa: E402
-import rf  # noqa: E402
 import trim as trimming  # noqa: E402
 from sim import Setup, SimulationError  # noqa: E402
 
@@ -57,10 +57,34 @@ def second_code_sources(setup, state):
     return names
 
 
+def probed_core():
+    """ratnotch_core with c and d brought out as ports, for a current probe across trap 2.
+
+    The core does not bring them out, and an element cannot reach a node inside an instance. The copy is read
+    from the core itself, so it cannot drift from it.
+    """
+    text = (ROOT / "cells/ratnotch.spice").read_text()
+    match = re.search(r"^\.subckt\s+ratnotch_core\b.*?^\.ends[^\n]*\n", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise SimulationError("no ratnotch_core in cells/ratnotch.spice")
+    body = match.group(0)
+    header_end = re.search(r"\n(?!\+)", body).start()
+    return (body[:header_end].replace("ratnotch_core", "ratnotch_core_probed", 1) + " c d"
+            + body[header_end:].replace(".ends ratnotch_core", ".ends ratnotch_core_probed"))
+
+
 def second_trap_conductance(setup, state):
     """Trap 2's net conductance across c and d at every code of its own, trap 1 held as in state."""
     name = "trap2"
     sources = second_code_sources(setup, state)
+    circuit = held_circuit(setup, network.State(state.trim, state.code, 0, state.wide))
+    if "c" in decks.core_ports() and "d" in decks.core_ports():
+        core = ""
+    else:
+        core = probed_core()
+        circuit, count = re.subn(r"(?m)^(xcore .*) ratnotch_core$", r"\1 c d ratnotch_core_probed", circuit)
+        if count != 1:
+            raise SimulationError("no xcore line in the held-code core")
     lines = []
     for code in decks.CODES:
         lines += [f"alter {source} dc = {setup.vdd_lv * ((code >> bit) & 1)}" for bit, source in enumerate(sources)]
@@ -68,9 +92,8 @@ def second_trap_conductance(setup, state):
                   f"wrdata {name}_{code}.txt v(d)-v(c)"]
     for code in decks.CODES:
         (setup.folder / f"{name}_{code}.txt").unlink(missing_ok=True)
-    deck = setup.opening(f"trap 2 admittance by code at trim {state.trim}, trap 1 at code {state.code}") \
-        + held_circuit(setup, network.State(state.trim, state.code, 0, state.wide)) \
-        + "vin rfin_src 0 0\nrin rfin_src rfin 50\nrload rfout 0 50\niprobe c d dc 0 ac 1\n" \
+    deck = setup.opening(f"trap 2 admittance by code at trim {state.trim}, trap 1 at code {state.code}") + core \
+        + circuit + "vin rfin_src 0 0\nrin rfin_src rfin 50\nrload rfout 0 50\niprobe c d dc 0 ac 1\n" \
         + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
     setup.run(name, deck)
     found = {}
@@ -78,6 +101,25 @@ def second_trap_conductance(setup, state):
         frequency, (impedance,) = setup.complex_table(f"{name}_{code}.txt", 1)
         found[code] = network.resonance(frequency, 1 / impedance)
     return found
+
+
+def noise_figure(setup, state):
+    """Noise figure at 5.8 GHz of the held-code core from .noise, against the standard 290 K source."""
+    deck = setup.opening(f"noise at trim {state.trim}, codes {state.code} and {state.second}") \
+        + held_circuit(setup, state) + f"""
+vsource rfin_src 0 dc 0 ac 1
+rsource rfin_src rfin 50
+rload rfout 0 50 noisy=0
+.control
+noise v(rfout) vsource lin 1 {trimming.SIGNAL} {trimming.SIGNAL}
+setplot noise1
+wrdata noise_held.txt inoise_spectrum
+.endc
+.end
+"""
+    (setup.folder / "noise_held.txt").unlink(missing_ok=True)
+    setup.run("noise_held", deck)
+    return measure.noise_figure_db(setup.table("noise_held.txt")[0, 1], 50.0, blocks.temperature(setup.header))
 
 
 def rejection(setup, state, name):
@@ -159,7 +201,7 @@ def main():
     with ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
         futures = {
             "ir": pool.submit(rejection, setup, deep.state(), "held_deep"),
-            "nf": pool.submit(rf.noise_figure, setup, deep.code, trim),
+            "nf": pool.submit(noise_figure, setup, deep.state()),
             "trap1": pool.submit(codesweep.trap_conductance, setup, trim),
             "trap2": pool.submit(second_trap_conductance, setup, deep.state()),
             "band30": pool.submit(transistor_band, setup, wide.state(), 30.0),
