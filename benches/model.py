@@ -27,7 +27,7 @@ BAND_LEVELS = (30.0, 40.0)
 def describe(parameters, model, calibration):
     lna = parameters.lna.noise_parameters
     stage2 = parameters.stage2.noise_parameters
-    tank = parameters.tanks[1, decks.shift(1, False), calibration.trim]
+    tank = parameters.tanks[1, False, calibration.trim]
     pair = parameters.pairs[calibration.code]
     trimming.step(f"model: lna Fmin {10 * math.log10(lna.fmin):.2f} dB, Rn {lna.rn:.1f} ohm; "
                   f"stage 2 Fmin {10 * math.log10(stage2.fmin):.2f} dB, Rn {stage2.rn:.1f} ohm; "
@@ -142,7 +142,8 @@ wrdata {name}.txt vm(rfout)
 
 
 def transistor_band(setup, state, level):
-    """Width in MHz of the held-code core's band with at least level dB around 7.3 GHz."""
+    """Edges in Hz of the held-code core's band with at least level dB around 7.3 GHz, nan for a side that
+    still runs off the widest sweep."""
     for index, (start, stop, points) in enumerate(BAND_SPANS):
         name = f"band_span{index}"
         deck = setup.opening(f"rejection band at trim {state.trim}, codes {state.code} and {state.second}, "
@@ -163,14 +164,21 @@ wrdata {name}.txt vm(rfout)
         setup.run(name, deck)
         signal = setup.table(f"{name}_signal.txt")[0, 1]
         frequency, magnitude = setup.table(f"{name}.txt").T
-        try:
-            return network.band_mhz(frequency, measure.db(signal / magnitude), level)
-        except network.BandError:
-            if index == len(BAND_SPANS) - 1:
-                raise
-            trimming.step(f"transistors: the {level:g} dB band reaches the end of "
-                          f"{start / 1e9:g} to {stop / 1e9:g} GHz, so the sweep is widened")
-    raise SimulationError("no band span")
+        edges = network.band(frequency, measure.db(signal / magnitude), level)
+        if all(math.isfinite(edge) for edge in edges):
+            break
+        trimming.step(f"transistors: the {level:g} dB band reaches the end of {start / 1e9:g} to {stop / 1e9:g} GHz")
+    return edges
+
+
+def band_figures(name, edges):
+    """The band's edges that exist, and its width when both do."""
+    low, high = edges
+    figures = {f"{name}_low_ghz": low / 1e9, f"{name}_high_ghz": high / 1e9}
+    figures = {key: value for key, value in figures.items() if math.isfinite(value)}
+    if math.isfinite(low) and math.isfinite(high):
+        figures[f"{name}_mhz"] = (high - low) / 1e6
+    return figures
 
 
 def main():
@@ -215,7 +223,6 @@ def main():
     _, ir_residual = model.residual(deep)
     deepest = model.deepest(deep)
     notches = {"deep": model.notches(deep), "wide": model.notches(wide)}
-    band30_wide = model.band_mhz(wide, 30.0)
     figures = {
         "ir_db": model.rejection(deep.state()),
         "ir_transistor_db": found["ir"],
@@ -237,15 +244,17 @@ def main():
         "notch2_deep_ghz": notches["deep"][1] / 1e9,
         "notch1_wide_ghz": notches["wide"][0] / 1e9,
         "notch2_wide_ghz": notches["wide"][1] / 1e9,
-        "band30_deep_mhz": model.band_mhz(deep, 30.0),
-        "band40_deep_mhz": model.band_mhz(deep, 40.0),
-        "band30_wide_mhz": band30_wide,
-        "band40_wide_mhz": model.band_mhz(wide, 40.0),
-        "band30_wide_transistor_mhz": found["band30"],
     }
-    if not found["band30"] > 0:
-        raise SimulationError("the transistors show no 30 dB band at 7.3 GHz in wide mode")
-    figures["band_error_pct"] = 100 * abs(band30_wide - found["band30"]) / found["band30"]
+    for calibration in (deep, wide):
+        for level in BAND_LEVELS:
+            figures |= band_figures(f"band{level:.0f}_{'wide' if calibration.wide else 'deep'}",
+                                    model.band(calibration, level))
+    figures |= band_figures("band30_wide_transistor", found["band30"])
+    model_band, transistor_band_mhz = figures.get("band30_wide_mhz"), figures.get("band30_wide_transistor_mhz")
+    if model_band is not None and transistor_band_mhz is not None:
+        if not transistor_band_mhz > 0:
+            raise SimulationError("the transistors show no 30 dB band at 7.3 GHz in wide mode")
+        figures["band_error_pct"] = 100 * abs(model_band - transistor_band_mhz) / transistor_band_mhz
     for name, value in figures.items():
         if not math.isfinite(value):
             raise SimulationError(f"{name} is not finite")
@@ -265,6 +274,11 @@ def main():
     print(f"residual_code = {deep.code - deepest}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    if "band_error_pct" not in figures:
+        # the row then fails for want of its figure, while the model's other rows are still judged
+        print("the wide-mode 30 dB band runs off the end of the sweep "
+              f"({'model' if model_band is None else 'transistors'}), so it has no width and band_error_pct "
+              "is not given")
 
 
 if __name__ == "__main__":

@@ -36,7 +36,7 @@ class ElementBlock:
 
 @dataclass
 class Parameters:
-    """One corner's blocks. Tanks are keyed by (trap, shift, trim) and pairs by code; both traps share the
+    """One corner's blocks. Tanks are keyed by (trap, wide, trim) and pairs by code; both traps share the
     pair's data, since they are one drawn cell."""
     frequency: np.ndarray
     kelvin: float
@@ -57,7 +57,7 @@ class Parameters:
         A passive tank's noise follows from its admittance. The pair's noise currents are taken as measured,
         since G and C do not describe an active cell's noise.
         """
-        key = (number, decks.shift(number, wide), trim)
+        key = (number, bool(wide), trim)
         if measured:
             return self.tank[key], self.pair[code]
         tank = self.tanks[key]

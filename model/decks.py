@@ -22,7 +22,7 @@ CODES = range(32)
 CODES_PER_DECK = 8       # the level and pair decks each split the codes over a few decks that run at once
 TRIMS = range(8)
 TRAPS = (1, 2)
-SHIFTS = (0, 1)
+MODES = (False, True)   # wide low (deep) and high
 # the trap nodes move by about a millivolt over the codes, so every block but qcell takes the levels at mid-scale
 LEVEL_CODE = 16
 LEVEL_NODES = ("a", "b", "c", "d")
@@ -113,17 +113,16 @@ def wire_loads(nodes, path=CORE):
             and set(item.nodes) != {"vss"}]
 
 
-def shift(number, wide):
-    """Level of a tank's shift pin: trap 1 follows wide, trap 2 takes its inverse."""
-    return int(wide) if number == 1 else int(not wide)
+def mode_name(wide):
+    return "wide" if wide else "deep"
 
 
-def tank_name(number, shift_level, trim):
-    return f"tank{number}_shift{shift_level}_trim{trim}"
+def tank_name(number, wide, trim):
+    return f"tank{number}_{mode_name(wide)}_trim{trim}"
 
 
 def tank_keys():
-    return [(number, shift_level, trim) for number in TRAPS for shift_level in SHIFTS for trim in TRIMS]
+    return [(number, wide, trim) for number in TRAPS for wide in MODES for trim in TRIMS]
 
 
 GROUND = {"vss": "0"}
@@ -158,14 +157,22 @@ def buffer_circuit():
 
 
 def tank_circuit(number):
-    """One trap's tank with drivers on its trim and shift pins, and the wire loads on and across its nodes."""
+    """One trap's tank with the core's own drivers on its trim and shift pins, fed from the trim and wide pins,
+    and the wire loads on those lines, on its nodes and across them.
+
+    The shift pin takes wide or its inverse through whichever cell the core puts there, so the deck sets the mode
+    and not the shift. The switches' gates couple the branch signals into these lines, and a deep notch is
+    sensitive to how the lines are driven, so they are kept as the core has them.
+    """
     tank = tank_instances()[number]
-    first, second, *_ = tank.nodes
-    drivers = trimming.trim_sources(trimming.MIDDLE_TRIM) + "\n" + "".join(
-        f"xdrive_trim{bit} trim_b{bit} trim{bit} vdd_lv 0 sg13g2_buf_1\n" for bit in (2, 1, 0))
-    drivers += "vshift set_shift 0 dc 0\nxdrive_shift shift set_shift vdd_lv 0 sg13g2_buf_1\n"
-    rename = dict(zip(tank.nodes, (first, second, "trim_b2", "trim_b1", "trim_b0", "shift", "0")))
-    return drivers + tank.line(rename) + "".join(load.line(GROUND) for load in wire_loads((first, second)))
+    controls = set(tank.nodes[2:6])
+    drivers = [item for item in core_instances() if item.cell.startswith("sg13g2_") and item.nodes[0] in controls]
+    inputs = {item.nodes[1] for item in drivers}
+    if {item.nodes[0] for item in drivers} != controls or not inputs <= {"trim2", "trim1", "trim0", "wide"}:
+        raise SimulationError(f"{tank.name}: its trim and shift pins should each be driven from the trim or wide pins")
+    sources = trimming.trim_sources(trimming.MIDDLE_TRIM) + "\nvwide wide_src 0 dc 0\nrwide wide_src wide 200\n"
+    return sources + "".join(item.line(GROUND) for item in drivers) + tank.line(GROUND) + "".join(
+        load.line(GROUND) for load in wire_loads(set(tank.nodes[:2]) | controls | inputs))
 
 
 PAIR = "".join(
@@ -314,27 +321,27 @@ def kick(setup, level):
 
 
 def tank(setup, part):
-    """One trap's tank at every shift and trim, both ends at the mean level of its nodes.
+    """One trap's tank in both modes and at every trim, both ends at the mean level of its nodes.
 
     part: (trap number, levels). The core's DC current through the coil is left out, which changes nothing in a
     linear coil, and the ports then carry no current to settle.
     """
     number, level = part
     first, second = ("a", "b") if number == 1 else ("c", "d")
-    names = [tank_name(number, shift_level, trim) for shift_level in SHIFTS for trim in TRIMS]
+    names = [tank_name(number, wide, trim) for wide in MODES for trim in TRIMS]
     fresh(setup, *names)
     middle = (level[first] + level[second]) / 2
     targets = [("vport1", first, middle), ("vport2", second, middle)]
     control = []
-    for shift_level in SHIFTS:
-        control.append(f"alter vshift dc = {setup.vdd_lv * shift_level}")
+    for wide in MODES:
+        control.append(f"alter vwide dc = {setup.vdd_lv * wide}")
         for trim in TRIMS:
-            name = tank_name(number, shift_level, trim)
+            name = tank_name(number, wide, trim)
             control += [f"alter vtrim{bit} dc = {setup.vdd_lv * value}"
                         for bit, value in zip((2, 1, 0), trimming.bits(trim))]
             control += settle(targets, name) + s_parameters(name, 2)
     circuit = tank_circuit(number) + port(1, first, middle) + port(2, second, middle)
-    setup.run(f"tank{number}", deck(setup, f"tank of trap {number}: network parameters by shift and trim", circuit,
+    setup.run(f"tank{number}", deck(setup, f"tank of trap {number}: network parameters by mode and trim", circuit,
                                     control))
     for name in names:
         check_levels(setup, name, targets)

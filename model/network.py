@@ -97,8 +97,8 @@ def rejection_curve(parameters, state):
 def band(frequency, rejection, level, centre=decks.IMAGE):
     """(low, high) edges in Hz of the contiguous band around centre where the rejection is at least level.
 
-    Edges are interpolated between grid points. (centre, centre) when the centre itself falls short. A band
-    that runs into either end of the sweep has no edge there, which is an error.
+    Edges are interpolated between grid points, and both are centre when the centre itself falls short. A side
+    that runs into the end of the sweep has no edge there, and gives nan.
     """
     frequency = np.asarray(frequency, dtype=float)
     rejection = np.asarray(rejection, dtype=float)
@@ -117,10 +117,10 @@ def band(frequency, rejection, level, centre=decks.IMAGE):
         left -= 1
     while right < frequency.size and above[right]:
         right += 1
-    if left < 0 or right >= frequency.size:
-        raise BandError(f"the {level:g} dB band reaches the end of the sweep")
 
     def edge(outside, inside):
+        if outside < 0 or outside >= frequency.size:
+            return float("nan")
         share = (level - rejection[outside]) / (rejection[inside] - rejection[outside])
         return float(frequency[outside] + share * (frequency[inside] - frequency[outside]))
 
@@ -128,7 +128,10 @@ def band(frequency, rejection, level, centre=decks.IMAGE):
 
 
 def band_mhz(frequency, rejection, level, centre=decks.IMAGE):
+    """Width of band(); a band without an edge on either side is an error, not a width."""
     low, high = band(frequency, rejection, level, centre)
+    if not (np.isfinite(low) and np.isfinite(high)):
+        raise BandError(f"the {level:g} dB band reaches the end of the sweep")
     return (high - low) / 1e6
 
 

@@ -19,22 +19,18 @@ BAND_SPAN_MHZ = 600
 BAND_LEVELS = (30.0, 40.0)
 
 
-def mode_name(wide):
-    return "wide" if wide else "deep"
-
-
 def tank_table(parameters):
-    print("tanks alone by trap, shift and trim, fitted to Y = 1 / (R + j omega L) + j omega C + G0 + G2 (f / 7.3 GHz)^2")
-    print("trap  shift  trim  L_nH  R_ohm   C_fF  G0_mS  G2_mS  G_7.3GHz_mS  f0_GHz")
-    for number, shift, trim in decks.tank_keys():
-        tank = parameters.tanks[number, shift, trim]
-        print(f"{number:4d} {shift:6d} {trim:5d} {tank.inductance * 1e9:5.3f} {tank.resistance:6.3f} "
+    print("tanks alone by trap, mode and trim, fitted to Y = 1 / (R + j omega L) + j omega C + G0 + G2 (f / 7.3 GHz)^2")
+    print("trap  mode  trim  L_nH  R_ohm   C_fF  G0_mS  G2_mS  G_7.3GHz_mS  f0_GHz")
+    for number, wide, trim in decks.tank_keys():
+        tank = parameters.tanks[number, wide, trim]
+        print(f"{number:4d} {decks.decks.mode_name(wide):>5s} {trim:5d} {tank.inductance * 1e9:5.3f} {tank.resistance:6.3f} "
               f"{tank.capacitance * 1e15:6.1f} {tank.conductance[0] * 1e3:6.3f} {tank.conductance[1] * 1e3:6.3f} "
               f"{tank.conductance_at(decks.IMAGE) * 1e3:12.3f} {tank.resonance() / 1e9:7.3f}")
 
 
 def mode_summary(model, calibration):
-    mode = mode_name(calibration.wide)
+    mode = decks.mode_name(calibration.wide)
     state = calibration.state()
     threshold_2, _ = model.second_trap(calibration)
     notch_1, notch_2 = model.notches(calibration)
@@ -43,13 +39,20 @@ def mode_summary(model, calibration):
     print(f"{mode}: ir_db = {model.rejection(state):.1f}, "
           f"nf_db = {network.noise_figure_db(model.parameters, state):.2f}, "
           f"notch1_ghz = {notch_1 / 1e9:.3f}, notch2_ghz = {notch_2 / 1e9:.3f}, "
-          + ", ".join(f"band{level:.0f}_mhz = {model.band_mhz(calibration, level):.0f}" for level in BAND_LEVELS))
+          + ", ".join(band_text(level, model.band(calibration, level)) for level in BAND_LEVELS))
+
+
+def band_text(level, edges):
+    """A band's edges and width, with a side that runs off the model's grid written as such."""
+    low, high = (f"{edge / 1e9:.3f}" if np.isfinite(edge) else "beyond the grid" for edge in edges)
+    width = f"{(edges[1] - edges[0]) / 1e6:.0f} MHz" if np.all(np.isfinite(edges)) else "no width"
+    return f"band{level:.0f} from {low} to {high} GHz ({width})"
 
 
 def code_table(parameters, model, calibration):
     threshold_2, trap_2 = model.second_trap(calibration)
     print(f"\npair alone and both traps in the core by trap 1's code, trim {calibration.trim}, "
-          f"{mode_name(calibration.wide)} mode; trap 2 at code 0 for trap 1's column and at trap 1's locked code "
+          f"{decks.mode_name(calibration.wide)} mode; trap 2 at code 0 for trap 1's column and at trap 1's locked code "
           "for its own, the rejection with trap 2 following trap 1")
     print("code  pair_mS  pair_fF  trap1_GHz  trap1_mS  trap2_GHz  trap2_mS  rejection_db")
     for code in decks.CODES:
@@ -63,7 +66,7 @@ def code_table(parameters, model, calibration):
 
 def residual_table(model, calibration, deepest):
     """The search against a threshold anywhere in the code range; each row is one span of threshold."""
-    print(f"\nsearch against the threshold, trim {calibration.trim}, {mode_name(calibration.wide)} mode, "
+    print(f"\nsearch against the threshold, trim {calibration.trim}, {decks.mode_name(calibration.wide)} mode, "
           f"deepest code {deepest}")
     print("threshold_from  threshold_to  c_osc  c_cal  code2  residual_code  rejection_db  model")
     for c_osc in range(1, search.TOP_CODE + 2):
@@ -79,7 +82,7 @@ def residual_table(model, calibration, deepest):
 def band_table(model, calibrations):
     curves = [network.rejection_curve(model.parameters, calibration.state()) for calibration in calibrations]
     print(f"\nrejection S21(5.8 GHz) - S21(f) around the image after lock, trim {calibrations[0].trim}")
-    print("offset_mhz  " + "  ".join(f"{mode_name(calibration.wide)}_db" for calibration in calibrations))
+    print("offset_mhz  " + "  ".join(f"{decks.mode_name(calibration.wide)}_db" for calibration in calibrations))
     for offset in range(-BAND_SPAN_MHZ, BAND_SPAN_MHZ + 1, BAND_STEP_MHZ):
         frequency = decks.IMAGE + offset * 1e6
         print(f"{offset:10d}  " + "  ".join(f"{np.interp(frequency, model.parameters.frequency, curve):7.1f}"

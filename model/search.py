@@ -183,10 +183,10 @@ class Model:
         state = calibration.state()
         return tuple(network.trap_conductance(self.parameters, state, number)[0] for number in (1, 2))
 
-    def band_mhz(self, calibration, level):
-        """Width of the band around 7.3 GHz with at least level dB after lock."""
+    def band(self, calibration, level):
+        """Edges of the band around 7.3 GHz with at least level dB after lock, nan where it runs off the grid."""
         curve = network.rejection_curve(self.parameters, calibration.state())
-        return network.band_mhz(self.parameters.frequency, curve, level)
+        return network.band(self.parameters.frequency, curve, level)
 
 
 def reachable(calibration, shift):

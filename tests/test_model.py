@@ -406,7 +406,7 @@ def lc_tank(resonance, conductance, inductance=2e-9):
 
 
 def synthetic(tanks, lna=None, stage2=None, buffer=None, pair_step=-1e-3):
-    """Parameters of the chain with ideal two-ports, the given tanks by (trap, shift) at every trim, and a pair
+    """Parameters of the chain with ideal two-ports, the given tanks by (trap, wide) at every trim, and a pair
     of pair_step siemens per code."""
     pairs = {code: trap.Pair(pair_step * code, 0.0, NO_SHUNT, NO_SHUNT) for code in decks.CODES}
     return blocks.Parameters(
@@ -416,7 +416,7 @@ def synthetic(tanks, lna=None, stage2=None, buffer=None, pair_step=-1e-3):
         detector=element(np.zeros((GRID.size, 2, 2), dtype=complex)),
         kick=element(np.zeros((GRID.size, 1, 1), dtype=complex)),
         pair={code: element(None, np.zeros((2, 2), dtype=complex)) for code in decks.CODES},
-        tanks={(number, shift, trim): tanks[number, shift] for number, shift, trim in decks.tank_keys()},
+        tanks={(number, wide, trim): tanks[number, wide] for number, wide, trim in decks.tank_keys()},
         pairs=pairs)
 
 
@@ -432,8 +432,8 @@ def chain_s21(gm, trap_1, trap_2):
     return 2 * gain * -gm[2] / (2 * GS)
 
 
-MODE_TANKS = {(1, 0): conductance_tank(30e-3), (1, 1): conductance_tank(50e-3),
-              (2, 1): conductance_tank(10e-3), (2, 0): conductance_tank(40e-3)}
+MODE_TANKS = {(1, False): conductance_tank(30e-3), (1, True): conductance_tank(50e-3),
+              (2, False): conductance_tank(10e-3), (2, True): conductance_tank(40e-3)}
 
 
 def test_cascade_of_ideal_stages_has_its_known_gain():
@@ -455,7 +455,7 @@ def test_each_trap_takes_its_own_code():
 
 
 @pytest.mark.parametrize("wide, trap_1, trap_2", [(False, 30e-3, 10e-3), (True, 50e-3, 40e-3)])
-def test_mode_sets_trap_1_shift_to_wide_and_trap_2_to_its_inverse(wide, trap_1, trap_2):
+def test_each_trap_takes_its_tank_of_the_mode(wide, trap_1, trap_2):
     parameters = synthetic(MODE_TANKS)
     gain = network.s21(parameters, network.State(0, 0, 0, wide))[0]
     assert gain == pytest.approx(chain_s21((0.06, 0.12, 0.04), trap_1, trap_2), rel=1e-9)
@@ -478,8 +478,8 @@ def test_noise_of_stage_2_enters_through_the_lna_gain():
 def resonant_chain():
     """Traps that resonate at 7.0 and 7.6 GHz in wide mode and at 7.3 GHz in deep mode, on stages of 1 mS at
     the trap nodes, so that each trap sees 0.5 mS of loop beside it."""
-    tanks = {(1, 0): lc_tank(7.3e9, 2e-3), (1, 1): lc_tank(7.0e9, 2e-3),
-             (2, 1): lc_tank(7.3e9, 1e-3), (2, 0): lc_tank(7.6e9, 1e-3)}
+    tanks = {(1, False): lc_tank(7.3e9, 2e-3), (1, True): lc_tank(7.0e9, 2e-3),
+             (2, False): lc_tank(7.3e9, 1e-3), (2, True): lc_tank(7.6e9, 1e-3)}
     milli = 1e-3
     return synthetic(tanks, lna=element(stage_y(0.06, GS, milli)), stage2=element(stage_y(0.06, milli, milli)),
                      buffer=element(stage_y(0.04, milli, GS)), pair_step=-0.1e-3)
@@ -571,9 +571,16 @@ def test_band_with_the_centre_short_of_the_level_is_empty():
 
 
 @pytest.mark.parametrize("rejection", [parabola(BAND_GRID, 7.3e9, 2e9, 200e6), parabola(BAND_GRID, 7.3e9, 200e6, 2e9)])
-def test_band_that_reaches_the_sweep_end_fails(rejection):
+def test_band_that_reaches_the_sweep_end_has_no_width(rejection):
     with pytest.raises(network.BandError):
-        network.band(BAND_GRID, rejection, 30.0)
+        network.band_mhz(BAND_GRID, rejection, 30.0)
+
+
+def test_band_that_reaches_one_end_keeps_its_other_edge():
+    low, high = network.band(BAND_GRID, parabola(BAND_GRID, 7.3e9, 150e6, 2e9), 30.0)
+    assert low == pytest.approx(7.15e9, abs=0.5e6) and np.isnan(high)
+    low, high = network.band(BAND_GRID, parabola(BAND_GRID, 7.3e9, 2e9, 150e6), 30.0)
+    assert np.isnan(low) and high == pytest.approx(7.45e9, abs=0.5e6)
 
 
 @pytest.mark.parametrize("frequency, rejection", [
