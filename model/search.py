@@ -22,11 +22,13 @@ TOP_CODE = 31
 
 @dataclass(frozen=True)
 class Logic:
-    """The search's constants: its pedestal and keep factor, and trap 2's offset from trap 1's code by mode."""
+    """The search's constants: its pedestal and keep factor, trap 2's offset from trap 1's code by mode, and
+    trap 2's code after a failed search."""
     pedestal: int
     keep_q8: int
     offset_deep: int = 0
     offset_wide: int = 0
+    safe_code: int = 0
 
     def search(self, grows):
         return search(grows, self.pedestal, self.keep_q8)
@@ -51,7 +53,8 @@ def logic_constants(path=LOGIC):
     pedestal, keep_q8 = parameter("PEDESTAL"), parameter("KEEP_Q8")
     if pedestal is None or keep_q8 is None:
         raise ValueError(f"no parameter PEDESTAL or KEEP_Q8 in {path}")
-    return Logic(pedestal, keep_q8, parameter("OFFSET_DEEP") or 0, parameter("OFFSET_WIDE") or 0)
+    return Logic(pedestal, keep_q8, parameter("OFFSET_DEEP") or 0, parameter("OFFSET_WIDE") or 0,
+                 parameter("SAFE_CODE") or 0)
 
 
 def back_off(decays_at, pedestal, keep_q8):
@@ -112,7 +115,7 @@ class Calibration:
         self.trap = trap or {}
         nominal = self.at(0.0)
         self.code, self.c_osc, self.error = nominal["code"], nominal["c_osc"], nominal["error"]
-        self.second = logic.second(self.code, wide)
+        self.second = logic.safe_code if self.error else logic.second(self.code, wide)
 
     def at(self, shift):
         """The search with the threshold moved by shift codes."""
@@ -120,8 +123,9 @@ class Calibration:
         return self.logic.search(lambda code: code > moved)
 
     def state(self, code=None):
-        """The pins and codes after lock, with trap 1 at code (the locked code unless given)."""
-        code = self.code if code is None else code
+        """The pins and codes after lock, with trap 1 at code (the locked state unless given)."""
+        if code is None:
+            return network.State(self.trim, self.code, self.second, self.wide)
         return network.State(self.trim, code, self.logic.second(code, self.wide), self.wide)
 
 

@@ -311,12 +311,12 @@ def test_neighbour_stays_in_the_range():
 
 
 def test_logic_constants_from_the_source():
-    assert search.logic_constants(CASES / "model_logic_parameters.sv") == search.Logic(5, 100, 0, 0)
+    assert search.logic_constants(CASES / "model_logic_parameters.sv") == search.Logic(5, 100, 0, 0, 0)
 
 
 def test_trap_2_offsets_from_the_source():
     logic = search.logic_constants(CASES / "model_logic_offsets.sv")
-    assert logic == search.Logic(6, 92, 1, -2)
+    assert logic == search.Logic(6, 92, 1, -2, 2)
     assert logic.second(10, wide=False) == 11
     assert logic.second(10, wide=True) == 8
     # held within the DAC's range
@@ -507,6 +507,13 @@ def test_locked_state_takes_trap_2_from_trap_1_with_the_offset():
     assert calibration.code == 2 and calibration.second == 1
     assert calibration.state() == network.State(2, 2, 1, True)
     assert calibration.state(5) == network.State(2, 5, 4, True)
+
+
+def test_failed_search_leaves_trap_2_at_its_safe_code():
+    # a threshold below code 0 makes every code grow, so the verify kick fails
+    calibration = search.Calibration(2, -0.5, search.Logic(PEDESTAL, KEEP_Q8, 1, -1, 3))
+    assert calibration.error and calibration.code == 0
+    assert calibration.state() == network.State(2, 0, 3, False)
 
 
 @pytest.mark.parametrize("by_trim, chosen", [
