@@ -184,7 +184,7 @@ def band_figures(name, edges):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
-    parser.add_argument("-j", "--jobs", type=int, default=4, help="ngspice runs at once")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args()
     setup = Setup("model", args.corner)
 
@@ -250,6 +250,9 @@ def main():
             figures |= band_figures(f"band{level:.0f}_{'wide' if calibration.wide else 'deep'}",
                                     model.band(calibration, level))
     figures |= band_figures("band30_wide_transistor", found["band30"])
+    if "band30_wide_low_ghz" in figures and "band30_wide_transistor_low_ghz" in figures:
+        figures["band30_wide_low_error_mhz"] = 1e3 * abs(figures["band30_wide_low_ghz"]
+                                                          - figures["band30_wide_transistor_low_ghz"])
     model_band, transistor_band_mhz = figures.get("band30_wide_mhz"), figures.get("band30_wide_transistor_mhz")
     if model_band is not None and transistor_band_mhz is not None:
         if not transistor_band_mhz > 0:

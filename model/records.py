@@ -92,7 +92,7 @@ def band_table(model, calibrations):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
-    parser.add_argument("-j", "--jobs", type=int, default=4, help="ngspice runs at once")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args()
     setup = Setup("model", args.corner)
     parameters = blocks.build(setup, args.jobs)
