@@ -24,7 +24,7 @@ def tank_table(parameters):
     print("trap  mode  trim  L_nH  R_ohm   C_fF  G0_mS  G2_mS  G_7.3GHz_mS  f0_GHz")
     for number, wide, trim in decks.tank_keys():
         tank = parameters.tanks[number, wide, trim]
-        print(f"{number:4d} {decks.decks.mode_name(wide):>5s} {trim:5d} {tank.inductance * 1e9:5.3f} {tank.resistance:6.3f} "
+        print(f"{number:4d} {decks.mode_name(wide):>5s} {trim:5d} {tank.inductance * 1e9:5.3f} {tank.resistance:6.3f} "
               f"{tank.capacitance * 1e15:6.1f} {tank.conductance[0] * 1e3:6.3f} {tank.conductance[1] * 1e3:6.3f} "
               f"{tank.conductance_at(decks.IMAGE) * 1e3:12.3f} {tank.resonance() / 1e9:7.3f}")
 
