@@ -254,9 +254,14 @@ def main():
         figures["band30_wide_low_error_mhz"] = 1e3 * abs(figures["band30_wide_low_ghz"]
                                                           - figures["band30_wide_transistor_low_ghz"])
     model_band, transistor_band_mhz = figures.get("band30_wide_mhz"), figures.get("band30_wide_transistor_mhz")
-    if model_band is not None and transistor_band_mhz is not None:
-        if not transistor_band_mhz > 0:
-            raise SimulationError("the transistors show no 30 dB band at 7.3 GHz in wide mode")
+    if model_band is None:
+        band_missing = "the model's wide-mode 30 dB band runs off the end of its grid"
+    elif transistor_band_mhz is None:
+        band_missing = "the transistors' wide-mode 30 dB band runs off the end of the sweep"
+    elif not transistor_band_mhz > 0:
+        band_missing = "the transistors have less than 30 dB at 7.3 GHz in wide mode"
+    else:
+        band_missing = None
         figures["band_error_pct"] = 100 * abs(model_band - transistor_band_mhz) / transistor_band_mhz
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -277,11 +282,9 @@ def main():
     print(f"residual_code = {deep.code - deepest}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    if "band_error_pct" not in figures:
+    if band_missing:
         # the row then fails for want of its figure, while the model's other rows are still judged
-        print("the wide-mode 30 dB band runs off the end of the sweep "
-              f"({'model' if model_band is None else 'transistors'}), so it has no width and band_error_pct "
-              "is not given")
+        print(f"{band_missing}, so band_error_pct is not given")
 
 
 if __name__ == "__main__":
