@@ -19,8 +19,6 @@ from sim import Setup, SimulationError  # noqa: E402
 
 from model import blocks, decks, network, search  # noqa: E402
 
-# held-code S21 of the core in wide mode, 5 MHz steps; the second span is taken when the band reaches the first's end
-BAND_SPANS = [(6.3e9, 8.3e9, 401), (5.9e9, 8.8e9, 581)]
 BAND_LEVELS = (30.0, 40.0)
 
 
@@ -141,44 +139,23 @@ wrdata {name}.txt vm(rfout)
     return measure.db(table[0, 1] / table[1, 1])
 
 
-def transistor_band(setup, state, level):
-    """Edges in Hz of the held-code core's band with at least level dB around 7.3 GHz, nan for a side that
-    still runs off the widest sweep."""
-    for index, (start, stop, points) in enumerate(BAND_SPANS):
-        name = f"band_span{index}"
-        deck = setup.opening(f"rejection band at trim {state.trim}, codes {state.code} and {state.second}, "
-                             f"{'wide' if state.wide else 'deep'} mode") + held_circuit(setup, state) + f"""
-vin rfin_src 0 dc 0 ac 1
-rin rfin_src rfin 50
-rload rfout 0 50
-.control
-ac lin 1 {trimming.SIGNAL} {trimming.SIGNAL}
-wrdata {name}_signal.txt vm(rfout)
-ac lin {points} {start} {stop}
-wrdata {name}.txt vm(rfout)
-.endc
-.end
-"""
-        for path in (f"{name}.txt", f"{name}_signal.txt"):
-            (setup.folder / path).unlink(missing_ok=True)
-        setup.run(name, deck)
-        signal = setup.table(f"{name}_signal.txt")[0, 1]
-        frequency, magnitude = setup.table(f"{name}.txt").T
-        edges = network.band(frequency, measure.db(signal / magnitude), level)
-        if all(math.isfinite(edge) for edge in edges):
-            break
-        trimming.step(f"transistors: the {level:g} dB band reaches the end of {start / 1e9:g} to {stop / 1e9:g} GHz")
-    return edges
+def transistor_band(setup, state):
+    """The held-code core's rejection across the band window, as rf measures it."""
+    return codesweep.rejection_curve(setup, state.trim, state.code, state.second, wide=state.wide)
+
+
+def window_band(frequency, rejection, level):
+    """Edges in Hz of the band with at least level dB around 7.3 GHz within the band window, where rf takes its
+    bands too: a side that runs past the window stops at its end."""
+    inside = (frequency >= codesweep.BAND[0]) & (frequency <= codesweep.BAND[1])
+    _, low, high = measure.band_width(frequency[inside], rejection[inside], level, trimming.IMAGE)
+    return low, high
 
 
 def band_figures(name, edges):
-    """The band's edges that exist, and its width when both do."""
+    """The band's edges and width."""
     low, high = edges
-    figures = {f"{name}_low_ghz": low / 1e9, f"{name}_high_ghz": high / 1e9}
-    figures = {key: value for key, value in figures.items() if math.isfinite(value)}
-    if math.isfinite(low) and math.isfinite(high):
-        figures[f"{name}_mhz"] = (high - low) / 1e6
-    return figures
+    return {f"{name}_low_ghz": low / 1e9, f"{name}_high_ghz": high / 1e9, f"{name}_mhz": (high - low) / 1e6}
 
 
 def main():
@@ -212,7 +189,7 @@ def main():
             "nf": pool.submit(noise_figure, setup, deep.state()),
             "trap1": pool.submit(codesweep.trap_conductance, setup, trim),
             "trap2": pool.submit(second_trap_conductance, setup, deep.state()),
-            "band30": pool.submit(transistor_band, setup, wide.state(), 30.0),
+            "band": pool.submit(transistor_band, setup, wide.state()),
         }
         found = {key: future.result() for key, future in futures.items()}
 
@@ -246,23 +223,17 @@ def main():
         "notch2_wide_ghz": notches["wide"][1] / 1e9,
     }
     for calibration in (deep, wide):
+        curve = network.rejection_curve(parameters, calibration.state())
         for level in BAND_LEVELS:
             figures |= band_figures(f"band{level:.0f}_{'wide' if calibration.wide else 'deep'}",
-                                    model.band(calibration, level))
-    figures |= band_figures("band30_wide_transistor", found["band30"])
-    if "band30_wide_low_ghz" in figures and "band30_wide_transistor_low_ghz" in figures:
-        figures["band30_wide_low_error_mhz"] = 1e3 * abs(figures["band30_wide_low_ghz"]
-                                                          - figures["band30_wide_transistor_low_ghz"])
-    model_band, transistor_band_mhz = figures.get("band30_wide_mhz"), figures.get("band30_wide_transistor_mhz")
-    if model_band is None:
-        band_missing = "the model's wide-mode 30 dB band runs off the end of its grid"
-    elif transistor_band_mhz is None:
-        band_missing = "the transistors' wide-mode 30 dB band runs off the end of the sweep"
-    elif not transistor_band_mhz > 0:
-        band_missing = "the transistors have less than 30 dB at 7.3 GHz in wide mode"
-    else:
-        band_missing = None
-        figures["band_error_pct"] = 100 * abs(model_band - transistor_band_mhz) / transistor_band_mhz
+                                    window_band(parameters.frequency, curve, level))
+    figures |= band_figures("band30_wide_transistor", window_band(*found["band"], 30.0))
+    figures["band30_wide_low_error_mhz"] = 1e3 * abs(figures["band30_wide_low_ghz"]
+                                                      - figures["band30_wide_transistor_low_ghz"])
+    if not figures["band30_wide_transistor_mhz"] > 0:
+        raise SimulationError("the transistors have less than 30 dB at 7.3 GHz in wide mode")
+    figures["band_error_pct"] = 100 * abs(figures["band30_wide_mhz"] - figures["band30_wide_transistor_mhz"]) \
+        / figures["band30_wide_transistor_mhz"]
     for name, value in figures.items():
         if not math.isfinite(value):
             raise SimulationError(f"{name} is not finite")
@@ -282,9 +253,6 @@ def main():
     print(f"residual_code = {deep.code - deepest}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    if band_missing:
-        # the row then fails for want of its figure, while the model's other rows are still judged
-        print(f"{band_missing}, so band_error_pct is not given")
 
 
 if __name__ == "__main__":

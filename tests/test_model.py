@@ -635,3 +635,38 @@ def test_missing_or_garbled_stage_2_output_fails(tmp_path, stage2_file):
         (tmp_path / "stage2.txt").write_text((CASES / stage2_file).read_text())
     with pytest.raises(SimulationError, match="stage2"):
         blocks.load(tmp_path, KELVIN)
+
+
+def model_bench():
+    """benches/model.py by path, since the model package holds its name."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_the_window_band_stops_at_the_window_end():
+    # 30 dB from 7.0 GHz upward to the end of a 5.8 to 8.8 GHz grid: the window ends the band at 8.3 GHz
+    bench = model_bench()
+    frequency = np.linspace(5.8e9, 8.8e9, 601)
+    rejection = np.where(frequency >= 7.0e9, 50.0, 10.0)
+    low, high = bench.window_band(frequency, rejection, 30.0)
+    assert low == pytest.approx(7.0e9, abs=5e6)
+    assert high == pytest.approx(8.3e9)
+
+
+def test_the_window_band_keeps_edges_inside_the_window_in_both_orders():
+    bench = model_bench()
+    frequency = np.linspace(5.8e9, 8.8e9, 601)
+    narrow_low = np.where((frequency >= 7.2e9) & (frequency <= 7.6e9), 50.0, 10.0)
+    narrow_high = np.where((frequency >= 7.0e9) & (frequency <= 7.4e9), 50.0, 10.0)
+    assert bench.window_band(frequency, narrow_low, 30.0) == pytest.approx((7.2e9, 7.6e9), abs=5e6)
+    assert bench.window_band(frequency, narrow_high, 30.0) == pytest.approx((7.0e9, 7.4e9), abs=5e6)
+
+
+def test_the_window_band_of_a_garbled_curve_fails():
+    bench = model_bench()
+    frequency = np.linspace(5.8e9, 8.8e9, 601)
+    with pytest.raises(Exception):
+        bench.window_band(frequency, np.full_like(frequency, np.nan), 30.0)
