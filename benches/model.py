@@ -230,10 +230,11 @@ def main():
     figures |= band_figures("band30_wide_transistor", window_band(*found["band"], 30.0))
     figures["band30_wide_low_error_mhz"] = 1e3 * abs(figures["band30_wide_low_ghz"]
                                                       - figures["band30_wide_transistor_low_ghz"])
-    if not figures["band30_wide_transistor_mhz"] > 0:
-        raise SimulationError("the transistors have less than 30 dB at 7.3 GHz in wide mode")
-    figures["band_error_pct"] = 100 * abs(figures["band30_wide_mhz"] - figures["band30_wide_transistor_mhz"]) \
-        / figures["band30_wide_transistor_mhz"]
+    # with no transistor band the row model_band fails for want of its figure, and the other rows are still judged
+    band_missing = not figures["band30_wide_transistor_mhz"] > 0
+    if not band_missing:
+        figures["band_error_pct"] = 100 * abs(figures["band30_wide_mhz"] - figures["band30_wide_transistor_mhz"]) \
+            / figures["band30_wide_transistor_mhz"]
     for name, value in figures.items():
         if not math.isfinite(value):
             raise SimulationError(f"{name} is not finite")
@@ -253,6 +254,8 @@ def main():
     print(f"residual_code = {deep.code - deepest}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    if band_missing:
+        print("the transistors have less than 30 dB at 7.3 GHz in wide mode, so band_error_pct is not given")
 
 
 if __name__ == "__main__":
