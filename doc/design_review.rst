@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who worked concrete cases through it. Findings
 R1 to R11 came from that round and R12 to R15 from a second reading of the plan. R16 to R21 were found while the
-corners were closed and the core drawn, and R22 to R25 while the model and the logic's testbench were built, and R26 to R38 in a review of the finished design. Each row gives the failing
+corners were closed and the core drawn, and R22 to R25 while the model and the logic's testbench were built, R26 to R38 in a review of the finished design, and R39 to R43 in a review of those repairs. R44 to R49 were found while the second notch was built. Each row gives the failing
 case, its severity, the fix, and the test or run that covers it with its result. Runs named here are commands of
 this repository at typical unless a corner is named. A run not made yet says so, with the reason.
 
@@ -322,3 +322,92 @@ this repository at typical unless a corner is named. A run not made yet says so,
        The matrices stay as the reference figure ``model.ir_network_db``.
      - The model bench in CI's ``signoff run`` of 7dbcbf6: error 0.27, 0.47, 2.10 and 0.28 dB at typ,
        slow_hot, slow_cold (61 dB notch) and fast_cold.
+   * - R39
+     - When no trial grew, the search locked with cal_err at code 31, where every corner's trap oscillates on
+       the LNA's output (the fast_cold model gives -1.10 mS net at 6.7 GHz). A -50 dBm tone at fast_cold already
+       ended a search that way. A growing verify stepped down one code, which may still ring.
+     - major
+     - Every error path (no growing code, a busy wait twice, two busy quenches, a growing verify) holds SAFE_CODE
+       = 0 on both traps with cal_err high. Code 0 keeps only the pedestal on, far below every threshold.
+     - The logic bench (48 cases, 0 failures) expects the safe code on each path. The deliberate-bug patch that
+       puts code 31 back is caught with 2 failures (no_growing_code, stuck_low) and is a planted fault of
+       ``signoff/ratnotch.toml``. The own row ``safe_code_margin`` prints both traps' least conductance at code
+       0 in rf: 0.834 to 0.893 mS over the corners (held code, schematic qcell).
+   * - R40
+     - The comparator's clock was gated after lock, but the bench clock still ran the logic's whole clock tree at
+       100 MHz, whose 58th and 73rd harmonics are 5.8 and 7.3 GHz.
+     - major
+     - The logic registers ``logic_clk_en`` low on the lock edge, and a kit sg13g2_lgcp_1 gates its clock. A kit
+       sg13g2_nand2b_1 holds the gate open while rst_n is low (R45), so a reset restarts the search.
+     - top counts rising edges of the gated clock after cal_done (own row ``logic_clock_after_lock``): 0 at typ
+       (``signoff sim ... top --corner typ``, extracted qcell). The logic bench models the gate and checks no
+       clock edge after lock and a relock after a reset in either clock phase. The patches that leave the
+       clock free or its enable unreset are caught (47 failures; 5 wrong relocks and 92 unknowns).
+   * - R41
+     - The layout script claimed four cuts on every via of the tail path, but each collector strip had one Via1
+       and one Via2 and each row tapped its trunk with one Via2.
+     - minor
+     - 2 by 2 Via1 and Via2 cuts on both collectors and 2 by 2 Via2 taps on every row's vss, vdd_lv and dac
+       trunks, sized from the kit's 0.4 mA per cut halved for 125 C (0.175 mA per cut at a 0.7 mA tail).
+     - ``signoff run signoff/qcell.toml``: SIGNOFF PASS, DRC clean, LVS 139 devices matched. The qcell bench's
+       figures are unchanged at all four corners, and the extracted wiring grew by 2.8 fF. The LVS fault is
+       still caught.
+   * - R42
+     - Two comments disagreed with operating points: the detector's sink (about 6 uA stated) and the bias
+       block's start-up pull-down (about 1 uA stated).
+     - minor
+     - Both comments give measured figures.
+     - Operating points at the four corners, schematic: the sink draws 1.09 uA at typ (0.80 to 1.33 uA), the
+       pull-down 1.81 uA at typ (0.98 to 3.25 uA). The sink draws five times the third stage's base current at
+       fast_cold, which is recorded in ``doc/failures.md`` and not changed.
+   * - R43
+     - The model entered its blocks as measured matrices and fitted the trap at 7.3 GHz, so its agreement with
+       the transistors checked little more than that fit.
+     - major
+     - The model covers the whole chain (LNA, trap 1, stage 2, trap 2, buffer) in both modes, measures each tank
+       through the core's own drivers, and predicts both traps' thresholds, the notch frequencies and the bands.
+       A new own row, ``model_band``, holds the model's wide-mode 30 dB band within 15 % of the transistors'.
+     - Model bench at the four corners (extracted qcell): rejection within 0.30 to 1.59 dB, both thresholds
+       within 0.12 code of the transistors' code sweeps, noise figure within 0.01 dB, the wide band's lower
+       edge within 1.4 MHz; ``model_band`` 0.10 % at typ.
+   * - R44
+     - With both banks on one set of trim drivers, the switches' gate capacitance put 0.38 V of trap 1's 7.3 GHz
+       swing on each trim line, which carried it into trap 2 and bypassed its notch (rejection stopped at 40 dB).
+     - major
+     - Trap 2's bank has its own three drivers from the trim pins.
+     - Rejection at 7.3 GHz rose to 77 dB at typ (held code 3, trim 3, schematic).
+   * - R45
+     - With the logic's enable alone on its clock gate, nothing locked: d_cosim starts the enable low and the
+       logic raises it only on a clock edge that the closed gate never passes.
+     - blocker
+     - The gate is held open while rst_n is low.
+     - rf at typ locks at code 3 in deep and code 4 in wide mode (``doc/runs/rf_typ_modes.txt``); top at typ
+       locks 485.3 ns after supply-valid.
+   * - R46
+     - Above the notches the rejection stays over 30 dB to 8.8 GHz and beyond at every corner, because the
+       stages' loads roll the gain off, so the 30 dB band has no upper edge and the wide-mode row read nothing.
+     - minor
+     - Every band is taken within 7.3 GHz plus or minus 1 GHz (the rf bench's notch sweep), and a side that runs
+       past the window stops at its end. The lower edge, printed beside the width, is the band's real limit.
+     - rf prints the band and both edges in each mode; the lower edge of the wide mode's 30 dB band is 6.92 to
+       7.01 GHz over the corners (held codes, schematic), so the image keeps at least 290 MHz of margin below it.
+   * - R47
+     - The planted tank fault (largest trim branch drawn as its neighbour) no longer moves a row, because the
+       two notches add: model_residual 44.6 dB at fast_cold with the patch.
+     - minor
+     - It stays as a listed miss in ``signoff/pending``. A branch whose switch gate is left on vss is the circuit
+       fault that moves the model's figure.
+     - The new fault at fast_cold on a patched copy (``signoff sim ... model --corner fast_cold``, extracted
+       qcell): the trim rule falls back to trim 3, model_residual 23.7 dB and notch_window 0, so it is caught.
+   * - R48
+     - The second stage compresses before the LNA: IIP3 -23.0 dBm at typ against -12.93 dBm with one trap.
+     - major
+     - Open. Three attempts with more current or degeneration gave at most -20.9 dBm (``doc/failures.md``).
+     - Stretch row ``iip3`` in CI, listed in ``signoff/pending``.
+   * - R49
+     - The tester's trim rule calibrated at the middle trim, held that code and calibrated again at the chosen
+       trim, so every bench whose trim was not the middle one paid a second calibration transient.
+     - minor
+     - The trim is read off S21 at code 0 (which cannot ring) across the eight trims, then one calibration runs.
+     - ``make trimrule`` on the one-trap design: the same trims as the earlier rule at the four corners and in
+       the 16 mismatch samples at slow_hot and fast_cold (``doc/runs/trimrule.txt``).

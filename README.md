@@ -1,23 +1,34 @@
 # ratnotch
 
 ratnotch is a 5.8 GHz low-noise amplifier for the receive path of a heterodyne 5 GHz WLAN radio on IHP SG13G2,
-with an on-chip notch at the 7.3 GHz image. The notch is a parallel LC trap in series with the LNA output. A
-cross-coupled npn13G2 pair across the trap cancels its loss, and a 5-bit current DAC sets the pair's tail current.
-At start-up a successive-approximation search (SystemVerilog, run in ngspice through d_cosim and Verilator) kicks
-the trap at trial codes, finds the lowest code at which its envelope grows, and backs off from it. A 3-bit
-capacitor trim centres the trap on 7.3 GHz once per part.
+with two on-chip notches at the 7.3 GHz image. Each notch is a parallel LC trap in series with the signal path,
+and a cross-coupled npn13G2 pair across each trap cancels its loss, with a 5-bit current DAC setting the pair's
+tail current. Trap 1 sits between the LNA's output a and b. A second stage (an emitter follower into a
+common-base stage) isolates it from trap 2, which sits between c and d, so that the two notches add in dB
+instead of cancelling each other's reactance. At start-up a successive-approximation search (SystemVerilog, run
+in ngspice through d_cosim and Verilator) kicks trap 1 at trial codes, finds the lowest code at which its
+envelope grows, and backs off from it. Trap 2 holds code 0 during the search and takes the locked code after it.
+One 3-bit capacitor trim centres both traps on 7.3 GHz once per part.
 
 ```
-        vdd 1.35-1.65 V                                              vdd_lv 1.08-1.32 V
-rfin -> lna --A--+--[ tank: LN || CN || trim bank ]--+--B--> buffer -> rfout (50 ohm)
-    Lb, Le,   LL |                                   |
-    Q1/Q2        +---------- qcell pair -------------+
-    mirror       |               | tail DAC          |
-                 +--> detector: preamp (A-B) -> envelope follower -> hold ---> comparator --+
-                      qcell DAC <-- code[4:0] -- cal_sar (d_cosim) <-- clk, rst_n <---------+
-                      kick -> B <-- kick, track --'
-bias (PTAT with start-up) -> lna mirror, buffer, DAC unit current, detector, kick
+        vdd 1.35-1.65 V                                                              vdd_lv 1.08-1.32 V
+rfin -> lna --a--[ trap 1 + qcell ]--b--> stage 2 --c--[ trap 2 + qcell ]--d--> buffer -> rfout (50 ohm)
+                  |        ^ code[4:0]                         ^ code_b[4:0]
+                  |        |                                   |
+                  +--> detector (a-b) -> hold -> comparator --> cal_sar (d_cosim) <-- clk, rst_n, wide
+                       kick -> b <-- kick, track --'           | its own clock gated off after lock
+trim[2:0] -> both banks; wide -> trap 1's offset branch on, trap 2's off
+bias (PTAT with start-up) -> lna, stage 2, buffer, both DACs, detector, kick
 ```
+
+The static pin `wide` chooses the mode:
+
+| wide | Mode | Notches | Use |
+|---|---|---|---|
+| low | deep (default) | both on the trimmed image frequency | the deepest rejection at 7.3 GHz; the locked rows are read here |
+| high | wide band | trap 1 about 170 MHz below, trap 2 about 170 MHz above | rejection held over a wider band around the image |
+
+The part calibrates in the mode that the pin holds at power-up, and the same trim serves both modes.
 
 Every block is a transistor-level schematic except the drawn core, qcell (the pair, its cascode and the
 5-bit DAC), which is drawn in Magic by `layout/qcell.tcl`, checked with KLayout DRC and netgen LVS in
