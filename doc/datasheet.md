@@ -1,23 +1,34 @@
 # ratnotch datasheet
 
-ratnotch is a 5.8 GHz low-noise amplifier with an on-chip notch at the 7.3 GHz image, for the receive path of
+ratnotch is a 5.8 GHz low-noise amplifier with two on-chip notches at the 7.3 GHz image, for the receive path of
 a heterodyne 5 GHz WLAN radio on IHP SG13G2. An inductively degenerated npn13G2 cascode drives node a. A
-parallel LC trap sits in series between a and the buffer's input b, so at 7.3 GHz the path from a to b is
-blocked while 5.8 GHz passes below the trap's resonance. An emitter follower with series resistance drives
-rfout into 50 ohm.
+parallel LC trap (trap 1) sits in series between a and b, so at 7.3 GHz the path from a to b is blocked while
+5.8 GHz passes below the trap's resonance. A second stage, an emitter follower into a common-base stage with the
+LNA's load at its collector, drives c, and a second trap (trap 2) sits between c and d. The second stage loads b
+as the output buffer did in the one-trap design, and c is loaded as a is, so one back-off ratio serves both
+traps. Because a stage lies between them, the two notches add in dB. Two parallel traps in series in one branch
+would instead cancel each other's reactance between their resonances. An emitter follower with series
+resistance drives rfout from d into 50 ohm.
 
-The trap's coil has a Q of 10, which alone would give a shallow notch. A cross-coupled npn13G2 pair across the
+Each trap's coil has a Q of 10, which alone would give a shallow notch. A cross-coupled npn13G2 pair across each
 trap supplies a negative conductance of about Itail/(4 VT), and a 5-bit current-steering DAC with a pedestal of
-6 always-on units of about 9 uA at typical sets its tail current. The notch is deepest where the pair's conductance just
-cancels the trap's loss (codes 1 to 4 over the corners), and the trap oscillates about 15 codes higher. A 3-bit binary cap_cmim bank centres
-the trap on 7.3 GHz once per part (trim[2:0]).
+6 always-on units of about 9 uA at typical sets its tail current. Both pairs are the same drawn cell (qcell),
+each instance with its own mismatch. A 3-bit binary cap_cmim bank in each trap, driven from the one trim[2:0]
+pin through its own drivers, centres the traps on 7.3 GHz once per part.
 
-At start-up the calibration logic (cal_sar) looks for the lowest code at which the trap oscillates. For each
+At start-up the calibration logic (cal_sar) looks for the lowest code at which trap 1 oscillates. For each
 trial it quenches the trap at code 0, applies the trial code while a small current sink holds b, releases the
 sink and lets the trap ring, and a detector with a clocked comparator decides whether the ring grew. A
 successive-approximation search over five trials finds c_osc, the lowest growing code, and the logic backs
 off to c_cal = round((c_osc + 6) 0.359) - 6, about 64 % less current than the oscillation needs, which lands
-at or next to the deepest notch. A last kick at c_cal must decay, and the code is then held.
+at or next to the deepest notch. A last kick at c_cal must decay, and the code is then held. Trap 2's DAC holds
+code 0 during the search and takes c_cal on the lock edge (its threshold lies 1 to 2 codes below trap 1's at
+every corner, so it keeps a margin of at least 0.43 mS at c_cal + 2). On every error path both traps hold
+code 0 with cal_err high. After lock the logic stops its own clock and the comparator's.
+
+The static pin `wide` chooses the mode. Low (deep mode, the default) puts both notches on the trimmed image
+frequency. High (wide mode) switches on an offset branch in trap 1's bank and off one in trap 2's, which moves
+the notches to about 170 MHz either side of it. The part calibrates in the mode that the pin holds at power-up.
 
 The Q-enhancement cell with its DAC (qcell) is drawn in Magic and extracted; every other block is a
 transistor-level schematic on the kit's devices. Coils are lumped models outside the core.
@@ -129,9 +140,12 @@ at every corner (`make centring`, schematic).
 
 ## Calibration
 
-The trim is chosen as a production tester would. The tester calibrates at trim 3 (at trim 0 when trim 3 finds
-no growing code), holds that code, measures S21(5.8 GHz) - S21(7.3 GHz) at all eight trims, keeps the best
-trim, and calibrates again there. The part then calibrates itself at every power-up with that trim held.
+The trim is chosen as a production tester would read it off a sweep: with both codes held at 0, which cannot
+ring, it measures S21(5.8 GHz) - S21(7.3 GHz) in deep mode at all eight trims and keeps the best. The part then
+calibrates itself at every power-up with that trim held, in either mode. On the one-trap design this rule
+picked the same trim as the earlier one (calibrate at the middle trim, hold that code, sweep, calibrate
+again) at the four corners and in the 16 mismatch samples of slow_hot and fast_cold (`make trimrule`,
+doc/runs/trimrule.txt, extracted qcell).
 
 | Phase | Cycles | What happens |
 |---|---|---|
@@ -139,12 +153,12 @@ trim, and calibrates again there. The part then calibrates itself at every power
 | Wait | 10 | bias, LNA and DAC settle; the comparator must read "decays" in the last cycle |
 | Trial, five times | 6 each | quench at code 0 (the comparator must read "decays"), kick on, trial code applied with the kick still on (arm), release, two cycles of growth, decision |
 | Back-off | 0 | c_cal from c_osc in the cycle that starts the verify kick |
-| Verify | 7 | a trial at c_cal and one more reading; it must read "decays", else the code steps down by one (saturating at 0) and cal_err rises |
-| Locked | | cal_done high, code held |
+| Verify | 7 | a trial at c_cal and one more reading; it must read "decays", else both traps take code 0 and cal_err rises |
+| Locked | | cal_done high, code held on trap 1 and taken by trap 2, the logic's and the comparator's clocks stopped |
 
 With a quiet input the lock comes 485 ns after supply-valid at every corner. One busy reading of a quench
 drops the verdict of the trial before it and repeats that trial (eight cycles more, 565 ns), and a busy wait
-repeats the wait (ten cycles more, 585 ns). A second busy reading ends the search with cal_err. These cases
+repeats the wait (ten cycles more, 585 ns). A second busy reading ends the search with cal_err and code 0 on both traps, as does a search in which no code grows. These cases
 are checked by the logic's testbench (below), and the lock time of the whole circuit by the top bench.
 
 The arm cycle matters because the DAC's tail current lags its code by about 2 ns. When the code was applied at
@@ -198,16 +212,27 @@ leaves at least 30 dB after the search and back-off.
 ## The logic
 
 cal_sar.sv is checked by a self-checking testbench in Icarus around a behavioural model of the trap, detector
-and comparator (rtl/tb/). Its 44 cases check the design's pedestal and back-off ratio against the bench's own
-constants (6 and 92/256), and cover a threshold at every code from 0 to 31, the comparator stuck high and
-stuck low, bursts over one and two quench readings and over a trial's decision, a busy wait, no growing code,
-a verify kick that grows (at codes 0, 2 and 6), and the lock time with one repeat. The behavioural trap lags
-the code by the extracted DAC's step, cal_done is checked on cal_err and the track switch after lock. Five
-slips planted in copies of the design (tests/faults/: back-off ratio 97/256, pedestal 4, the trial code at
-the release edge, cal_done low on cal_err, track left open after lock) are each caught by the bench
-(tests/test_rtl.py). The reset test checks every register and output for unknown bits from the assertion of
-rst_n through lock, with `grows` driven, unknown and floating, and a search restarted by rst_n in mid-search
-must lock at the code of an undisturbed one.
+and comparator (rtl/tb/). The bench clocks the design through a behavioural model of the kit's clock gate, as the
+top level does. Its 48 cases check the design's pedestal, back-off ratio and safe code against the bench's own
+constants (6, 92/256 and 0), and cover a threshold at every code from 0 to 31 in both modes, the comparator
+stuck high and stuck low, bursts over one and two quench readings and over a trial's decision, a busy wait once
+and twice, no growing code, a verify kick that grows (at codes 0, 2 and the top), and a reset after lock in
+either clock phase, which must restart the clock and relock at the same code as fast. Every case also checks
+that trap 2's code is 0 until the end, that no clock edge reaches the design after lock, and that every output
+holds through 200 idle cycles. Two more instances with offsets of -3 and +27 show trap 2's code saturating at
+both ends and taking the offset of its own mode. Thirteen slips planted in copies of the design
+(tests/faults/cal_sar_*.patch) are each caught by the bench or the reset test (tests/test_rtl.py), among them
+code 31 back on the no-growing-code path, a free-running logic clock and trap 2's code applied before lock. The
+reset test checks every register and output for unknown bits from the assertion of rst_n through lock, with
+`grows` driven, unknown and floating, in mid-search, in the verify kick and after lock.
+
+| Logic output | Width | Use |
+|---|---|---|
+| code | 5 | trap 1's DAC: trial codes during the search, c_cal from lock |
+| code_b | 5 | trap 2's DAC: 0 until lock, then c_cal plus OFFSET_DEEP or OFFSET_WIDE (both 0), saturating |
+| logic_clk_en | 1 | the logic's own clock gate, low from the lock edge; the gate is held open while rst_n is low |
+| clk_cmp_en, detector_en | 1 each | the comparator's clock gate and the detector's last stage |
+| kick, track, cal_done, cal_err | 1 each | as before |
 
 The stock OpenROAD flow places and routes cal_sar on the kit's standard cells (flow/), with the slow
 (1.08 V) and fast (1.32 V) Liberty for repair, a 100 MHz clock, 25 % of the period for each port, and a 5 %
