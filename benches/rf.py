@@ -37,7 +37,7 @@ def ports(setup, code, trim, code_b=None, wide=False):
 
 
 def s_parameters(setup, code, trim, name, code_b=None, wide=False):
-    """S at 5.8 and 7.3 GHz, across 0.1 to 20 GHz, and finely around the notch."""
+    """S at 5.8 and 7.3 GHz, across 0.1 to 20 GHz, finely around the notch, and S21 from 5 to 9 GHz for the plots."""
     mode = "wide" if wide else "deep"
     deck = setup.opening(f"S-parameters at code {code}, trim {trim}, {mode} mode") \
         + ports(setup, code, trim, code_b, wide) + f"""
@@ -48,6 +48,8 @@ sp dec 40 0.1e9 20e9
 wrdata {name}_wide.txt S_1_1 S_2_1 S_1_2 S_2_2
 sp lin 201 6.3e9 8.3e9
 wrdata {name}_notch.txt S_2_1
+sp lin 161 5e9 9e9
+wrdata {name}_band.txt S_2_1
 .endc
 .end
 """

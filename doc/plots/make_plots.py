@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's PNG plots from the typical rf and top runs and the code sweep record (make plots)."""
+"""Writes the datasheet's PNG plots from the rf and top runs and the code sweep record (make plots)."""
 
 import argparse
 import re
@@ -100,6 +100,23 @@ def rejection_plot(path):
     saved(figure, "rejection_typ.png")
 
 
+def modes_plot(runs):
+    """S21 from 5 to 9 GHz at the locked codes of each corner's rf run, in both modes."""
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for index, folder in enumerate(runs):
+        for name, style in (("sp_band.txt", "-"), ("sp_wide_band.txt", "--")):
+            frequency, (s21,) = sim.read_complex_table(folder / name, 1)
+            label = f"{folder.name}, {'wide' if 'wide' in name else 'deep'}"
+            axis.plot(frequency / 1e9, measure.db(s21), style, color=f"C{index}", lw=0.8, label=label)
+    axis.axvline(5.8, color="grey", lw=0.6)
+    axis.axvline(7.3, color="grey", lw=0.6)
+    axis.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", ylim=(-80, 30),
+             title=f"S21 in deep (solid) and wide (dashed) mode, locked codes, {source(runs[0])}")
+    axis.grid(True, lw=0.3)
+    axis.legend(ncol=2, fontsize=6, loc="lower left")
+    saved(figure, "s21_modes.png")
+
+
 def transient_plot(folder):
     table = sim.read_table(folder / "top.txt")
     time, rfout, done, _, trap, kick = table.T[:6]
@@ -127,6 +144,9 @@ def main():
     noise_plot(rf)
     rejection_plot(args.codesweep)
     transient_plot(run_folder("top", args.top))
+    corners = [rf.parent / corner for corner in ("typ", "slow_hot", "slow_cold", "fast_cold")]
+    modes_plot([folder for folder in corners if (folder / "sp_band.txt").is_file()] or sys.exit(
+        f"no rf run with sp_band.txt beside {rf}"))
 
 
 if __name__ == "__main__":
