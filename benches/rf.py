@@ -55,7 +55,7 @@ wrdata {name}_band.txt S_2_1
 """
     setup.run(name, deck)
     _, spot = setup.complex_table(f"{name}_spot.txt", 4)
-    _, wide_sweep = setup.complex_table(f"{name}_wide.txt", 4)
+    frequency_wide, wide_sweep = setup.complex_table(f"{name}_wide.txt", 4)
     frequency, (notch,) = setup.complex_table(f"{name}_notch.txt", 1)
     return {
         "s21_db": measure.db(spot[1][0]),
@@ -63,6 +63,7 @@ wrdata {name}_band.txt S_2_1
         "s22_db": measure.db(spot[3][0]),
         "ir_db": measure.db(spot[1][0] / spot[1][1]),
         "mu_min": float(np.min(measure.mu(*wide_sweep))),
+        "mu_min_rf": float(np.min(measure.mu(*wide_sweep)[frequency_wide >= 1e9])),
         "notch_offset_mhz": (frequency[np.argmin(abs(notch))] - trimming.IMAGE) / 1e6,
     }
 
@@ -97,20 +98,21 @@ def trap_margin(setup, code, trim, code_b=None, trap=1, wide=False):
     return measure.least_conductance(frequency, admittance, *TRAP_BAND)
 
 
-def bands(setup, code, trim, wide):
+def bands(setup, code, trim, wide, code_b=None):
     """30 and 40 dB bands around the image at held codes, in MHz, with the 30 dB band's edges in GHz."""
-    frequency, rejection = codesweep.rejection_curve(setup, trim, code, wide=wide)
+    frequency, rejection = codesweep.rejection_curve(setup, trim, code, code_b=code_b, wide=wide)
     width30, low30, high30 = measure.band_width(frequency, rejection, 30.0, trimming.IMAGE)
     width40 = measure.band_width(frequency, rejection, 40.0, trimming.IMAGE)[0]
     return width30 / 1e6, width40 / 1e6, low30 / 1e9, high30 / 1e9
 
 
-def trap2_ring(setup, code, trim, wide=False):
-    """Ring-down time of trap 2 by 40 dB after a kick at d, both traps at the held code, in s."""
+def trap2_ring(setup, code, trim, wide=False, code_b=None):
+    """Ring-down time of trap 2 by 40 dB after a kick at d, both traps at their held codes, in s."""
     on, off = KICK_ON_NS, KICK_OFF_NS
     stop = off + OBSERVE_NS
+    name = "trap2_kick" + ("_wide" if wide else "")
     deck = setup.opening(f"trap 2 kick at code {code}, trim {trim}", method="trap") \
-        + trimming.held_code_circuit(setup, code, trim, wide=wide) + f"""
+        + trimming.held_code_circuit(setup, code, trim, code_b=code_b, wide=wide) + f"""
 rin rfin 0 50
 rload rfout 0 50
 * kick strobe through a kit buffer, as the core drives its own kick
@@ -122,27 +124,31 @@ xref_kick2 vdd_lv kick2_ref 0 rppd w=0.5u l=60u
 .control
 save v(xcore.c) v(xcore.d) v(kick2)
 tran 10p {stop}n 0 10p
-wrdata trap2_kick.txt v(xcore.c)-v(xcore.d) v(kick2)
+wrdata {name}.txt v(xcore.c)-v(xcore.d) v(kick2)
 .endc
 .end
 """
-    setup.run("trap2_kick", deck)
-    time, trap, kick = setup.table("trap2_kick.txt").T
+    setup.run(name, deck)
+    time, trap, kick = setup.table(f"{name}.txt").T
     ring, _ = loadkick.ring_down(time, trap, kick, setup.vdd_lv, stop * 1e-9)
     return ring
 
 
-def mode_figures(setup, code, trim, wide):
-    """S-parameters, noise and mu at the locked code and two codes above it, trap 2 at trap 1's code."""
+def mode_figures(setup, code, trim, wide, code_b):
+    """S-parameters, noise and mu at the locked codes and with both codes two steps above them, the bands, and
+    trap 2's margin at its held code + 2 and its ring-down."""
     suffix = "_wide" if wide else ""
-    figures = s_parameters(setup, code, trim, f"sp{suffix}", wide=wide)
-    figures["nf_db"] = noise_figure(setup, code, trim, wide=wide, name=f"noise{suffix}")
+    figures = s_parameters(setup, code, trim, f"sp{suffix}", code_b=code_b, wide=wide)
+    figures["nf_db"] = noise_figure(setup, code, trim, code_b=code_b, wide=wide, name=f"noise{suffix}")
     for step in (1, 2):
         if code + step <= 31:
             figures[f"mu_min_plus{step}"] = s_parameters(setup, code + step, trim, f"sp{suffix}_plus{step}",
-                                                         wide=wide)["mu_min"]
+                                                         code_b=min(code_b + step, 31), wide=wide)["mu_min"]
     figures["band30_mhz"], figures["band40_mhz"], figures["band30_low_ghz"], figures["band30_high_ghz"] = bands(
-        setup, code, trim, wide)
+        setup, code, trim, wide, code_b)
+    figures["trap2_margin_ms"] = trap_margin(setup, code, trim, code_b=min(code_b + MARGIN_CODES, 31), trap=2,
+                                             wide=wide) * 1e3
+    figures["ring2_ns"] = trap2_ring(setup, code, trim, wide, code_b) * 1e9
     return figures
 
 
@@ -153,29 +159,33 @@ def main():
     setup = Setup("rf", args.corner)
     trim, calibration, _ = trimming.choose(setup)
     code = calibration["code"]
-    deep = mode_figures(setup, code, trim, wide=False)
-    margin_code = min(code + MARGIN_CODES, 31)
-    deep["trap_margin_ms"] = trap_margin(setup, margin_code, trim) * 1e3
-    deep["trap2_margin_ms"] = trap_margin(setup, margin_code, trim, trap=2) * 1e3
+    code_b = calibration["code_b"]
+    deep = mode_figures(setup, code, trim, False, code_b)
+    deep["trap_margin_ms"] = trap_margin(setup, min(code + MARGIN_CODES, 31), trim, code_b=code_b) * 1e3
     deep["safe_margin_ms"] = min(trap_margin(setup, SAFE_CODE, trim, trap=trap) for trap in (1, 2)) * 1e3
-    deep["ring2_ns"] = trap2_ring(setup, code, trim) * 1e9
 
     wide_calibration = trimming.calibrate(setup, trim, wide=True)
-    wide_code = wide_calibration["code"]
-    wide = mode_figures(setup, wide_code, trim, wide=True)
+    wide_code, wide_code_b = wide_calibration["code"], wide_calibration["code_b"]
+    wide = mode_figures(setup, wide_code, trim, True, wide_code_b)
+
+    # trap 2's rows hold in both modes
+    deep["trap2_margin_ms"] = min(deep["trap2_margin_ms"], wide["trap2_margin_ms"])
+    deep["ring2_ns"] = max(deep["ring2_ns"], wide["ring2_ns"])
 
     print(f"trim = {trim}")
     print(f"code = {code}")
+    print(f"code_b = {code_b}")
     print(f"c_osc = {calibration['c_osc']}")
     threshold = codesweep.threshold(codesweep.trap_conductance(setup, trim))
     print(f"threshold_code = {threshold}")
     print(f"search_error_codes = {calibration['c_osc'] - threshold}")
     print(f"cal_err = {int(calibration['error'])}")
     print(f"code_wide = {wide_code}")
+    print(f"code_b_wide = {wide_code_b}")
     print(f"c_osc_wide = {wide_calibration['c_osc']}")
     print(f"cal_err_wide = {int(wide_calibration['error'])}")
     for name in ("s21_db", "s11_db", "s22_db", "ir_db", "mu_min", "notch_offset_mhz", "nf_db", "mu_min_plus1",
-                 "mu_min_plus2", "trap_margin_ms", "trap2_margin_ms", "safe_margin_ms", "ring2_ns"):
+                 "mu_min_plus2", "mu_min_rf", "trap_margin_ms", "trap2_margin_ms", "safe_margin_ms", "ring2_ns"):
         if name in deep:
             print(f"{name} = {deep[name]:.4g}")
     print(f"band30_deep_mhz = {deep['band30_mhz']:.4g}")

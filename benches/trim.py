@@ -97,13 +97,13 @@ def calibrate(setup, trim, name=None, wide=False):
 
 
 def calibrate_deck(setup, circuit, name):
-    """Run a calibration circuit to CAL_STOP_NS and read its trials, code, flags and lock time."""
+    """Run a calibration circuit to CAL_STOP_NS and read its trials, both traps' codes, flags and lock time."""
     if not COSIM.is_file():
         raise SimulationError(f"missing {COSIM}: run make rtl")
     # the run pauses at cal_done and goes on for LOCK_TAIL_NS, so that the code pins have settled
     deck = circuit + f"""
 .control
-save v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.grows)
+save v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.grows) v(xip.setb4) v(xip.setb3) v(xip.setb2) v(xip.setb1) v(xip.setb0)
 stop when v(cal_done) > {0.5 * setup.vdd_lv}
 tran 10p {CAL_STOP_NS}n 0 10p
 let paused = time[length(time) - 1]
@@ -114,7 +114,7 @@ if paused < {(CAL_STOP_NS - LOCK_TAIL_NS) * 1e-9}
   stop when time > $tail_end
   resume
 end
-wrdata {name}.txt v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.grows)
+wrdata {name}.txt v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.grows) v(xip.setb4) v(xip.setb3) v(xip.setb2) v(xip.setb1) v(xip.setb0)
 .endc
 .end
 """
@@ -132,6 +132,7 @@ wrdata {name}.txt v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(c
         "trials": sequence,
         "c_osc": lowest,
         "code": measure.code_from_levels(final[3:8], setup.vdd_lv),
+        "code_b": measure.code_from_levels(final[9:14], setup.vdd_lv),
         "done": bool(final[1] > 0.5 * setup.vdd_lv),
         "error": bool(final[2] > 0.5 * setup.vdd_lv),
         "lock_ns": (locked - VALID_NS * 1e-9) * 1e9,

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who worked concrete cases through it. Findings
 R1 to R11 came from that round and R12 to R15 from a second reading of the plan. R16 to R21 were found while the
-corners were closed and the core drawn, and R22 to R25 while the model and the logic's testbench were built, R26 to R38 in a review of the finished design, and R39 to R43 in a review of those repairs. R44 to R49 were found while the second notch was built. Each row gives the failing
+corners were closed and the core drawn, and R22 to R25 while the model and the logic's testbench were built, R26 to R38 in a review of the finished design, and R39 to R43 in a review of those repairs. R44 to R49 were found while the second notch was built, and R50 to R53 in a review of it. Each row gives the failing
 case, its severity, the fix, and the test or run that covers it with its result. Runs named here are commands of
 this repository at typical unless a corner is named. A run not made yet says so, with the reason.
 
@@ -411,3 +411,29 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - The trim is read off S21 at code 0 (which cannot ring) across the eight trims, then one calibration runs.
      - ``make trimrule`` on the one-trap design: the same trims as the earlier rule at the four corners and in
        the 16 mismatch samples at slow_hot and fast_cold (``doc/runs/trimrule.txt``).
+   * - R50
+     - The wide mode barely widens the band. Against the deep mode it moves the 30 dB band's lower edge by 18 to
+       20 MHz and the 40 dB edge by 37 to 41 MHz, and costs 27 to 38 dB at 7.3 GHz. The deep mode already holds
+       30 dB from 6.94 to 7.03 GHz past 8.3 GHz, so the row ``band_wide`` would pass with the pin dead.
+     - major
+     - Open, listed in ``signoff/pending``. The row stays as specified, and rf prints both modes' edges beside it.
+     - Held-code runs at the four corners and the model records (schematic qcell).
+   * - R51
+     - rf judged trap 2 at trap 1's code, not at the code the logic drives onto it, so a slip in the logic's
+       offsets would pass every rf row (an offset of 14 in wide mode puts trap 2 at -0.089 mS at typ).
+     - major
+     - rf reads trap 2's code pins from each calibration transient and takes trap 2's S-parameters, bands,
+       margin at its code + 2 and ring-down at that code, in both modes (the worse of the two is the figure).
+     - rf in CI's ``signoff run`` prints ``code_b`` and ``code_b_wide``.
+   * - R52
+     - The least mu from 0.1 to 20 GHz sits at the 0.1 GHz end at every corner (1.012 to 1.023), set by the DC
+       blocks, so it does not move with code or mode. The minima in the RF band are 2.2 to 4.5.
+     - minor
+     - The locked row keeps its definition. rf prints ``mu_min_rf`` (1 to 20 GHz) beside it.
+     - rf in CI's ``signoff run``.
+   * - R53
+     - At fast_cold stage 2 compresses from about -37 dBm at the input (rfout 77 mV against 133 mV linear at
+       -30 dBm). No row covers compression.
+     - minor
+     - Recorded with the IIP3 row in ``signoff/pending``.
+     - Held-code transient at fast_cold, trim 6, code 2, schematic qcell.
