@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import codesweep  # noqa: E402
 import measure  # noqa: E402
+import rf  # noqa: E402
 import trim as trimming  # noqa: E402
 from sim import Setup, SimulationError  # noqa: E402
 
@@ -102,22 +103,8 @@ def second_trap_conductance(setup, state):
 
 
 def noise_figure(setup, state):
-    """Noise figure at 5.8 GHz of the held-code core from .noise, against the standard 290 K source."""
-    deck = setup.opening(f"noise at trim {state.trim}, codes {state.code} and {state.second}") \
-        + held_circuit(setup, state) + f"""
-vsource rfin_src 0 dc 0 ac 1
-rsource rfin_src rfin 50
-rload rfout 0 50 noisy=0
-.control
-noise v(rfout) vsource lin 1 {trimming.SIGNAL} {trimming.SIGNAL}
-setplot noise1
-wrdata noise_held.txt inoise_spectrum
-.endc
-.end
-"""
-    (setup.folder / "noise_held.txt").unlink(missing_ok=True)
-    setup.run("noise_held", deck)
-    return measure.noise_figure_db(setup.table("noise_held.txt")[0, 1], 50.0, blocks.temperature(setup.header))
+    """Noise figure at 5.8 GHz of the held-code core from .noise, as rf takes it."""
+    return rf.noise_figure(setup, state.code, state.trim, code_b=state.second, wide=state.wide, name="noise_held")
 
 
 def rejection(setup, state, name):
