@@ -407,3 +407,27 @@ and cal_done stayed low for 630 ns (rf at typ, schematic). The enable comes out 
 sets it only on a clock edge, which the closed gate never passed. A kit NAND with one inverted input now holds
 the gate open while rst_n is low, so the clock runs through the reset and the logic raises its enable before
 the release.
+
+## The model bench's band read nothing in wide mode
+The first model bench treated a band that ran off its sweep as an error, and in wide mode the rejection stays
+above 30 dB from the lower edge (6.99 GHz at typ) to past 8.8 GHz, so the row model_band had no figure at any
+corner. The stages' loads roll the gain off above the notches, so the band has no upper edge there. Every band
+is now taken within 7.3 GHz plus or minus 1 GHz, as rf takes it, and a side that runs past the window stops at
+its end. The model and the transistors then agree within 0.1 % at typ, which is the lower edges' 1.3 MHz.
+
+## The planted tank slip no longer showed
+The planted fault that draws the largest trim branch as its neighbour left model_residual at 44.6 dB at
+fast_cold, the one corner that trims above 3, because the two notches add. The slip stays listed as a miss,
+and a branch whose switch gate is left on vss is the circuit fault that the model's rows catch (23.7 dB and no
+code with 30 dB at fast_cold).
+
+## rf judged trap 2 at trap 1's code
+rf held trap 2 at the code that the calibration locked on trap 1, not at the code that the logic drives onto
+trap 2, so a slip in the logic's offsets would have passed every row. rf now reads trap 2's code pins from each
+calibration transient and judges trap 2 at that code in both modes.
+
+## The wide mode barely widens the band
+With the offset branches at about 170 MHz either side, the wide mode moves the 30 dB band's lower edge by only
+18 to 20 MHz and costs 27 to 38 dB at 7.3 GHz, because two coincident deep notches already hold 30 dB over
+more than 1.2 GHz. A smaller offset (100 MHz) left the lower edge where it was, and a larger one (230 MHz) took
+the rejection at 7.3 GHz to 46.5 dB. Open.
