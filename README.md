@@ -92,30 +92,21 @@ noise figure comes from .noise with the code held and is referred to a 290 K sou
 they ran; after lock the comparator's clock is gated off (no clk_cmp edge and no code change after lock at
 any corner in the top bench), and vdd_lv carries only the DAC, the detector's first two stages and the standard-cell drivers.
 
-Records outside CI, in `doc/runs/` (schematic qcell unless named):
-- the DAC's headroom (`make headroom`, extracted qcell, 60 mismatch samples of the qcell deck with the bias
-  block at each corner): the sigma of the DAC step is 4.6 to 5.3 %, and with the reference 3 sigma low the
-  threshold reaches code 26.9 at worst (slow_hot), 4.1 codes below code 31;
-- the rf bench over 8 mismatch samples at slow_hot and fast_cold (`make mismatch`, extracted qcell):
-  every row met; 39.8 to 53.2 dB and 36.8 to 45.9 dB over the samples, thresholds at codes 20 to 24 and 13
-  to 16, c_osc at most one code above them;
-- the centring margin (`make centring`): 32.7 to 36.4 dB with 5 fF added across a-b or taken off CN, at every
-  corner;
-- the kick's ring-down with rfout at 50 ohm, shorted and open (`make loadkick`): 3.07 to 3.63 ns, decaying at
-  every corner;
-- the code sweeps (`make codesweep`): c_osc 19, 24, 23 and 16 against thresholds of 19, 23, 22 and 15 at typ,
-  slow_hot, slow_cold and fast_cold, 8, 11, 11 and 5 codes with 30 dB at the chosen trim, and a 30 dB band of
-  165 MHz or more at the locked code;
-- the model's records (`make model-records`): a threshold anywhere from code 0 to 30 (0 to 22 at fast_cold)
-  still leaves at least 30 dB after the search and back-off;
-- the transient rejection at -44 dBm tones (`make reject44`): 41.9 dB at typ and 40.6 dB at slow_cold;
-- the crossings (`make crossings`): every block's deck runs cleanly and the rf bench meets every row at all four
-  crossings (39.0 to 51.8 dB, c_osc within one code of the threshold). The detector's gain, the LNA's current
-  and the LNA's gain to A miss their first-cut aims at some crossings, which `signoff/pending` lists with the
-  attempts made;
-- calibration with a steady tone (`make tonecal`), the rf bench over mismatch at slow_cold and typical (`make
-  mismatch`) and the comparator offsets (`make offset`) were made on earlier designs (before the re-centred
-  tank, the DAC's new reference and the bias core) and were not run again.
+Records outside CI, in `doc/runs/`, on the two-trap design (schematic qcell unless named):
+- the rf bench at typ in both modes (`doc/runs/rf_typ_modes.txt`, `python3 benches/rf.py`): code 3 in deep
+  and code 4 in wide mode, c_osc 20 against a threshold of 20;
+- the rf bench over 8 mismatch samples at fast_cold in both modes (`make mismatch CORNER=fast_cold`, extracted
+  qcell, `doc/runs/mismatch_fast_cold.txt`);
+- the model's records at the four corners on both traps and both modes (`make model-records`);
+- the trim rule against the earlier one over the mismatch records (`make trimrule`, on the one-trap design,
+  extracted qcell): the same trim in every case.
+
+Not run again on the two-trap design: the mismatch record at slow_hot in both modes, the centring record
+(`make centring`, whose netlist edit still looks for trap 1's fixed CN and now stops with an error; it is to
+cover 5 fF on either trap and each LN 3 % either way), trap 2's own code sweep record (`make codesweep`; the
+model bench compares both traps' thresholds with the transistors' code sweeps at every corner), the headroom,
+load-kick, -44 dBm, tone and offset records, and the crossings. Their files in `doc/runs/` are of the one-trap
+design.
 
 Time: CI (`.ci/run` on a clean clone with an empty HOME, nothing else running) of c47f087 took 35 min 12 s of
 wall time (2112 s, 238 minutes of user CPU on 8 cores): 79 s on the build, tests and layout, 1894 s in the

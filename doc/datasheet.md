@@ -261,13 +261,11 @@ typical rf and top runs of CI's sign-off of e4fa8b3, whose figures match 7dbcbf6
 
 ## What was not run
 
-The rf bench runs mismatch at typical in CI, and at slow_hot and fast_cold by `make mismatch` on this design
-(every row met: 39.8 to 53.2 dB at slow_hot and 36.8 to 45.9 dB at fast_cold over the samples,
-c_osc at most one code above the threshold); the slow_cold record is of an earlier design. Steady tones during calibration were run at one
-corner and tone at a time and from -60 dBm up on an earlier design (README, Ports): -56 dBm left the search
-unchanged where it was run, -50 dBm moved the code by one at slow_hot (7.3 GHz) and ended in cal_err at
-fast_cold (5.8 GHz); tones during calibration were not run with mismatch, nor as two tones at once. The tones
-record and the comparator offsets in doc/runs/ were made on earlier designs (before the re-centred tank, the
-DAC's new reference and the bias core's new current ratio) and were not run again. The
-rejection band beyond the code sweep's 5.9 to 8.3 GHz, a second offset notch, and layout of any block but qcell
-are not part of this release. The open items are listed in the project's pending list.
+The rf bench runs mismatch at typical in CI, in both modes, and at fast_cold by `make mismatch` on the two-trap
+design (doc/runs/mismatch_fast_cold.txt). The mismatch record at slow_hot, the centring record (5 fF on either
+trap, each LN 3 % either way), trap 2's own code sweep record, the crossings, the load kick, the -44 dBm
+rejection, the DAC's headroom, the steady tones during calibration and the comparator offsets were not run on
+the two-trap design; their records in doc/runs/ are of the one-trap design. The model bench compares both
+traps' thresholds with the transistors' code sweeps at every corner in CI. A steady input during calibration is
+limited as before (README, Ports), from records of an earlier design. Layout of any block but qcell is not part
+of this release. The open items are listed in the project's pending list.
