@@ -167,12 +167,13 @@ CI (`.ci/run`) installs what it uses, builds the logic, runs `make test`, builds
 |---|---|---|---|
 | rfin | in | RF | 50 ohm input, DC-blocked on chip. At most -56 dBm until cal_done rises |
 | rfout | out | RF | 50 ohm output of the buffer, DC-blocked |
-| vdd | supply | 1.35 to 1.65 V | LNA, trap, pair, buffer, bias |
+| vdd | supply | 1.35 to 1.65 V | LNA, both traps and pairs, stage 2, buffer, bias |
 | vdd_lv | supply | 1.08 to 1.32 V | DAC, detector, comparator, kick, logic |
 | vss | ground | | |
 | clk | in | vdd_lv | 100 MHz calibration clock |
 | rst_n | in | vdd_lv | low until both rails are valid; its rising edge starts the calibration |
-| trim[2:0] | in | vdd_lv | static frequency trim |
+| trim[2:0] | in | vdd_lv | static frequency trim of both traps |
+| wide | in | vdd_lv | static mode: low for the deep notch, high for the wide band. The banks follow it at once, and the calibration runs in the mode it holds, so it should change only with rst_n low |
 | cal_done, cal_err | out | vdd_lv | lock and failure flags |
 | code[4:0] | out | vdd_lv | locked DAC code, for test |
 

@@ -54,12 +54,13 @@ passives, 1.65 V and 1.32 V, -20 C).
 |---|---|---|---|
 | rfin | in | RF | 50 ohm input, DC-blocked on chip |
 | rfout | out | RF | 50 ohm output of the buffer, DC-blocked |
-| vdd | supply | 1.35 to 1.65 V | LNA, trap, pair, buffer, bias |
+| vdd | supply | 1.35 to 1.65 V | LNA, both traps and pairs, stage 2, buffer, bias |
 | vdd_lv | supply | 1.08 to 1.32 V | DAC, detector, comparator, kick, logic |
 | vss | ground | | |
 | clk | in | vdd_lv | 100 MHz calibration clock |
 | rst_n | in | vdd_lv | low until both rails are valid; its rising edge (supply-valid) starts the calibration |
-| trim[2:0] | in | vdd_lv | static frequency trim |
+| trim[2:0] | in | vdd_lv | static frequency trim of both traps |
+| wide | in | vdd_lv | static mode: low for the deep notch, high for the wide band. The banks follow it at once, and the calibration runs in the mode it holds, so it should change only with rst_n low |
 | cal_done | out | vdd_lv | high once the code is held |
 | cal_err | out | vdd_lv | the search could not trust a reading, found no growing code, or the verify kick grew |
 | code[4:0] | out | vdd_lv | the held DAC code, for test |
