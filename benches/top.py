@@ -5,6 +5,7 @@ import argparse
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -30,7 +31,7 @@ def tone_volts(dbm, ohms=50.0):
     return np.sqrt(8 * ohms * 1e-3 * 10 ** (dbm / 10))
 
 
-def whole_run(setup, trim, dbm=TONE_DBM, wide=False):
+def whole_run(setup, trim, dbm=TONE_DBM, wide=False, name="top"):
     """One transient from a cold start in the mode that the wide pin holds; the run pauses at lock and starts
     the tones IDLE_NS later.
 
@@ -67,15 +68,15 @@ if paused < {limit}
   stop when time > $tail_end
   resume
 end
-wrdata top.txt v(rfout) v(cal_done) v(cal_err) v(xip.a)-v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.xcore.clk_cmp) v(xip.clk_logic) v(xip.setb4) v(xip.setb3) v(xip.setb2) v(xip.setb1) v(xip.setb0)
+wrdata {name}.txt v(rfout) v(cal_done) v(cal_err) v(xip.a)-v(xip.b) v(xip.xcore.kick) i(vsupply) i(vsupply_lv) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.xcore.clk_cmp) v(xip.clk_logic) v(xip.setb4) v(xip.setb3) v(xip.setb2) v(xip.setb1) v(xip.setb0)
 .endc
 .end
 """
     trimming.step(f"whole run at trim {trim}, {'wide' if wide else 'deep'} mode: started")
     started = time.monotonic()
-    log = setup.run("top", deck)
+    log = setup.run(name, deck)
     trimming.step(f"whole run at trim {trim}: {time.monotonic() - started:.0f} s")
-    return analyse(setup, setup.transient("top.txt"), tone_start(log), dbm)
+    return analyse(setup, setup.transient(f"{name}.txt"), tone_start(log), dbm)
 
 
 def tone_start(log):
@@ -154,14 +155,22 @@ def main():
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--dbm", type=float, default=TONE_DBM)
     parser.add_argument("--wide", action="store_true", help="wide pin high from power-up")
+    parser.add_argument("--wide-at", nargs="*", default=[], metavar="CORNER",
+                        help="corners at which a second whole run with the wide pin high runs beside the first")
     args = parser.parse_args()
     name = ("top" if args.dbm == TONE_DBM else f"top{args.dbm:+.0f}dbm") + ("_wide" if args.wide else "")
     setup = Setup(name, args.corner)
     trim, _, _ = trimming.choose(setup, recalibrate=False)
-    figures = whole_run(setup, trim, args.dbm, args.wide)
+
+    # The second run goes beside the first rather than after it, so that it adds no time to sign-off's longest
+    # bench.
+    runs = [(args.wide, "top")] + ([(True, "top_wide")] if setup.corner in args.wide_at and not args.wide else [])
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        results = list(pool.map(lambda run: whole_run(setup, trim, args.dbm, *run), runs))
     print(f"trim = {trim}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    for prefix, figures in zip(("", "wide_"), results):
+        for figure, value in figures.items():
+            print(f"{prefix}{figure} = {value:.4g}")
 
 
 if __name__ == "__main__":

@@ -136,3 +136,35 @@ def test_tones_start_from_the_log():
 def test_missing_twice_or_garbled_start_fails(log):
     with pytest.raises(measure.MeasureError):
         top.tone_start(log)
+
+
+class FakeSetup:
+    def __init__(self, name, corner):
+        self.corner = corner
+
+
+def run_main(monkeypatch, capsys, argv):
+    calls = []
+
+    def fake_run(setup, trim, dbm, wide, name):
+        calls.append((wide, name))
+        return {"tran_ir_db": 50.0 if wide else 70.0}
+
+    monkeypatch.setattr(top, "Setup", FakeSetup)
+    monkeypatch.setattr(top.trimming, "choose", lambda setup, recalibrate: (3, None, {}))
+    monkeypatch.setattr(top, "whole_run", fake_run)
+    monkeypatch.setattr(sys, "argv", ["top.py", *argv])
+    top.main()
+    return sorted(calls), capsys.readouterr().out
+
+
+def test_the_wide_run_goes_beside_the_deep_one_at_its_corner(monkeypatch, capsys):
+    calls, out = run_main(monkeypatch, capsys, ["--corner", "typ", "--wide-at", "typ"])
+    assert calls == [(False, "top"), (True, "top_wide")]
+    assert "tran_ir_db = 70\n" in out and "wide_tran_ir_db = 50\n" in out
+
+
+def test_no_wide_run_at_other_corners(monkeypatch, capsys):
+    calls, out = run_main(monkeypatch, capsys, ["--corner", "slow_hot", "--wide-at", "typ"])
+    assert calls == [(False, "top")]
+    assert "wide_" not in out
