@@ -110,8 +110,8 @@ def modes_plot(runs):
             axis.plot(frequency / 1e9, measure.db(s21), style, color=f"C{index}", lw=0.8, label=label)
     axis.axvline(5.8, color="grey", lw=0.6)
     axis.axvline(7.3, color="grey", lw=0.6)
-    axis.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", ylim=(-80, 30),
-             title=f"S21 in deep (solid) and wide (dashed) mode, locked codes, {source(runs[0])}")
+    axis.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", ylim=(-80, 30))
+    axis.set_title(f"S21 in deep (solid) and wide (dashed) mode, locked codes, {source(runs[0])}", fontsize=9)
     axis.grid(True, lw=0.3)
     axis.legend(ncol=2, fontsize=6, loc="lower left")
     saved(figure, "s21_modes.png")

@@ -42,55 +42,62 @@ listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Figures from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 7dbcbf6, which ended in SIGNOFF PASS
-on both configurations (typ: tt, vdd 1.5 V, vdd_lv 1.2 V, 27 C; slow_hot and slow_cold: ss with wcs passives,
-vdd 1.35 V, vdd_lv 1.08 V, 85 C and -20 C; fast_cold: ff with bcs passives, vdd 1.65 V, vdd_lv 1.32 V, -20 C).
-The commit after it changes only documents and the pending list. The run of 77203ad, the same design, gave the
-same figures. qcell is simulated from
-its extracted layout and every other block from its schematic. The datasheet has the rest.
+Figures from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 850c4b2 (typ: tt, vdd 1.5 V, vdd_lv
+1.2 V, 27 C; slow_hot and slow_cold: ss with wcs passives, vdd 1.35 V, vdd_lv 1.08 V, 85 C and -20 C;
+fast_cold: ff with bcs passives, vdd 1.65 V, vdd_lv 1.32 V, -20 C), which ended in @VERDICT@. qcell is simulated
+from its extracted layout in both traps and every other block from its schematic. The locked rows read the deep
+mode. The commits after 850c4b2 run the wide mode's whole run beside the deep one in the top bench rather than
+in a bench of its own, and change documents. The datasheet has the rest.
 
 | Row | Specification | Typical | Worst corner | Source |
 |---|---|---|---|---|
-| Gain S21 at 5.8 GHz | at least 10 dB | 17.2 dB | 14.4 dB (slow_hot) | extracted qcell |
-| S11 at 5.8 GHz | at most -10 dB | -22.9 dB | -14.8 dB (fast_cold) | extracted qcell |
-| Image rejection S21(5.8) - S21(7.3), trimmed and calibrated | at least 30 dB | 39.8 dB | 39.8 dB (typ) | extracted qcell |
-| Image rejection, 8 mismatch samples at typical | at least 30 dB | 38.1 to 50.7 dB | 38.1 dB (sample 4) | extracted qcell |
-| Noise figure at 5.8 GHz (.noise, locked code, 290 K source) | at most 5.0 dB | 2.41 dB | 3.46 dB (slow_hot) | extracted qcell |
-| Least mu, 0.1 to 20 GHz, at c_cal, c_cal + 1, c_cal + 2 | at least 1 | 1.017 | 1.012 (fast_cold) | extracted qcell |
-| Lock after supply-valid | at most 600 ns | 485.2 ns | 485.3 ns (slow corners) | extracted qcell |
-| Ring-down by 40 dB after the verify kick | at most 100 ns | 3.02 ns | 3.29 ns (slow_hot) | extracted qcell |
-| Transient image rejection, -50 dBm tones, self-calibrated | at least 30 dB | 46.9 dB | 42.2 dB (slow_hot) | extracted qcell |
-| Power of both rails after lock | at most 20 mW | 12.0 mW | 13.7 mW (fast_cold, no limit) | extracted qcell |
-| Bias start-up, 10 ns and 10 us ramps | at most 80 ns | 26.0 ns | 38.6 ns (slow_cold) | schematic |
-| Model rejection against the transistors | at most 3 dB | 0.27 dB | 2.10 dB (slow_cold, no limit) | model, extracted qcell |
-| Failures of the logic's testbench | 0 | 0 of 44 cases | | Icarus |
-| Unknown outputs after reset | 0 | 0 | | Icarus |
-| Routing and antenna violations after the stock flow | 0 | 0 | | OpenROAD |
-| Worst setup and hold slack, slow and fast, 5 % derate | at least 0 | 4.672 and 0.130 ns | | OpenROAD |
-| IIP3 at 5.8 GHz (stretch) | at least -10 dBm | -12.93 dBm, unmet | | extracted qcell |
+| Gain S21 at 5.8 GHz, deep / wide | at least 10 dB | 17.16 / 17.15 dB | 11.69 / 11.71 dB (slow_hot) | extracted qcell |
+| S11 at 5.8 GHz, deep / wide | at most -10 dB | -22.9 / -22.9 dB | -14.8 / -14.8 dB (fast_cold) | extracted qcell |
+| Image rejection S21(5.8) - S21(7.3), deep / wide | at least 30 dB | 76.8 / 50.9 dB | 76.8 dB (typ) / 49.5 dB (fast_cold) | extracted qcell |
+| Image rejection, 8 mismatch samples at typical, deep (wide) | at least 30 dB | 76.1 to 86.0 dB (49.8 to 52.9 dB) | 76.1 dB (sample 5) | extracted qcell |
+| Noise figure at 5.8 GHz (.noise, locked code, 290 K source), deep / wide | at most 5.0 dB | 2.72 / 2.71 dB | 4.32 / 4.27 dB (slow_hot) | extracted qcell |
+| Least mu, 0.1 to 20 GHz, at the locked codes, + 1 and + 2 | at least 1 | 1.017 | 1.012 (fast_cold) | extracted qcell |
+| Lock after supply-valid | at most 600 ns | 485.3 ns | 485.5 ns (slow corners) | extracted qcell |
+| Ring-down by 40 dB after the verify kick | at most 100 ns | 2.97 ns | 3.24 ns (slow_hot) | extracted qcell |
+| Transient image rejection, -50 dBm tones, self-calibrated | at least 30 dB | 75.8 dB | 66.8 dB (fast_cold) | extracted qcell |
+| Transient image rejection in wide mode, at typical | at least 30 dB | @TOPWIDE@ | | extracted qcell |
+| Power of both rails after lock | at most 20 mW | 15.7 mW | 18.2 mW (fast_cold, no limit) | extracted qcell |
+| Bias start-up, 10 ns and 10 us ramps | at most 80 ns | 30.4 ns | 44.4 ns (slow_cold) | schematic |
+| Model rejection against the transistors | at most 3 dB | 0.37 dB | 1.53 dB (slow_cold, no limit) | model, extracted qcell |
+| IIP3 at 5.8 GHz (stretch) | at least -10 dBm | -22.9 dBm, unmet | | extracted qcell |
 
-The project's own rows, in the same run: the comparator's offset over 8 mismatch samples at every corner is
-8 to 28 mV (5 to 40 mV); the c_osc that the search finds is 0 or 1 code above the small-signal threshold code
-at every corner and in every mismatch sample at typical (within one code); the trap's net conductance across
-a-b at c_cal + 2 stays positive from 5 to 9 GHz with a margin of at least 0.419 mS (slow_hot); the model's
-rejection with the threshold moved by one code either way is at least 40.1 dB (typ; at least 30 dB); the
-model finds 7, 11, 11 and 5 codes with 30 dB at typ, slow_hot, slow_cold and fast_cold (at least 4); a search
-restarted by rst_n locks at the undisturbed code in every case of the reset test; and `signoff/qcell.toml`
-holds the DAC step from 15 to 16 against the mean step (0.997 to 0.998; 0.8 to 1.2).
+Rows of the second notch (own rows, every corner unless named), same run:
 
-| Corner | Trim | Locked code | c_osc, threshold code | Notch offset | Rejection, S-parameters and transient | Noise figure | Trap margin at c_cal + 2 | Q1 current | vdd_lv after lock |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 3 | 3 | 19, 19 | +30 MHz | 39.8 and 46.9 dB | 2.41 dB | 0.506 mS | 4.03 mA | 0.817 mA |
-| slow_hot | 1 | 5 | 24, 23 | -10 MHz | 47.8 and 42.2 dB | 3.46 dB | 0.419 mS | 4.18 mA | 0.797 mA |
-| slow_cold | 1 | 4 | 22, 22 | 0 MHz | 60.7 and 45.4 dB | 2.64 dB | 0.447 mS | 3.03 mA | 0.605 mA |
-| fast_cold | 6 | 2 | 16, 16 | +20 MHz | 40.5 and 46.5 dB | 1.73 dB | 0.498 mS | 3.73 mA | 0.813 mA |
+| Row | Limit | Typical | Worst corner |
+|---|---|---|---|
+| 30 dB band around 7.3 GHz in wide mode, taken within 7.3 GHz plus or minus 1 GHz | at least 600 MHz | 1316 MHz (6.984 to past 8.3 GHz) | 1288 MHz (fast_cold, from 7.012 GHz) |
+| 40 dB band in wide mode, and both bands in deep mode (printed) | | 1232; 1299 and 1196 MHz | |
+| Trap 2's net conductance at its held code + 2, 5 to 9 GHz, both modes | above 0 | 0.351 mS | 0.231 mS (slow_cold) |
+| Trap 2's ring-down by 40 dB after a kick at d, both modes | at most 100 ns | 3.53 ns | 4.02 ns (slow_cold) |
+| Both traps' net conductance at the safe code 0 | above 0 | 0.892 mS | 0.857 mS (fast_cold) |
+| Edges of the logic's own clock after lock | 0 | 0 | 0 (every corner) |
+| Model's wide-mode 30 dB band against the transistors' | at most 15 % | 0.10 % | 0.10 % (slow_cold) |
 
-Q1's current comes from the LNA block deck (`python3 scripts/run_block.py benches/blocks/lna.sp --corner C`,
-schematic, with the bias block as its source), where it runs 28.0 to 28.9 times its PTAT reference; every other column is from the CI run. The
-noise figure comes from .noise with the code held and is referred to a 290 K source (F = 1 + (F_T - 1) T /
-290 at the corner's temperature T). It leaves out the noise that the clocked comparator and logic would add if
-they ran; after lock the comparator's clock is gated off (no clk_cmp edge and no code change after lock at
-any corner in the top bench), and vdd_lv carries only the DAC, the detector's first two stages and the standard-cell drivers.
+The project's other own rows hold too: the comparator's offset over 8 mismatch samples at every corner is
+8 to 28 mV (5 to 40 mV); c_osc is 0 or 1 code above the small-signal threshold code at every corner and in every
+mismatch sample at typical; trap 1's margin at c_cal + 2 is at least 0.423 mS (slow_cold); the model's
+rejection with the threshold moved one code either way is at least 76.3 dB (typ) (at least 30 dB), with
+25 (fast_cold) to 32 codes of 30 dB (at least 4); a search restarted by rst_n relocks at the undisturbed code; and
+`signoff/qcell.toml` holds the DAC step from 15 to 16 against the mean step (0.997 to 0.998).
+
+| Corner | Trim | Trap 1 / trap 2 code, deep | Same, wide | c_osc, threshold code | Rejection deep / wide (S-parameters) | Transient rejection | Wide 30 dB band's lower edge | Gain deep / wide | NF deep / wide | Power after lock | Lock |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 3 | 3 / 3 | 4 / 4 | 20, 20 | 76.8 / 50.9 dB | 75.8 dB | 6.984 GHz | 17.16 / 17.15 dB | 2.72 / 2.71 dB | 15.7 mW | 485.3 ns |
+| slow_hot | 1 | 5 / 5 | 6 / 6 | 25, 24 | 88.1 / 52.2 dB | 67.0 dB | 6.914 GHz | 11.69 / 11.71 dB | 4.32 / 4.27 dB | 13.3 mW | 485.5 ns |
+| slow_cold | 1 | 5 / 5 | 6 / 6 | 24, 23 | 91.8 / 51.7 dB | 71.3 dB | 6.925 GHz | 12.66 / 12.68 dB | 3.27 / 3.23 dB | 10.3 mW | 485.5 ns |
+| fast_cold | 6 | 2 / 2 | 3 / 3 | 17, 16 | 79.6 / 49.5 dB | 66.8 dB | 7.012 GHz | 22.12 / 22.13 dB | 1.84 / 1.85 dB | 18.2 mW | 485.3 ns |
+
+The codes, rejection, bands, gain and noise come from the rf bench, and the transient rejection, power and lock
+from the top bench, whose own calibration at slow_cold locked code 4 (rf's locked 5; both traps follow the
+search in each run). After lock the top bench sees no edge of the comparator's clock or the logic's clock and no
+code change on either trap at any corner. The noise figure comes from .noise with the codes held and is
+referred to a 290 K source (F = 1 + (F_T - 1) T / 290 at the corner's temperature T); it leaves out the noise
+that the clocked comparator and logic would add if they ran, and after lock they do not.
 
 Records outside CI, in `doc/runs/`, on the two-trap design (schematic qcell unless named):
 - the rf bench at typ in both modes (`doc/runs/rf_typ_modes.txt`, `python3 benches/rf.py`): code 3 in deep

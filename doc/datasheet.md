@@ -67,55 +67,59 @@ passives, 1.65 V and 1.32 V, -20 C).
 
 ## Performance
 
-Every figure comes from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 7dbcbf6, which ended in
-SIGNOFF PASS (qcell from its extracted layout, every other block from its schematic), unless its source says
-otherwise.
+Every figure comes from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 850c4b2 (both qcells from
+their extracted layout, every other block from its schematic), unless its source says otherwise. The locked
+rows read the deep mode (wide low); the wide mode's figures are the configuration's own rows.
 
-| Row | Specification | Typical | Worst corner | Source |
+| Row | Limit | Typical | Worst corner | Source |
 |---|---|---|---|---|
-| Gain S21 at 5.8 GHz | at least 10 dB | 17.2 dB | 14.4 dB (slow_hot) | rf, extracted qcell |
-| S11 at 5.8 GHz | at most -10 dB | -22.9 dB | -14.8 dB (fast_cold) | rf, extracted qcell |
-| Image rejection S21(5.8 GHz) - S21(7.3 GHz), trimmed and calibrated | at least 30 dB | 39.8 dB | 39.8 dB (typ) | rf, extracted qcell |
-| Image rejection, 8 mismatch samples | at least 30 dB | 38.1 to 50.7 dB | 38.1 dB (typ sample 4) | rf, extracted qcell |
-| Noise figure at 5.8 GHz, 290 K source | at most 5.0 dB | 2.41 dB | 3.46 dB (slow_hot) | rf .noise, extracted qcell |
-| Least Edwards-Sinsky mu, 0.1 to 20 GHz | at least 1 | 1.017 | 1.012 (fast_cold) | rf, extracted qcell |
-| Lock after supply-valid | at most 600 ns | 485.2 ns | 485.3 ns (slow corners) | top, extracted qcell |
-| Ring-down by 40 dB after a kick at c_cal | at most 100 ns | 3.02 ns | 3.29 ns (slow_hot) | top, extracted qcell |
-| Transient rejection, -50 dBm tones, self-calibrated | at least 30 dB | 46.9 dB | 42.2 dB (slow_hot) | top, extracted qcell |
-| Power of both rails after lock | at most 20 mW at typical | 12.0 mW | 13.7 mW (fast_cold, no limit) | top, extracted qcell |
-| Bias start-up, 10 ns and 10 us supply ramps | at most 80 ns | 26.0 ns | 38.6 ns (slow_cold) | bias deck, schematic |
-| Model rejection against the transistors | at most 3 dB at typical | 0.27 dB | 2.10 dB (slow_cold, no limit) | model bench |
-| Logic testbench failures | 0 | 0 of 44 cases | | rtl bench, Icarus |
-| Unknown outputs after reset | 0 | 0 | | rtl bench, Icarus |
-| Routing and antenna violations | 0 | 0 | | flow bench, OpenROAD |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 | 4.672 ns | | flow bench, OpenROAD |
-| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.130 ns | | flow bench, OpenROAD |
-| IIP3 at 5.8 GHz (stretch) | at least -10 dBm | -12.93 dBm, unmet | | iip3, extracted qcell |
-| Comparator offset towards "decays", 8 samples at every corner (own row) | 5 to 40 mV | | 8 to 28 mV | comparator deck, schematic |
-| c_osc against the small-signal threshold code (own rows) | within one code | 0 | 1 (slow_hot, typ samples) | rf, extracted qcell |
-| Trap's net conductance across a-b at c_cal + 2, 5 to 9 GHz (own row) | at least 0 | 0.506 mS | 0.419 mS (slow_hot) | rf, extracted qcell |
-| Model rejection with the threshold moved one code (own row) | at least 30 dB | 40.1 dB | 40.1 dB (typ) | model bench |
-| Codes with at least 30 dB at the model's trim (own row) | at least 4 | 7 | 5 (fast_cold) | model bench |
-| Searches after a reset that lock elsewhere (own row) | 0 | 0 | | rtl bench, Icarus |
-| DAC step 15 to 16 against the mean step (own row, qcell) | 0.8 to 1.2 | 0.997 | 0.997 (fast_cold) | qcell deck, extracted |
+| Gain S21 at 5.8 GHz, deep / wide | at least 10 dB | 17.16 / 17.15 dB | 11.69 / 11.71 dB (slow_hot) | rf |
+| S11 at 5.8 GHz, deep / wide | at most -10 dB | -22.9 / -22.9 dB | -14.8 / -14.8 dB (fast_cold) | rf |
+| Image rejection S21(5.8 GHz) - S21(7.3 GHz), deep | at least 30 dB | 76.8 dB | 76.8 dB (typ) | rf |
+| Image rejection at 7.3 GHz, wide | at least 30 dB | 50.9 dB | 49.5 dB (fast_cold) | rf |
+| Image rejection, 8 mismatch samples at typ, deep / wide | at least 30 dB | 76.1 to 86.0 / 49.8 to 52.9 dB | | rf |
+| Noise figure at 5.8 GHz, 290 K source, deep / wide | at most 5.0 dB | 2.72 / 2.71 dB | 4.32 / 4.27 dB (slow_hot) | rf .noise |
+| Least Edwards-Sinsky mu, 0.1 to 20 GHz, both modes | at least 1 | 1.017 | 1.012 (fast_cold) | rf |
+| Least mu from 1 to 20 GHz (printed) | | 1.97 | 1.81 (fast_cold) | rf |
+| 30 dB band around 7.3 GHz within 7.3 GHz plus or minus 1 GHz, wide | at least 600 MHz | 1316 MHz | 1288 MHz (fast_cold) | rf |
+| Lower edge of that band, wide / deep (printed) | | 6.984 / 7.001 GHz | 7.012 / 7.027 GHz (fast_cold) | rf |
+| 40 dB band, wide (printed) | | 1232 MHz | 1126 MHz (fast_cold) | rf |
+| Trap 1's net conductance at c_cal + 2, 5 to 9 GHz | at least 0 | 0.537 mS | 0.423 mS (slow_cold) | rf |
+| Trap 2's net conductance at its code + 2, both modes | at least 0 | 0.351 mS | 0.231 mS (slow_cold) | rf |
+| Both traps' net conductance at the safe code 0 | at least 0 | 0.892 mS | 0.857 mS (fast_cold) | rf |
+| Trap 2's ring-down by 40 dB after a kick at d, both modes | at most 100 ns | 3.53 ns | 4.02 ns (slow_cold) | rf |
+| c_osc against the small-signal threshold code | within one code | 0 | 1 (three corners, six typ samples) | rf |
+| Lock after supply-valid | at most 600 ns | 485.3 ns | 485.5 ns (slow corners) | top |
+| Ring-down by 40 dB after a kick at c_cal | at most 100 ns | 2.97 ns | 3.24 ns (slow_hot) | top |
+| Transient rejection, -50 dBm tones, self-calibrated, deep | at least 30 dB | 75.8 dB | 66.8 dB (fast_cold) | top |
+| Power of both rails after lock | at most 20 mW at typical | 15.72 mW | 18.18 mW (fast_cold, no limit) | top |
+| Edges of the logic's clock after lock | 0 | 0 | 0 | top |
+| Bias start-up, 10 ns and 10 us supply ramps | at most 80 ns | 30.4 ns | 44.4 ns (slow_cold) | bias deck |
+| Model rejection against the transistors | at most 3 dB at typical | 0.37 dB | 1.53 dB (slow_cold, no limit) | model bench |
+| Model's wide 30 dB band against the transistors' | at most 15 % | 0.10 % | 0.10 % (slow_cold) | model bench |
+| Model rejection with the threshold moved one code | at least 30 dB | 76.3 dB | 76.3 dB (typ) | model bench |
+| Codes with at least 30 dB at the model's trim | at least 4 | 32 | 25 (fast_cold) | model bench |
+| Comparator offset towards "decays", 8 samples at every corner | 5 to 40 mV | | 8 to 28 mV | comparator deck |
+| IIP3 at 5.8 GHz (stretch) | at least -10 dBm | -22.93 dBm, unmet | | iip3 |
 
-| Corner | Trim | Locked code | Notch offset | Transient rejection | Noise figure | Q1 current | vdd_lv after lock | Power after lock |
-|---|---|---|---|---|---|---|---|---|
-| typ | 3 | 3 | +30 MHz | 46.9 dB | 2.41 dB | 4.03 mA | 0.817 mA | 12.0 mW |
-| slow_hot | 1 | 5 | -10 MHz | 42.2 dB | 3.46 dB | 4.18 mA | 0.797 mA | 10.2 mW |
-| slow_cold | 1 | 4 | 0 MHz | 45.4 dB | 2.64 dB | 3.03 mA | 0.605 mA | 7.9 mW |
-| fast_cold | 6 | 2 | +20 MHz | 46.5 dB | 1.73 dB | 3.73 mA | 0.813 mA | 13.7 mW |
+| Corner | Trim | Codes deep (trap 1 / 2) | Codes wide | Rejection deep / wide | Transient rejection | Gain | Noise figure | vdd_lv after lock | Power after lock |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 3 | 3 / 3 | 4 / 4 | 76.8 / 50.9 dB | 75.8 dB | 17.16 dB | 2.72 dB | 1.12 mA | 15.72 mW |
+| slow_hot | 1 | 5 / 5 | 6 / 6 | 88.1 / 52.2 dB | 67.0 dB | 11.69 dB | 4.32 dB | 1.08 mA | 13.26 mW |
+| slow_cold | 1 | 5 / 5 | 6 / 6 | 91.8 / 51.7 dB | 71.3 dB | 12.66 dB | 3.27 dB | 0.83 mA | 10.28 mW |
+| fast_cold | 6 | 2 / 2 | 3 / 3 | 79.6 / 49.5 dB | 66.8 dB | 22.12 dB | 1.84 dB | 1.13 mA | 18.18 mW |
 
-The trims are chosen by the tester's rule (below). The notch offset is the deepest point of S21 against
-7.3 GHz at the locked code. The transient rejection (top, two -50 dBm tones after a cold-start calibration)
-and the S-parameter rejection (rf, 39.8, 47.8, 60.7 and 40.5 dB) differ by 6 to 15 dB; the difference was not
-examined further, and both are above 30 dB at every corner. The noise figure comes from .noise with the code held and is referred to a 290 K
-source: F = 1 + (F_T - 1) T / 290, where F_T is the factor against a source at the corner's temperature T.
-ngspice has no periodic noise analysis, so the noise of the clocked comparator and logic is left out. After
-lock the comparator's clock is gated off by a kit clock gate (sg13g2_lgcp_1) and the detector's last stage
-and followers are powered down; the top bench sees no clk_cmp edge and no code change after lock at any
-corner, and vdd_lv then carries 0.61 to 0.82 mA (the DAC, the detector's first two stages, which keep the
-notch where the search left it, and the standard-cell drivers).
+The codes and S-parameter figures come from rf, and the transient figures and power from top, which calibrates
+on its own (at slow_cold it locked code 4 where rf locked 5). In wide mode the search finds one or two codes
+more, since trap 1 then sits lower, where its loss is higher. The wide mode moves the 30 dB band's lower edge by
+only 15 to 17 MHz against the deep mode and costs 26 to 40 dB at 7.3 GHz, because the two coincident notches
+already hold 30 dB over more than 1.2 GHz (design review R50, open). Above the notches the stages' loads roll
+the gain off, so the band runs past the 8.3 GHz end of its window at every corner in both modes. The noise
+figure comes from .noise with the codes held and is referred to a 290 K source: F = 1 + (F_T - 1) T / 290,
+where F_T is the factor against a source at the corner's temperature T. ngspice has no periodic noise
+analysis, so the noise of the clocked comparator and logic is left out; after lock both of their clocks stop.
+
+![S21 in both modes](plots/s21_modes.png)
 
 Q1's current comes from the LNA block deck with the bias block as its source (`python3
 scripts/run_block.py benches/blocks/lna.sp --corner C`, schematic): it runs 28.0 to 28.9 times its PTAT
@@ -171,42 +175,42 @@ codes above the small-signal threshold at slow_cold.
 ## The model
 
 The Python model (model/) rebuilds the whole small-signal path from block decks run at the same corner, with
-the extracted qcell under sign-off. The LNA and the buffer enter as two-ports with their noise parameters
-(Fmin, Rn and the optimum source admittance, fitted from .noise at six source impedances), and the detector
-and kick as the loads they put on a and b. The trap enters as elements fitted to its block decks
-(model/trap.py):
+the extracted qcell under sign-off. The LNA, the second stage and the buffer enter as two-ports with their
+noise parameters (Fmin, Rn and the optimum source admittance, fitted from .noise at six source impedances), and
+the detector and kick as the loads they put on a and b. Each trap enters as elements fitted to its block decks
+(model/trap.py), its tank measured through the core's own trim and mode drivers with their line loads, for each
+trim and mode:
 
-- the tank at each trim, between a and b: Y = 1 / (R + j w L) + j w C + G0 + G2 (f / 7.3 GHz)^2, where R is the
-  coil's series loss and G0 and G2 the rest of its loss, with a shunt to ground at either end;
-- the pair at each of the 32 codes: a conductance G and a capacitance C between a and b at 7.3 GHz, with a
-  shunt to ground at either end.
+- the tank, between a and b or between c and d: Y = 1 / (R + j w L) + j w C + G0 + G2 (f / 7.3 GHz)^2, where R
+  is the coil's series loss and G0 and G2 the rest of its loss, with a shunt to ground at either end;
+- the pair at each of the 32 codes: a conductance G and a capacitance C at 7.3 GHz, with a shunt to ground at
+  either end, the same data for both traps since they are the same drawn cell.
 
-The model runs the logic's search and back-off on the trap's net conductance, applies the tester's trim rule,
-and predicts the rejection, the noise figure and the rejection left when the threshold moves by one code of
-mismatch either way. The model bench then simulates the transistors at the model's trim and code, and prints
-beside them the rejection of the same network with each block's measured admittance matrix stamped in whole
-(the reference figure ir_network_db), which shows what the element fit leaves out.
+The tank instances and their parameters are read from the top level itself, and the logic's offsets from
+cal_sar.sv. The model runs the logic's search and back-off on trap 1's net conductance, gives trap 2 the locked
+code with the mode's offset, applies the tester's trim rule, and predicts the rejection, the noise figure, both
+traps' threshold codes and notches, the bands in both modes, and the rejection left when the threshold moves by
+one code of mismatch either way. The model bench then simulates the transistors at the model's trim and codes,
+including both traps' code sweeps and the wide-mode band.
 
-Figures of the model bench in CI's `signoff run` of 7dbcbf6 (extracted qcell); the transistor columns are the
-whole core simulated at the model's trim and code.
+Figures of the model bench in CI's `signoff run` of 850c4b2 (extracted qcell); the transistor figures are the
+whole core at the model's trim and codes.
 
-| Corner | Trim | c_cal | Deepest code | Threshold code | Rejection, model / transistors (error) | Measured-matrix reference | Noise figure, model / transistors | Rejection at c_cal - 1 / + 1 | Worst with the threshold moved one code | Codes with 30 dB |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 3 | 3 | 3 | 18.39 | 40.11 / 39.84 dB (0.27 dB) | 39.83 dB | 2.403 / 2.406 dB | 38.46 / 37.80 dB | 40.11 dB | 7 |
-| slow_hot | 1 | 4 | 4 | 22.29 | 47.71 / 48.19 dB (0.47 dB) | 48.19 dB | 3.462 / 3.462 dB | 41.30 / 47.56 dB | 47.56 dB | 11 |
-| slow_cold | 1 | 4 | 4 | 21.43 | 58.59 / 60.69 dB (2.10 dB) | 60.69 dB | 2.642 / 2.643 dB | 44.31 / 45.97 dB | 58.59 dB | 11 |
-| fast_cold | 6 | 2 | 1 | 15.12 | 40.74 / 40.45 dB (0.28 dB) | 40.45 dB | 1.717 / 1.726 dB | 43.33 / 34.41 dB | 40.74 dB | 5 |
+| Corner | Trim | Codes deep / wide | Rejection, model / transistors (error) | Trap 1 threshold, model / transistors | Trap 2 threshold, model / transistors | Noise figure, model / transistors | Wide band's lower edge error | Worst with the threshold moved one code | Codes with 30 dB |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 3 | 3 / 4 | 77.15 / 76.78 dB (0.37 dB) | 19.25 / 19.35 | 17.95 / 18.03 | 2.711 / 2.716 dB | 1.27 MHz | 76.3 dB | 32 |
+| slow_hot | 1 | 5 / 6 | 87.75 / 88.05 dB (0.30 dB) | 23.40 / 23.51 | 22.43 / 22.51 | 4.321 / 4.323 dB | 1.36 MHz | 84.4 dB | 32 |
+| slow_cold | 1 | 4 / 5 | 95.26 / 96.78 dB (1.53 dB) | 22.50 / 22.62 | 21.39 / 21.49 | 3.272 / 3.275 dB | 1.42 MHz | 91.6 dB | 32 |
+| fast_cold | 6 | 2 / 2 | 80.07 / 79.61 dB (0.46 dB) | 15.83 / 15.91 | 14.35 / 14.42 | 1.835 / 1.844 dB | 1.19 MHz | 80.1 dB | 25 |
 
 The rejection error, the gated figure of the specification's model agreement row (at most 3 dB at typical), is
-0.27 dB at typical and 0.28 to 2.10 dB at the other corners. The largest error, at slow_cold, comes where the
-notch is deepest (near 60 dB), so a small error in the trap's residual loss moves the figure by dB. The
-measured-matrix reference agrees with the transistors to 0.01 dB, so the error is the element fit's. The pair
-runs at the kit's default self-heating in the schematic and the extracted netlist alike (design review R37).
-The threshold code is the continuous code where the trap's net conductance crosses zero. The search itself is
-not simulated here: the model takes c_osc as the first code above the threshold, while the transistors' search
-lands 0 or 1 code higher (the rf rows above). The model's records in `doc/runs/model_*.txt` (`make
-model-records`, schematic) show that a threshold anywhere from code 0 to 30 (0 to 22 at fast_cold) still
-leaves at least 30 dB after the search and back-off.
+0.37 dB at typical and 0.30 to 1.53 dB at the other corners; the largest comes where the notch is deepest
+(near 97 dB). Both traps' thresholds agree with the transistors' code sweeps within 0.12 code. Trap 2's
+threshold lies 0.9 to 1.5 codes below trap 1's, so trap 2 at trap 1's locked code keeps a positive margin two
+codes above it. The notches that the model prints (each trap's net admittance crossing zero with everything
+around it, near 6.5 GHz) differ from the S21 minimum near 7.3 GHz, which the two traps and the stages between
+them set together. The model's records at every corner (`make model-records`, doc/runs/model_*.txt,
+schematic) give the trap by trim, code and mode and the search's residual over the code range.
 
 ![rejection against code and trim](plots/rejection_typ.png)
 
@@ -241,12 +245,13 @@ derate on cells and nets when each corner is timed alone with its own RC rules.
 
 | Figure | Slow corner (1.08 V) | Fast corner (1.32 V) | Specification |
 |---|---|---|---|
-| Worst setup slack | 4.672 ns | 6.325 ns | at least 0 |
-| Worst hold slack | 0.3879 ns | 0.1303 ns | at least 0 |
+| Worst setup slack | 4.114 ns | 6.105 ns | at least 0 |
+| Worst hold slack | 0.4024 ns | 0.1334 ns | at least 0 |
 | Routing, antenna, slew, capacitance and fanout violations, unannotated drivers | 0 (both) | | 0 |
 
-The block has 374 cells on a 96 by 94.5 um core (9,072 um2). The flow and its timing take about 2 minutes of
-one core (the flow bench in CI).
+The block has 381 cells on a 96 by 94.5 um core (9,072 um2), in the flow bench of CI's run of 850c4b2. The
+flow and its timing take about 2 minutes of one core. With both offsets at 0 the wide pin reads no cell, so the
+timing script counts that port as unloaded (6 unloaded drivers in all).
 
 ## Curves
 
@@ -256,9 +261,10 @@ one core (the flow bench in CI).
 
 ![qcell layout](plots/qcell_layout.png)
 
-The S-parameter, noise and calibration plots are drawn by `make plots` (doc/plots/make_plots.py, given the
-typical rf and top runs of CI's sign-off of e4fa8b3, whose figures match 7dbcbf6's run), the rejection plot from the code sweep record at typ
-(`make codesweep`), and the layout picture by doc/plots/layout_png.py.
+The S-parameter, noise, calibration and both modes' S21 plots are drawn by `make plots` (doc/plots/make_plots.py,
+given the rf runs at the four corners and the typical top run of CI's sign-off of 850c4b2), the rejection plot
+from the code sweep record at typ of the one-trap design (`make codesweep`), and the layout picture by
+doc/plots/layout_png.py.
 
 ## What was not run
 
