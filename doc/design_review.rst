@@ -339,8 +339,8 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - major
      - The logic registers ``logic_clk_en`` low on the lock edge, and a kit sg13g2_lgcp_1 gates its clock. A kit
        sg13g2_nand2b_1 holds the gate open while rst_n is low (R45), so a reset restarts the search.
-     - top counts rising edges of the gated clock after cal_done (own row ``logic_clock_after_lock``): 0 at typ
-       (``signoff sim ... top --corner typ``, extracted qcell). The logic bench models the gate and checks no
+     - top counts rising edges of the gated clock after cal_done (own row ``logic_clock_after_lock``): 0 at every
+       corner in CI's run of 850c4b2 (extracted qcell). The logic bench models the gate and checks no
        clock edge after lock and a relock after a reset in either clock phase. The patches that leave the
        clock free or its enable unreset are caught (47 failures; 5 wrong relocks and 92 unknowns).
    * - R41
@@ -403,7 +403,7 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - The second stage compresses before the LNA: IIP3 -23.0 dBm at typ against -12.93 dBm with one trap.
      - major
      - Open. Three attempts with more current or degeneration gave at most -20.9 dBm (``doc/failures.md``).
-     - Stretch row ``iip3`` in CI, listed in ``signoff/pending``.
+     - Stretch row ``iip3`` in CI's run of 850c4b2: -22.93 dBm at typ, listed in ``signoff/pending``.
    * - R49
      - The tester's trim rule calibrated at the middle trim, held that code and calibrated again at the chosen
        trim, so every bench whose trim was not the middle one paid a second calibration transient.
@@ -424,13 +424,14 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - major
      - rf reads trap 2's code pins from each calibration transient and takes trap 2's S-parameters, bands,
        margin at its code + 2 and ring-down at that code, in both modes (the worse of the two is the figure).
-     - rf in CI's ``signoff run`` prints ``code_b`` and ``code_b_wide``.
+     - rf in CI's run of 850c4b2: trap 2 at 3, 5, 5 and 2 in deep and 4, 6, 6 and 3 in wide mode, its margin at
+       least 0.231 mS (slow_cold).
    * - R52
      - The least mu from 0.1 to 20 GHz sits at the 0.1 GHz end at every corner (1.012 to 1.023), set by the DC
        blocks, so it does not move with code or mode. The minima in the RF band are 2.2 to 4.5.
      - minor
      - The locked row keeps its definition. rf prints ``mu_min_rf`` (1 to 20 GHz) beside it.
-     - rf in CI's ``signoff run``.
+     - rf in CI's run of 850c4b2: ``mu_min_rf`` 1.81 (fast_cold) to 2.10 (slow_cold).
    * - R53
      - At fast_cold stage 2 compresses from about -37 dBm at the input (rfout 77 mV against 133 mV linear at
        -30 dBm). No row covers compression.

@@ -44,7 +44,7 @@ listed in `signoff/pending`, which CI prints.
 
 Figures from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 850c4b2 (typ: tt, vdd 1.5 V, vdd_lv
 1.2 V, 27 C; slow_hot and slow_cold: ss with wcs passives, vdd 1.35 V, vdd_lv 1.08 V, 85 C and -20 C;
-fast_cold: ff with bcs passives, vdd 1.65 V, vdd_lv 1.32 V, -20 C), which ended in @VERDICT@. qcell is simulated
+fast_cold: ff with bcs passives, vdd 1.65 V, vdd_lv 1.32 V, -20 C), which ended in SIGNOFF OPEN ratnotch: all 37 spec items met, and 5 of the 6 planted faults caught, the sixth being the listed miss of `signoff/pending` (design review R47). SIGNOFF PASS qcell came before it. OPEN is not a sign-off. qcell is simulated
 from its extracted layout in both traps and every other block from its schematic. The locked rows read the deep
 mode. The commits after 850c4b2 run the wide mode's whole run beside the deep one in the top bench rather than
 in a bench of its own, and change documents. The datasheet has the rest.
@@ -60,7 +60,7 @@ in a bench of its own, and change documents. The datasheet has the rest.
 | Lock after supply-valid | at most 600 ns | 485.3 ns | 485.5 ns (slow corners) | extracted qcell |
 | Ring-down by 40 dB after the verify kick | at most 100 ns | 2.97 ns | 3.24 ns (slow_hot) | extracted qcell |
 | Transient image rejection, -50 dBm tones, self-calibrated | at least 30 dB | 75.8 dB | 66.8 dB (fast_cold) | extracted qcell |
-| Transient image rejection in wide mode, at typical | at least 30 dB | @TOPWIDE@ | | extracted qcell |
+| Transient image rejection in wide mode, at typical | at least 30 dB | 52.7 dB (code 4, lock 485.3 ns, 15.7 mW) | | extracted qcell |
 | Power of both rails after lock | at most 20 mW | 15.7 mW | 18.2 mW (fast_cold, no limit) | extracted qcell |
 | Bias start-up, 10 ns and 10 us ramps | at most 80 ns | 30.4 ns | 44.4 ns (slow_cold) | schematic |
 | Model rejection against the transistors | at most 3 dB | 0.37 dB | 1.53 dB (slow_cold, no limit) | model, extracted qcell |
@@ -115,12 +115,13 @@ model bench compares both traps' thresholds with the transistors' code sweeps at
 load-kick, -44 dBm, tone and offset records, and the crossings. Their files in `doc/runs/` are of the one-trap
 design.
 
-Time: CI (`.ci/run` on a clean clone with an empty HOME, nothing else running) of c47f087 took 35 min 12 s of
-wall time (2112 s, 238 minutes of user CPU on 8 cores): 79 s on the build, tests and layout, 1894 s in the
-signoff spec check and 138 s on the faults. That is past the 30 minute aim, which is listed in
-`signoff/pending`. The spec check's runs take 13328 s between them, about 28 minutes of 8 cores on their own,
-and signoff starts them in the specification's row order, so top at fast_cold starts only after rf there has
-made its two calibrations (doc/failures.md has the analysis).
+Time: CI (`.ci/run` on a clean clone with an empty HOME) of 850c4b2 took 6246 s of wall time (104 min 6 s) and
+636 minutes of user CPU on 8 cores: 143 s on the build, tests and layout, 5459 s in the signoff spec check and
+642 s on the faults. A calibration transient took about 800 s on one thread with eight runs at once (480 s
+alone), and every rf run makes two, one per mode. The wide mode's whole run was then a bench of its own that
+started after the mismatch samples and ran its last 20 minutes alone; since then it runs beside the deep run in
+top at typ, which was checked with `signoff sim ... top --corner typ` and not yet in a whole CI. That is past the
+30 minute aim, which is listed in `signoff/pending`, and within the 120 minute limit.
 
 ## Using it
 

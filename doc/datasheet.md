@@ -68,7 +68,9 @@ passives, 1.65 V and 1.32 V, -20 C).
 ## Performance
 
 Every figure comes from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 850c4b2 (both qcells from
-their extracted layout, every other block from its schematic), unless its source says otherwise. The locked
+their extracted layout, every other block from its schematic), unless its source says otherwise. That run met
+every row and ended in SIGNOFF OPEN, because one planted fault that the two traps now absorb stays as a listed
+miss (design review R47). The locked
 rows read the deep mode (wide low); the wide mode's figures are the configuration's own rows.
 
 | Row | Limit | Typical | Worst corner | Source |
@@ -92,6 +94,7 @@ rows read the deep mode (wide low); the wide mode's figures are the configuratio
 | Lock after supply-valid | at most 600 ns | 485.3 ns | 485.5 ns (slow corners) | top |
 | Ring-down by 40 dB after a kick at c_cal | at most 100 ns | 2.97 ns | 3.24 ns (slow_hot) | top |
 | Transient rejection, -50 dBm tones, self-calibrated, deep | at least 30 dB | 75.8 dB | 66.8 dB (fast_cold) | top |
+| Transient rejection, wide mode, at typical | at least 30 dB | 52.7 dB (code 4) | | top_wide |
 | Power of both rails after lock | at most 20 mW at typical | 15.72 mW | 18.18 mW (fast_cold, no limit) | top |
 | Edges of the logic's clock after lock | 0 | 0 | 0 | top |
 | Bias start-up, 10 ns and 10 us supply ramps | at most 80 ns | 30.4 ns | 44.4 ns (slow_cold) | bias deck |
