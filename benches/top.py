@@ -72,10 +72,11 @@ wrdata {name}.txt v(rfout) v(cal_done) v(cal_err) v(xip.a)-v(xip.b) v(xip.xcore.
 .endc
 .end
 """
-    trimming.step(f"whole run at trim {trim}, {'wide' if wide else 'deep'} mode: started")
+    mode = "wide" if wide else "deep"
+    trimming.step(f"whole run at trim {trim}, {mode} mode: started")
     started = time.monotonic()
     log = setup.run(name, deck)
-    trimming.step(f"whole run at trim {trim}: {time.monotonic() - started:.0f} s")
+    trimming.step(f"whole run at trim {trim}, {mode} mode: {time.monotonic() - started:.0f} s")
     return analyse(setup, setup.transient(f"{name}.txt"), tone_start(log), dbm)
 
 
