@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -37,69 +36,6 @@ def describe(parameters, model, calibration):
 
 def held_circuit(setup, state):
     return trimming.held_code_circuit(setup, state.code, state.trim, code_b=state.second, wide=state.wide)
-
-
-def second_code_sources(setup, state):
-    """Names of the sources that set trap 2's code bits in the held-code core, bit 0 first.
-
-    They are found as the one source line that changes when trap 2's code moves from 0 to each bit alone, so
-    that the sweep follows held_code_circuit whatever it names them.
-    """
-    base = set(held_circuit(setup, network.State(state.trim, state.code, 0, state.wide)).splitlines())
-    names = []
-    for bit in range(5):
-        moved = held_circuit(setup, network.State(state.trim, state.code, 1 << bit, state.wide)).splitlines()
-        changed = [line for line in moved if line not in base]
-        if len(changed) != 1 or not changed[0].lower().startswith("v"):
-            raise SimulationError(f"trap 2's code bit {bit} is not one source of the held-code core")
-        names.append(changed[0].split()[0])
-    return names
-
-
-def probed_core():
-    """ratnotch_core with c and d brought out as ports, for a current probe across trap 2.
-
-    The core does not bring them out, and an element cannot reach a node inside an instance. The copy is read
-    from the core itself, so it cannot drift from it.
-    """
-    text = (ROOT / "cells/ratnotch.spice").read_text()
-    match = re.search(r"^\.subckt\s+ratnotch_core\b.*?^\.ends[^\n]*\n", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise SimulationError("no ratnotch_core in cells/ratnotch.spice")
-    body = match.group(0)
-    header_end = re.search(r"\n(?!\+)", body).start()
-    return (body[:header_end].replace("ratnotch_core", "ratnotch_core_probed", 1) + " c d"
-            + body[header_end:].replace(".ends ratnotch_core", ".ends ratnotch_core_probed"))
-
-
-def second_trap_conductance(setup, state):
-    """Trap 2's net conductance across c and d at every code of its own, trap 1 held as in state."""
-    name = "trap2"
-    sources = second_code_sources(setup, state)
-    circuit = held_circuit(setup, network.State(state.trim, state.code, 0, state.wide))
-    if "c" in decks.core_ports() and "d" in decks.core_ports():
-        core = ""
-    else:
-        core = probed_core()
-        circuit, count = re.subn(r"(?m)^(xcore .*) ratnotch_core$", r"\1 c d ratnotch_core_probed", circuit)
-        if count != 1:
-            raise SimulationError("no xcore line in the held-code core")
-    lines = []
-    for code in decks.CODES:
-        lines += [f"alter {source} dc = {setup.vdd_lv * ((code >> bit) & 1)}" for bit, source in enumerate(sources)]
-        lines += [f"ac lin {codesweep.FINE[2]} {codesweep.FINE[0]} {codesweep.FINE[1]}",
-                  f"wrdata {name}_{code}.txt v(d)-v(c)"]
-    for code in decks.CODES:
-        (setup.folder / f"{name}_{code}.txt").unlink(missing_ok=True)
-    deck = setup.opening(f"trap 2 admittance by code at trim {state.trim}, trap 1 at code {state.code}") + core \
-        + circuit + "vin rfin_src 0 0\nrin rfin_src rfin 50\nrload rfout 0 50\niprobe c d dc 0 ac 1\n" \
-        + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
-    setup.run(name, deck)
-    found = {}
-    for code in decks.CODES:
-        frequency, (impedance,) = setup.complex_table(f"{name}_{code}.txt", 1)
-        found[code] = network.resonance(frequency, 1 / impedance)
-    return found
 
 
 def noise_figure(setup, state):
@@ -175,7 +111,7 @@ def main():
             "ir": pool.submit(rejection, setup, deep.state(), "held_deep"),
             "nf": pool.submit(noise_figure, setup, deep.state()),
             "trap1": pool.submit(codesweep.trap_conductance, setup, trim),
-            "trap2": pool.submit(second_trap_conductance, setup, deep.state()),
+            "trap2": pool.submit(codesweep.trap_conductance, setup, trim, 2, deep.code),
             "band": pool.submit(transistor_band, setup, wide.state()),
         }
         found = {key: future.result() for key, future in futures.items()}
