@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Trimmed and calibrated image rejection with the trap's capacitance moved by 5 fF either way."""
+"""Trimmed and calibrated image rejection in both modes with one trap detuned: 5 fF added across it or taken off
+its CN, or its coil 3 % larger or smaller (the coils' own tolerance and their leads' inductance)."""
 
 import argparse
 import re
@@ -14,13 +15,19 @@ from sim import Setup
 
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 SHIFT_FF = 5.0
+COIL_SHARE = 0.03
 LIMIT_DB = 30.0
+# each trap's tank instance in ratnotch_core, by its ends
+TRAPS = {1: "a b", 2: "c d"}
+# (name, capacitance moved in fF, coil's relative change)
+CASES = [("+5 fF", SHIFT_FF, 0.0), ("-5 fF", -SHIFT_FF, 0.0), ("LN +3%", 0.0, COIL_SHARE),
+         ("LN -3%", 0.0, -COIL_SHARE)]
 
 # the kit's typical MIM capacitance per area and per edge length, in fF/um2 and fF/um
 MIM_AREA = 1.5
 MIM_EDGE = 0.04
 
-CN_LINE = re.compile(r"^xcn a b cap_cmim w=([0-9.]+)u l=([0-9.]+)u", re.MULTILINE)
+TANK_DEFAULTS = re.compile(r"^\.subckt tank .*$", re.MULTILINE)
 
 
 def mim_ff(width, length):
@@ -32,30 +39,62 @@ def square_side(capacitance_ff):
     return (-4 * MIM_EDGE + np.sqrt((4 * MIM_EDGE) ** 2 + 4 * MIM_AREA * capacitance_ff)) / (2 * MIM_AREA)
 
 
-def shifted_netlist(text, shift_ff):
-    """The cells with the trap's capacitance moved by shift_ff: a MIM across a-b to add, a smaller CN to remove."""
-    found = CN_LINE.search(text)
-    if not found:
-        raise ValueError("no square CN line in the tank")
-    width, length = (float(value) for value in found.groups())
-    if width != length:
-        raise ValueError("CN is not square")
+def parameter(line, name, defaults):
+    """A parameter's value in um or nH as the instance line gives it, or else the subckt's default."""
+    for text in (line, defaults):
+        found = re.search(rf"\b{name}=([0-9.]+)([un])\b", text)
+        if found:
+            return float(found.group(1))
+    raise ValueError(f"no {name} on the tank or its subckt")
+
+
+def detuned_top(top, cells, trap, shift_ff, coil_share):
+    """The top level with one trap detuned: a MIM across its ends to add capacitance, a smaller CN to take it off,
+    or its coil scaled. The other trap is left as drawn."""
+    pattern = re.compile(rf"^(xtank\w* {TRAPS[trap]} [^\n]* tank)([^\n]*)$", re.MULTILINE)
+    found = list(pattern.finditer(top))
+    if len(found) != 1:
+        raise ValueError(f"trap {trap}: expected one tank instance across {TRAPS[trap]}, found {len(found)}")
+    defaults = TANK_DEFAULTS.search(cells)
+    if not defaults:
+        raise ValueError("no tank subckt in the cells")
+    line = found[0].group(0)
+    head, tail = found[0].groups()
     if shift_ff > 0:
-        extra = f"xcentring a b cap_cmim w={square_side(shift_ff):.4f}u l={square_side(shift_ff):.4f}u\n"
-        return text[:found.end()] + "\n" + extra.rstrip("\n") + text[found.end():]
-    side = square_side(mim_ff(width, length) + shift_ff)
-    return text[:found.start()] + f"xcn a b cap_cmim w={side:.4f}u l={side:.4f}u" + text[found.end():]
+        side = square_side(shift_ff)
+        extra = f"\nxcentring {TRAPS[trap]} cap_cmim w={side:.4f}u l={side:.4f}u"
+        changed = line + extra
+    elif shift_ff < 0:
+        width = parameter(line, "wn", defaults.group(0))
+        side = square_side(mim_ff(width, width) + shift_ff)
+        changed = head + re.sub(r"\s*\bwn=[0-9.]+u", "", tail) + f" wn={side:.4f}u"
+    else:
+        inductance = parameter(line, "ltank", defaults.group(0))
+        changed = head + re.sub(r"\s*\bltank=[0-9.]+n", "", tail) + f" ltank={inductance * (1 + coil_share):.4f}n"
+    return top[:found[0].start()] + changed + top[found[0].end():]
 
 
-def run(corner, shift_ff):
-    name = f"centring_{'plus' if shift_ff > 0 else 'minus'}{abs(shift_ff):g}ff"
-    setup = Setup(name, corner)
-    setup.netlist.write_text(shifted_netlist(setup.netlist.read_text(), shift_ff))
-    trim, calibration, _ = trimming.choose(setup)
-    code = calibration["code"]
-    figures = rf.s_parameters(setup, code, trim, "sp")
-    return {"corner": corner, "shift": shift_ff, "trim": trim, "code": code, "c_osc": calibration["c_osc"],
-            "cal_err": calibration["error"], **figures}
+def run(corner, trap, case):
+    label, shift_ff, coil_share = case
+    tag = {"+5 fF": "plus5ff", "-5 fF": "minus5ff", "LN +3%": "coil_plus3", "LN -3%": "coil_minus3"}[label]
+    setup = Setup(f"centring_trap{trap}_{tag}", corner)
+    top = setup.folder / "ratnotch_detuned.spice"
+    top.write_text(detuned_top(setup.top.read_text(), setup.netlist.read_text(), trap, shift_ff, coil_share))
+    setup.top = top
+    trim, _, _ = trimming.choose(setup, recalibrate=False)
+    result = {"corner": corner, "trap": trap, "case": label, "trim": trim}
+    for wide in (False, True):
+        mode = "wide" if wide else "deep"
+        calibration = trimming.calibrate(setup, trim, wide=wide)
+        figures = rf.s_parameters(setup, calibration["code"], trim, f"sp_{mode}", code_b=calibration["code_b"],
+                                  wide=wide)
+        result[mode] = {"code": calibration["code"], "code_b": calibration["code_b"],
+                        "c_osc": calibration["c_osc"], "cal_err": calibration["error"], **figures}
+    return result
+
+
+def verdict(result):
+    return all(result[mode]["ir_db"] >= LIMIT_DB and not result[mode]["cal_err"] for mode in ("deep", "wide"))
 
 
 def main():
@@ -63,19 +102,25 @@ def main():
     parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args()
-    cases = [(corner, shift) for corner in args.corners for shift in (SHIFT_FF, -SHIFT_FF)]
+    runs = [(corner, trap, case) for corner in args.corners for trap in TRAPS for case in CASES]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda case: run(*case), cases))
+        results = list(pool.map(lambda item: run(*item), runs))
 
-    print(f"# trap capacitance moved by {SHIFT_FF:g} fF either way, then the tester's trim rule and calibration")
-    print("# corner     shift  trim  code  c_osc  cal_err  ir_db  s21_db  notch_mhz  verdict")
+    print(f"# one trap detuned at a time ({SHIFT_FF:g} fF either way, or its coil {COIL_SHARE:.0%} either way), then "
+          "the tester's trim rule and a calibration in each mode")
+    print("# corner    trap  case    trim | deep: code code_b c_osc err ir_db s21_db notch_mhz"
+          " | wide: code code_b c_osc err ir_db s21_db notch_mhz | verdict")
     missed = 0
     for result in results:
-        passed = result["ir_db"] >= LIMIT_DB and not result["cal_err"]
+        passed = verdict(result)
         missed += not passed
-        print(f"{result['corner']:10s} {result['shift']:+4.0f} fF {result['trim']:5d} {result['code']:5d} "
-              f"{result['c_osc']:6d} {int(result['cal_err']):8d} {result['ir_db']:6.1f} {result['s21_db']:7.1f} "
-              f"{result['notch_offset_mhz']:+10.0f}  {'pass' if passed else 'MISS'}")
+        cells = []
+        for mode in ("deep", "wide"):
+            m = result[mode]
+            cells.append(f"{m['code']:4d} {m['code_b']:6d} {m['c_osc']:5d} {int(m['cal_err']):3d} {m['ir_db']:5.1f} "
+                         f"{m['s21_db']:6.1f} {m['notch_offset_mhz']:+9.0f}")
+        print(f"{result['corner']:10s} {result['trap']:4d}  {result['case']:7s} {result['trim']:4d} | "
+              f"{cells[0]} | {cells[1]} | {'pass' if passed else 'MISS'}")
     print(f"missed = {missed}")
     return 1 if missed else 0
 

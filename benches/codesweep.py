@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Per-code small-signal sweep with the code held: rejection at every trim, the trap's net conductance,
-the deepest-notch and threshold codes, the codes with 30 dB and the 30 dB band."""
+the deepest-notch and threshold codes, the codes with 30 dB and the 30 dB band; then in both modes, with trap 1 at
+the code its calibration locks, trap 2's net conductance and rejection by its own code, its threshold and best
+code against the code that the logic holds on it."""
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -12,6 +15,7 @@ import trim as trimming
 from sim import Setup
 
 CODES = range(32)
+MODES = (False, True)   # wide low (deep) and high
 # 5 MHz steps; the trap in the core rings down to about 6.3 GHz at the slow corners' middle trim
 FINE = (5.9e9, 8.3e9, 481)
 # each trap's ends as the deck names them, and the held sources of its code
@@ -47,6 +51,17 @@ def rejection_by_code(setup, trim, wide=False):
     analysis = f"ac lin 3 {trimming.SIGNAL} {2 * trimming.IMAGE - trimming.SIGNAL}"
     setup.run(name, held_deck(setup, trim, f"rejection by code at trim {trim}", sources, analysis, "vm(rfout)", name,
                               traps=(1, 2), wide=wide))
+    return {code: measure.db(table[0, 1] / table[1, 1])
+            for code, table in ((code, setup.table(f"{name}_{code}.txt")) for code in CODES)}
+
+
+def rejection_by_own_code(setup, trim, trap, other, wide=False):
+    """S21(5.8 GHz) - S21(7.3 GHz) in dB by the code of one trap, the other trap held at code other."""
+    name = f"reject_trap{trap}_trim{trim}_other{other}" + ("_wide" if wide else "")
+    sources = "vin rfin_src 0 dc 0 ac 1\nrin rfin_src rfin 50\nrload rfout 0 50\n"
+    analysis = f"ac lin 3 {trimming.SIGNAL} {2 * trimming.IMAGE - trimming.SIGNAL}"
+    setup.run(name, held_deck(setup, trim, f"rejection by trap {trap}'s code at trim {trim}", sources, analysis,
+                              "vm(rfout)", name, traps=(trap,), other=other, wide=wide))
     return {code: measure.db(table[0, 1] / table[1, 1])
             for code, table in ((code, setup.table(f"{name}_{code}.txt")) for code in CODES)}
 
@@ -135,7 +150,7 @@ def band_30db(setup, trim, code, code_b=None, wide=False):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
-    parser.add_argument("--trim", type=int, help="default: the trim with the deepest rejection")
+    parser.add_argument("--trim", type=int, help="default: the tester's trim rule")
     args = parser.parse_args()
     setup = Setup("codesweep", args.corner)
 
@@ -145,7 +160,7 @@ def main():
     for code in CODES:
         print(f"{code:4d} " + " ".join(f"{table[trim][code]:5.1f}" for trim in range(8)))
 
-    trim = args.trim if args.trim is not None else max(range(8), key=lambda t: max(table[t].values()))
+    trim = args.trim if args.trim is not None else trimming.choose(setup, recalibrate=False)[0]
     rejection = table[trim]
     trap = trap_conductance(setup, trim)
     print(f"\ntrim {trim}: trap resonance and net conductance by code")
@@ -157,23 +172,38 @@ def main():
     print(f"\ntrim = {trim}")
     print(f"deepest_code = {deepest}")
     print(f"deepest_db = {rejection[deepest]:.2f}")
-    print(f"threshold_code = {threshold(trap)}")
     print(f"codes_30db = {sum(value >= 30 for value in rejection.values())}")
     print(f"band_30db_mhz_deepest = {band_30db(setup, trim, deepest):.0f}")
 
-    calibration = trimming.calibrate(setup, trim)
+    with ThreadPoolExecutor(2) as pool:
+        calibrations = dict(zip(MODES, pool.map(lambda wide: trimming.calibrate(setup, trim, wide=wide), MODES)))
+    calibration = calibrations[False]
     print(f"trials = {measure.trial_steps(calibration['trials'])}")
     print(f"c_osc_found = {calibration['c_osc']}")
     print(f"c_cal = {calibration['code']}")
     print(f"band_30db_mhz_locked = {band_30db(setup, trim, calibration['code']):.0f}")
-    print(f"band_30db_mhz_locked_wide = {band_30db(setup, trim, calibration['code'], wide=True):.0f}")
     print(f"rejection_locked_db = {rejection[calibration['code']]:.2f}")
 
-    second = trap_conductance(setup, trim, trap=2, other=calibration["code"])
-    print(f"\ntrim {trim}: net conductance by code of trap 1 (trap 2 at 0) and trap 2 (trap 1 at {calibration['code']})")
-    for code in CODES:
-        print(f"{code:4d} {trap[code][1] * 1e3:8.3f} mS {second[code][1] * 1e3:8.3f} mS")
-    print(f"threshold2_code = {threshold(second)}")
+    for wide in MODES:
+        mode = "wide" if wide else "deep"
+        held = calibrations[wide]
+        code = held["code"]
+        first = trap if not wide else trap_conductance(setup, trim, wide=True)
+        second = trap_conductance(setup, trim, trap=2, other=code, wide=wide)
+        by_code_b = rejection_by_own_code(setup, trim, 2, code, wide)
+        print(f"\n{mode} mode, trim {trim}: trap 1 locked at {code} (c_osc {held['c_osc']}, cal_err "
+              f"{int(held['error'])}), trap 2 held at {held['code_b']}")
+        print("code  trap 1 mS (trap 2 at 0)  trap 2 mS (trap 1 locked)  rejection dB by trap 2's code")
+        for step in CODES:
+            print(f"{step:4d} {first[step][1] * 1e3:12.3f} {second[step][1] * 1e3:22.3f} {by_code_b[step]:24.1f}")
+        suffix = "" if not wide else "_wide"
+        print(f"threshold_code{suffix} = {threshold(first)}")
+        print(f"threshold2_code{suffix} = {threshold(second)}")
+        print(f"code{suffix} = {code}")
+        print(f"code_b{suffix} = {held['code_b']}")
+        print(f"best_code_b{suffix} = {measure.deepest_setting(by_code_b)}")
+        print(f"band_30db_mhz_locked{suffix} = {band_30db(setup, trim, code, held['code_b'], wide):.0f}")
+
 
 if __name__ == "__main__":
     try:

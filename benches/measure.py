@@ -146,14 +146,14 @@ def db(ratio):
     return 20 * np.log10(abs(ratio))
 
 
-def best_trim(rejection_by_trim):
-    """The trim with the largest S21(5.8) - S21(7.3); the lower trim wins a tie."""
-    if not rejection_by_trim:
-        raise MeasureError("no trims")
-    values = dict(rejection_by_trim)
+def deepest_setting(rejection_by_setting):
+    """The trim or code with the largest S21(5.8) - S21(7.3); the lower one wins a tie."""
+    if not rejection_by_setting:
+        raise MeasureError("no trims or codes")
+    values = dict(rejection_by_setting)
     if any(not np.isfinite(value) for value in values.values()):
         raise MeasureError("non-finite rejection")
-    return max(sorted(values), key=lambda trim: values[trim])
+    return max(sorted(values), key=lambda setting: values[setting])
 
 
 def code_from_levels(levels, vdd_lv):

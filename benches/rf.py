@@ -149,6 +149,8 @@ def mode_figures(setup, code, trim, wide, code_b):
     figures["trap2_margin_ms"] = trap_margin(setup, code, trim, code_b=min(code_b + MARGIN_CODES, 31), trap=2,
                                              wide=wide) * 1e3
     figures["ring2_ns"] = trap2_ring(setup, code, trim, wide, code_b) * 1e9
+    # trap 2's own best code, trap 1 at its locked code, against the code that the logic holds on it
+    figures["best_code_b"] = measure.deepest_setting(codesweep.rejection_by_own_code(setup, trim, 2, code, wide))
     return figures
 
 
@@ -175,6 +177,7 @@ def main():
     print(f"trim = {trim}")
     print(f"code = {code}")
     print(f"code_b = {code_b}")
+    print(f"best_code_b = {deep['best_code_b']}")
     print(f"c_osc = {calibration['c_osc']}")
     threshold = codesweep.threshold(codesweep.trap_conductance(setup, trim))
     print(f"threshold_code = {threshold}")
@@ -182,6 +185,7 @@ def main():
     print(f"cal_err = {int(calibration['error'])}")
     print(f"code_wide = {wide_code}")
     print(f"code_b_wide = {wide_code_b}")
+    print(f"best_code_b_wide = {wide['best_code_b']}")
     print(f"c_osc_wide = {wide_calibration['c_osc']}")
     print(f"cal_err_wide = {int(wide_calibration['error'])}")
     for name in ("s21_db", "s11_db", "s22_db", "ir_db", "mu_min", "notch_offset_mhz", "nf_db", "mu_min_plus1",

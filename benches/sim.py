@@ -52,6 +52,8 @@ class Setup:
             self.environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(self.folder)}
         if not self.netlist.read_text().strip():
             raise SimulationError(f"empty netlist {self.netlist}")
+        # the top level; a bench that changes one instance of a cell points this at its own copy
+        self.top = ROOT / "cells/ratnotch.spice"
 
     def opening(self, title, method="gear", reltol=1e-4):
         """Title line, models, cells and the top level.
@@ -64,7 +66,7 @@ class Setup:
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {STDCELLS}",
-            f".include {ROOT}/cells/ratnotch.spice",
+            f".include {self.top}",
             f".option method={method} reltol={reltol:g}",
             "",
         ])

@@ -193,6 +193,6 @@ def choose(setup, recalibrate=True):
     own transient calibrates at the chosen trim.
     """
     rejection = rejection_at_trims(setup, TRIM_CODE)
-    trim = measure.best_trim(rejection)
+    trim = measure.deepest_setting(rejection)
     step(f"trim {trim} chosen at code {TRIM_CODE}: {rejection[trim]:.1f} dB")
     return trim, calibrate(setup, trim) if recalibrate else None, rejection

@@ -16,7 +16,7 @@ EXTRACTED = ROOT / "build/extracted/qcell.spice"
 def read_trim(corner, seed, cells):
     setup = Setup("trimrule", corner, seed, cells)
     rejection = trimming.rejection_at_trims(setup, trimming.TRIM_CODE)
-    return measure.best_trim(rejection), rejection
+    return measure.deepest_setting(rejection), rejection
 
 
 def main():

@@ -7,10 +7,14 @@
 
 * RF path
 xlna rfin a ib_lna vdd vss lna
-xtank a b trim_b2 trim_b1 trim_b0 shift_trap1 vss tank
+* trap 1: a 1.5 um offset branch, on in deep mode, lifts it a little in wide mode; CN 11.35 um with that
+* branch on puts its deep notch on trap 2's
+xtank a b trim_b2 trim_b1 trim_b0 shift_trap1 vss tank wn=11.35u wshift=1.5u wshift_sw=2u
 xqcell a b code4 code3 code2 code1 code0 ib_dac vdd_lv vss qcell
 xstage2 b c ib_st2 vdd vss stage2
-xtank2 c d trim2_bank2 trim1_bank2 trim0_bank2 shift_trap2 vss tank wn=11.1u
+* trap 2: a 7 um offset branch, on in wide mode only, lowers it below the deep mode's 30 dB edge; above the
+* image the chain's own roll-off already holds 30 dB, so the offset goes below it (design review R50)
+xtank2 c d trim2_bank2 trim1_bank2 trim0_bank2 shift_trap2 vss tank wn=11.41u wshift=7u wshift_sw=16u
 xqcell2 c d codeb4 codeb3 codeb2 codeb1 codeb0 ib_dac2 vdd_lv vss qcell
 xbuffer d rfout ib_buf vdd vss buffer
 
@@ -44,9 +48,9 @@ xdrive_bank2_trim1 trim1_bank2 trim1 vdd_lv vss sg13g2_buf_1
 xdrive_bank2_trim0 trim0_bank2 trim0 vdd_lv vss sg13g2_buf_1
 xreceive grows verdict vdd_lv vss sg13g2_buf_1
 
-* mode: wide moves trap 1 down and trap 2 up
-xdrive_shift1 shift_trap1 wide vdd_lv vss sg13g2_buf_1
-xdrive_shift2 shift_trap2 wide vdd_lv vss sg13g2_inv_1
+* mode: wide moves trap 2 well below the image and trap 1 a little above it
+xdrive_shift1 shift_trap1 wide vdd_lv vss sg13g2_inv_1
+xdrive_shift2 shift_trap2 wide vdd_lv vss sg13g2_buf_1
 
 * comparator clock, gated by the logic once locked; the latch passes whole pulses only
 xgate_clk clk_gated set_clk set_clk_en vdd_lv vss sg13g2_lgcp_1

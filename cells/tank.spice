@@ -1,6 +1,6 @@
 * tank: 7.3 GHz image trap with 3-bit capacitor trim and a mode offset branch
-.subckt tank a b trim2 trim1 trim0 shift vss wn=11.37u wshift=4.4u wshift_sw=6u
-xln a b coil l=2n
+.subckt tank a b trim2 trim1 trim0 shift vss wn=11.35u wshift=1.5u wshift_sw=2u ltank=2n
+xln a b coil l={ltank}
 * CN puts typ at trim 3, the slow corners at trim 1 and fast_cold at trim 6
 xcn a b cap_cmim w={wn} l={wn}
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who worked concrete cases through it. Findings
+The plan was reviewed before any circuit existed, with concrete cases worked through it. Findings
 R1 to R11 came from that round and R12 to R15 from a second reading of the plan. R16 to R21 were found while the
 corners were closed and the core drawn, and R22 to R25 while the model and the logic's testbench were built, R26 to R38 in a review of the finished design, and R39 to R43 in a review of those repairs. R44 to R49 were found while the second notch was built, and R50 to R53 in a review of it. Each row gives the failing
 case, its severity, the fix, and the test or run that covers it with its result. Runs named here are commands of
@@ -416,8 +416,14 @@ this repository at typical unless a corner is named. A run not made yet says so,
        20 MHz and the 40 dB edge by 37 to 41 MHz, and costs 27 to 38 dB at 7.3 GHz. The deep mode already holds
        30 dB from 6.94 to 7.03 GHz past 8.3 GHz, so the row ``band_wide`` would pass with the pin dead.
      - major
-     - Open, listed in ``signoff/pending``. The row stays as specified, and rf prints both modes' edges beside it.
-     - Held-code runs at the four corners and the model records (schematic qcell).
+     - Above the image the stages' own roll-off holds 30 dB past 8.3 GHz, so moving trap 2 up spent the offset
+       where nothing was missing. Trap 2's offset branch (7 um, on in wide mode only) now moves it below the deep
+       mode's 30 dB edge, and trap 1's (1.5 um, on in deep mode) lifts it a little, so the notches still sit either
+       side of the image. Trap 1's CN (11.35 um) and trap 2's (11.41 um) keep both deep notches together and every
+       corner's trim. Trap 1 barely moves, so the search finds the same code in both modes.
+     - ``signoff sim ... rf --corner typ`` (schematic): the wide mode's 30 dB band from 6.785 GHz against 7.000 GHz
+       in deep mode (1515 against 1300 MHz within the window), its 40 dB band 1429 against 1197 MHz, 59.0 dB at
+       7.3 GHz (was 50.0), trim 3 and code 3 in both modes. CI's run gives the four corners.
    * - R51
      - rf judged trap 2 at trap 1's code, not at the code the logic drives onto it, so a slip in the logic's
        offsets would pass every rf row (an offset of 14 in wide mode puts trap 2 at -0.089 mS at typ).

@@ -158,7 +158,7 @@ class Model:
         calibrate there."""
         by_trim = {trim: self.rejection(network.State(trim, trimming.TRIM_CODE, trimming.TRIM_CODE))
                    for trim in decks.TRIMS}
-        return self.calibrate(measure.best_trim(by_trim)), by_trim
+        return self.calibrate(measure.deepest_setting(by_trim)), by_trim
 
     def locked(self, calibration, code):
         """Rejection with trap 1 held at code and trap 2 following it as after lock."""

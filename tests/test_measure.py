@@ -149,13 +149,13 @@ def test_least_conductance_needs_the_whole_band():
         measure.least_conductance(garbled, admittance[:3], 5e9, 9e9)
 
 
-def test_best_trim_in_both_orders():
-    assert measure.best_trim({3: 25.0, 4: 38.0, 5: 31.0}) == 4
-    assert measure.best_trim({5: 38.0, 4: 25.0, 3: 31.0}) == 5
+def test_deepest_setting_in_both_orders():
+    assert measure.deepest_setting({3: 25.0, 4: 38.0, 5: 31.0}) == 4
+    assert measure.deepest_setting({5: 38.0, 4: 25.0, 3: 31.0}) == 5
     with pytest.raises(measure.MeasureError):
-        measure.best_trim({})
+        measure.deepest_setting({})
     with pytest.raises(measure.MeasureError):
-        measure.best_trim({4: float("nan")})
+        measure.deepest_setting({4: float("nan")})
 
 
 def test_code_from_levels():

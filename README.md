@@ -17,7 +17,7 @@ rfin -> lna --a--[ trap 1 + qcell ]--b--> stage 2 --c--[ trap 2 + qcell ]--d--> 
                   |        |                                   |
                   +--> detector (a-b) -> hold -> comparator --> cal_sar (d_cosim) <-- clk, rst_n, wide
                        kick -> b <-- kick, track --'           | its own clock gated off after lock
-trim[2:0] -> both banks; wide -> trap 1's offset branch on, trap 2's off
+trim[2:0] -> both banks; wide -> trap 2's offset branch on, trap 1's off
 bias (PTAT with start-up) -> lna, stage 2, buffer, both DACs, detector, kick
 ```
 
@@ -26,7 +26,7 @@ The static pin `wide` chooses the mode:
 | wide | Mode | Notches | Use |
 |---|---|---|---|
 | low | deep (default) | both on the trimmed image frequency | the deepest rejection at 7.3 GHz; the locked rows are read here |
-| high | wide band | trap 1 about 170 MHz below, trap 2 about 170 MHz above | rejection held over a wider band around the image |
+| high | wide band | trap 2's tank about 440 MHz lower, trap 1's about 10 MHz higher | the 30 dB band reaches about 200 MHz lower, with 55 dB and more kept at 7.3 GHz |
 
 The part calibrates in the mode that the pin holds at power-up, and the same trim serves both modes.
 

@@ -27,8 +27,11 @@ every corner, so it keeps a margin of at least 0.43 mS at c_cal + 2). On every e
 code 0 with cal_err high. After lock the logic stops its own clock and the comparator's.
 
 The static pin `wide` chooses the mode. Low (deep mode, the default) puts both notches on the trimmed image
-frequency. High (wide mode) switches on an offset branch in trap 1's bank and off one in trap 2's, which moves
-the notches to about 170 MHz either side of it. The part calibrates in the mode that the pin holds at power-up.
+frequency. High (wide mode) switches on an offset branch in trap 2's bank and off a small one in trap 1's, which
+moves trap 2's tank down by about 440 MHz and trap 1's up by about 10 MHz (the tanks fitted alone at trim 3 in
+the model records at typ). Above the
+image the stages' roll-off already holds 30 dB, so the offset goes below it, where the deep mode's band ends. The
+part calibrates in the mode that the pin holds at power-up.
 
 The Q-enhancement cell with its DAC (qcell) is drawn in Magic and extracted; every other block is a
 transistor-level schematic on the kit's devices. Coils are lumped models outside the core.

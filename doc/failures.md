@@ -430,4 +430,8 @@ calibration transient and judges trap 2 at that code in both modes.
 With the offset branches at about 170 MHz either side, the wide mode moves the 30 dB band's lower edge by only
 18 to 20 MHz and costs 27 to 38 dB at 7.3 GHz, because two coincident deep notches already hold 30 dB over
 more than 1.2 GHz. A smaller offset (100 MHz) left the lower edge where it was, and a larger one (230 MHz) took
-the rejection at 7.3 GHz to 46.5 dB. Open.
+the rejection at 7.3 GHz to 46.5 dB. The cause was the offset's direction: above the image the stages' own
+roll-off holds 30 dB past 8.3 GHz, so trap 2's move upwards was spent where nothing was missing. Trap 2's
+offset branch now moves it below the deep mode's 30 dB edge in wide mode and trap 1's lifts it a little. At typ
+the wide mode's 30 dB band then starts at 6.785 GHz against 7.000 GHz in deep mode, with 59.0 dB at 7.3 GHz
+(rf at typ, schematic).
