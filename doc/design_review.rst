@@ -421,9 +421,10 @@ this repository at typical unless a corner is named. A run not made yet says so,
        mode's 30 dB edge, and trap 1's (1.5 um, on in deep mode) lifts it a little, so the notches still sit either
        side of the image. Trap 1's CN (11.35 um) and trap 2's (11.41 um) keep both deep notches together and every
        corner's trim. Trap 1 barely moves, so the search finds the same code in both modes.
-     - ``signoff sim ... rf --corner typ`` (schematic): the wide mode's 30 dB band from 6.785 GHz against 7.000 GHz
-       in deep mode (1515 against 1300 MHz within the window), its 40 dB band 1429 against 1197 MHz, 59.0 dB at
-       7.3 GHz (was 50.0), trim 3 and code 3 in both modes. CI's run gives the four corners.
+     - rf in CI's run of 63744f5 (extracted qcell): the wide mode's 30 dB band starts at 6.785, 6.705, 6.714 and
+       6.826 GHz against 7.000, 6.931, 6.942 and 7.025 GHz in deep mode (typ, slow_hot, slow_cold, fast_cold), with
+       59.0 to 75.1 dB at 7.3 GHz (49.5 to 52.2 dB before), the same trims and the same code in both modes. Its
+       40 dB band is 900 MHz (fast_cold) and more. ``band_wide`` still passes with the pin dead.
    * - R51
      - rf judged trap 2 at trap 1's code, not at the code the logic drives onto it, so a slip in the logic's
        offsets would pass every rf row (an offset of 14 in wide mode puts trap 2 at -0.089 mS at typ).

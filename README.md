@@ -26,7 +26,7 @@ The static pin `wide` chooses the mode:
 | wide | Mode | Notches | Use |
 |---|---|---|---|
 | low | deep (default) | both on the trimmed image frequency | the deepest rejection at 7.3 GHz; the locked rows are read here |
-| high | wide band | trap 2's tank about 440 MHz lower, trap 1's about 10 MHz higher | the 30 dB band reaches about 200 MHz lower, with 55 dB and more kept at 7.3 GHz |
+| high | wide band | trap 2's tank about 440 MHz lower, trap 1's about 10 MHz higher | the 30 dB band reaches 200 to 230 MHz lower, with 59 dB and more kept at 7.3 GHz (55 dB in the worst mismatch sample at typical) |
 
 The part calibrates in the mode that the pin holds at power-up, and the same trim serves both modes.
 
@@ -42,86 +42,92 @@ listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Figures from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 850c4b2 (typ: tt, vdd 1.5 V, vdd_lv
+Figures from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 63744f5 (typ: tt, vdd 1.5 V, vdd_lv
 1.2 V, 27 C; slow_hot and slow_cold: ss with wcs passives, vdd 1.35 V, vdd_lv 1.08 V, 85 C and -20 C;
-fast_cold: ff with bcs passives, vdd 1.65 V, vdd_lv 1.32 V, -20 C), which ended in SIGNOFF OPEN ratnotch: all 37 spec items met, and 5 of the 6 planted faults caught, the sixth being the listed miss of `signoff/pending` (design review R47). SIGNOFF PASS qcell came before it. OPEN is not a sign-off. qcell is simulated
-from its extracted layout in both traps and every other block from its schematic. The locked rows read the deep
-mode. The commits after 850c4b2 run the wide mode's whole run beside the deep one in the top bench rather than
-in a bench of its own, and change documents. The datasheet has the rest.
+fast_cold: ff with bcs passives, vdd 1.65 V, vdd_lv 1.32 V, -20 C), which ended in SIGNOFF OPEN ratnotch: all 37 spec items met, and 5 of the 6 planted faults caught, the sixth being the listed miss of `signoff/pending` (design review R47).
+SIGNOFF PASS qcell came before it. OPEN is not a sign-off. qcell is simulated from its extracted layout in both
+traps and every other block from its schematic. The locked rows read the deep mode. The datasheet has the rest.
 
 | Row | Specification | Typical | Worst corner | Source |
 |---|---|---|---|---|
-| Gain S21 at 5.8 GHz, deep / wide | at least 10 dB | 17.16 / 17.15 dB | 11.69 / 11.71 dB (slow_hot) | extracted qcell |
+| Gain S21 at 5.8 GHz, deep / wide | at least 10 dB | 17.30 / 18.09 dB | 11.87 / 12.98 dB (slow_hot) | extracted qcell |
 | S11 at 5.8 GHz, deep / wide | at most -10 dB | -22.9 / -22.9 dB | -14.8 / -14.8 dB (fast_cold) | extracted qcell |
-| Image rejection S21(5.8) - S21(7.3), deep / wide | at least 30 dB | 76.8 / 50.9 dB | 76.8 dB (typ) / 49.5 dB (fast_cold) | extracted qcell |
-| Image rejection, 8 mismatch samples at typical, deep (wide) | at least 30 dB | 76.1 to 86.0 dB (49.8 to 52.9 dB) | 76.1 dB (sample 5) | extracted qcell |
-| Noise figure at 5.8 GHz (.noise, locked code, 290 K source), deep / wide | at most 5.0 dB | 2.72 / 2.71 dB | 4.32 / 4.27 dB (slow_hot) | extracted qcell |
+| Image rejection S21(5.8) - S21(7.3), deep / wide | at least 30 dB | 78.4 / 59.0 dB | 78.4 dB (typ) / 59.0 dB (typ) | extracted qcell |
+| Image rejection, 8 mismatch samples at typical, deep (wide) | at least 30 dB | 77.1 to 88.8 dB (55.2 to 62.0 dB) | 77.1 dB (sample 1; wide 55.2 dB, sample 1) | extracted qcell |
+| Noise figure at 5.8 GHz (.noise, locked code, 290 K source), deep / wide | at most 5.0 dB | 2.70 / 2.73 dB | 4.30 / 4.44 dB (slow_hot) | extracted qcell |
 | Least mu, 0.1 to 20 GHz, at the locked codes, + 1 and + 2 | at least 1 | 1.017 | 1.012 (fast_cold) | extracted qcell |
 | Lock after supply-valid | at most 600 ns | 485.3 ns | 485.5 ns (slow corners) | extracted qcell |
-| Ring-down by 40 dB after the verify kick | at most 100 ns | 2.97 ns | 3.24 ns (slow_hot) | extracted qcell |
-| Transient image rejection, -50 dBm tones, self-calibrated | at least 30 dB | 75.8 dB | 66.8 dB (fast_cold) | extracted qcell |
-| Transient image rejection in wide mode, at typical | at least 30 dB | 52.7 dB (code 4, lock 485.3 ns, 15.7 mW) | | extracted qcell |
+| Ring-down by 40 dB after the verify kick | at most 100 ns | 2.99 ns | 3.23 ns (slow_hot) | extracted qcell |
+| Transient image rejection, -50 dBm tones, self-calibrated | at least 30 dB | 73.7 dB | 67.0 dB (fast_cold) | extracted qcell |
+| Transient image rejection in wide mode, at typical | at least 30 dB | 58.2 dB (code 3, lock 485.3 ns, 15.7 mW) | | extracted qcell |
 | Power of both rails after lock | at most 20 mW | 15.7 mW | 18.2 mW (fast_cold, no limit) | extracted qcell |
 | Bias start-up, 10 ns and 10 us ramps | at most 80 ns | 30.4 ns | 44.4 ns (slow_cold) | schematic |
-| Model rejection against the transistors | at most 3 dB | 0.37 dB | 1.53 dB (slow_cold, no limit) | model, extracted qcell |
-| IIP3 at 5.8 GHz (stretch) | at least -10 dBm | -22.9 dBm, unmet | | extracted qcell |
+| Model rejection against the transistors | at most 3 dB | 0.46 dB | 3.82 dB (slow_cold, no limit) | model, extracted qcell |
+| IIP3 at 5.8 GHz (stretch) | at least -10 dBm | -22.98 dBm, unmet | | extracted qcell |
 
 Rows of the second notch (own rows, every corner unless named), same run:
 
 | Row | Limit | Typical | Worst corner |
 |---|---|---|---|
-| 30 dB band around 7.3 GHz in wide mode, taken within 7.3 GHz plus or minus 1 GHz | at least 600 MHz | 1316 MHz (6.984 to past 8.3 GHz) | 1288 MHz (fast_cold, from 7.012 GHz) |
-| 40 dB band in wide mode, and both bands in deep mode (printed) | | 1232; 1299 and 1196 MHz | |
-| Trap 2's net conductance at its held code + 2, 5 to 9 GHz, both modes | above 0 | 0.351 mS | 0.231 mS (slow_cold) |
-| Trap 2's ring-down by 40 dB after a kick at d, both modes | at most 100 ns | 3.53 ns | 4.02 ns (slow_cold) |
-| Both traps' net conductance at the safe code 0 | above 0 | 0.892 mS | 0.857 mS (fast_cold) |
+| 30 dB band around 7.3 GHz in wide mode, taken within 7.3 GHz plus or minus 1 GHz | at least 600 MHz | 1515 MHz (6.785 to past 8.3 GHz) | 1474 MHz (fast_cold, from 6.826 GHz) |
+| 40 dB band in wide mode, and both bands in deep mode (printed) | | 1429; 1300 and 1197 MHz | 900 MHz (fast_cold, wide) |
+| Trap 2's net conductance at its held code + 2, 5 to 9 GHz, both modes | above 0 | 0.437 mS | 0.339 mS (slow_hot) |
+| Trap 2's ring-down by 40 dB after a kick at d, both modes | at most 100 ns | 3.23 ns | 3.63 ns (slow_hot) |
+| Both traps' net conductance at the safe code 0 | above 0 | 0.831 mS | 0.783 mS (slow_cold) |
 | Edges of the logic's own clock after lock | 0 | 0 | 0 (every corner) |
-| Model's wide-mode 30 dB band against the transistors' | at most 15 % | 0.10 % | 0.10 % (slow_cold) |
+| Model's wide-mode 30 dB band against the transistors' | at most 15 % | 0.12 % | 0.14 % (slow_hot) |
 
 The project's other own rows hold too: the comparator's offset over 8 mismatch samples at every corner is
 8 to 28 mV (5 to 40 mV); c_osc is 0 or 1 code above the small-signal threshold code at every corner and in every
-mismatch sample at typical; trap 1's margin at c_cal + 2 is at least 0.423 mS (slow_cold); the model's
-rejection with the threshold moved one code either way is at least 76.3 dB (typ) (at least 30 dB), with
-25 (fast_cold) to 32 codes of 30 dB (at least 4); a search restarted by rst_n relocks at the undisturbed code; and
+mismatch sample at typical; trap 1's margin at c_cal + 2 is at least 0.463 mS (slow_hot); the model's
+rejection with the threshold moved one code either way is at least 78.8 dB (typ) (at least 30 dB), with
+24 (fast_cold) to 32 codes of 30 dB (at least 4); a search restarted by rst_n relocks at the undisturbed code; and
 `signoff/qcell.toml` holds the DAC step from 15 to 16 against the mean step (0.997 to 0.998).
 
-| Corner | Trim | Trap 1 / trap 2 code, deep | Same, wide | c_osc, threshold code | Rejection deep / wide (S-parameters) | Transient rejection | Wide 30 dB band's lower edge | Gain deep / wide | NF deep / wide | Power after lock | Lock |
+| Corner | Trim | Trap 1 / trap 2 code, deep | Same, wide | c_osc, threshold code | Rejection deep / wide (S-parameters) | Transient rejection | 30 dB band's lower edge, wide / deep | Gain deep / wide | NF deep / wide | Power after lock | Lock |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 3 | 3 / 3 | 4 / 4 | 20, 20 | 76.8 / 50.9 dB | 75.8 dB | 6.984 GHz | 17.16 / 17.15 dB | 2.72 / 2.71 dB | 15.7 mW | 485.3 ns |
-| slow_hot | 1 | 5 / 5 | 6 / 6 | 25, 24 | 88.1 / 52.2 dB | 67.0 dB | 6.914 GHz | 11.69 / 11.71 dB | 4.32 / 4.27 dB | 13.3 mW | 485.5 ns |
-| slow_cold | 1 | 5 / 5 | 6 / 6 | 24, 23 | 91.8 / 51.7 dB | 71.3 dB | 6.925 GHz | 12.66 / 12.68 dB | 3.27 / 3.23 dB | 10.3 mW | 485.5 ns |
-| fast_cold | 6 | 2 / 2 | 3 / 3 | 17, 16 | 79.6 / 49.5 dB | 66.8 dB | 7.012 GHz | 22.12 / 22.13 dB | 1.84 / 1.85 dB | 18.2 mW | 485.3 ns |
+| typ | 3 | 3 / 3 | 3 / 3 | 20, 19 | 78.4 / 59.0 dB | 73.7 dB | 6.785 / 7.000 GHz | 17.30 / 18.09 dB | 2.70 / 2.73 dB | 15.7 mW | 485.3 ns |
+| slow_hot | 1 | 5 / 5 | 5 / 5 | 24, 24 | 97.8 / 72.2 dB | 69.7 dB | 6.705 / 6.931 GHz | 11.87 / 12.98 dB | 4.30 / 4.44 dB | 13.3 mW | 485.5 ns |
+| slow_cold | 1 | 4 / 4 | 4 / 4 | 23, 23 | 112.5 / 75.1 dB | 73.4 dB | 6.714 / 6.942 GHz | 12.69 / 13.77 dB | 3.26 / 3.35 dB | 10.3 mW | 485.5 ns |
+| fast_cold | 6 | 2 / 2 | 2 / 2 | 16, 16 | 81.0 / 59.4 dB | 67.0 dB | 6.826 / 7.025 GHz | 22.23 / 22.69 dB | 1.84 / 1.85 dB | 18.2 mW | 485.3 ns |
 
 The codes, rejection, bands, gain and noise come from the rf bench, and the transient rejection, power and lock
-from the top bench, whose own calibration at slow_cold locked code 4 (rf's locked 5; both traps follow the
-search in each run). After lock the top bench sees no edge of the comparator's clock or the logic's clock and no
-code change on either trap at any corner. The noise figure comes from .noise with the codes held and is
-referred to a 290 K source (F = 1 + (F_T - 1) T / 290 at the corner's temperature T); it leaves out the noise
-that the clocked comparator and logic would add if they ran, and after lock they do not.
+from the top bench, whose own calibrations locked the same codes. Trap 2's own best code, with trap 1 at its
+locked code, is the held one at every corner in deep mode; in wide mode it is 10, 22, 20 and 5, where the
+rejection at 7.3 GHz hardly depends on it (at most 1.5 dB in `make codesweep`). The wide mode's offset now goes
+below the image (design review R50): its 30 dB band starts 200 to 230 MHz lower than the deep mode's, and it
+keeps 59 dB and more at 7.3 GHz. After lock the top bench sees no edge of the comparator's clock or the logic's
+clock and no code change on either trap at any corner. The noise figure comes from .noise with the codes held
+and is referred to a 290 K source (F = 1 + (F_T - 1) T / 290 at the corner's temperature T); it leaves out the
+noise that the clocked comparator and logic would add if they ran, and after lock they do not.
 
-Records outside CI, in `doc/runs/`, on the two-trap design (schematic qcell unless named):
-- the rf bench at typ in both modes (`doc/runs/rf_typ_modes.txt`, `python3 benches/rf.py`): code 3 in deep
-  and code 4 in wide mode, c_osc 20 against a threshold of 20;
-- the rf bench over 8 mismatch samples at fast_cold in both modes (`make mismatch CORNER=fast_cold`, extracted
-  qcell, `doc/runs/mismatch_fast_cold.txt`);
-- the model's records at the four corners on both traps and both modes (`make model-records`);
-- the trim rule against the earlier one over the mismatch records (`make trimrule`, on the one-trap design,
-  extracted qcell): the same trim in every case.
+Records outside CI, in `doc/runs/`, on the two-trap design with the wide mode's offset below the image
+(schematic qcell unless named):
+- the rf bench at typ in both modes (`doc/runs/rf_typ_modes.txt`, `python3 benches/rf.py`): code 3 in both
+  modes, c_osc 20 against a threshold of 19, 79.4 dB deep and 59.4 dB wide at 7.3 GHz, the wide mode's 30 dB
+  band from 6.794 GHz against 7.009 GHz in deep mode;
+- the code sweep at the four corners (`make codesweep`), with trap 2's conductance and rejection by its own code
+  in both modes: its held code is 0 or 1 below its best in deep mode, and in wide mode its code moves the
+  rejection at 7.3 GHz by at most 1.5 dB;
+- the centring record at fast_cold (`make centring`): one trap at a time with 5 fF added or taken off, or its
+  coil 3 % larger or smaller, then the trim rule and a calibration in each mode: 73.0 dB and more in deep mode
+  and 48.6 dB and more in wide mode, no case missed;
+- the model's records at the four corners on both traps and both modes (`make model-records`).
 
-Not run again on the two-trap design: the mismatch record at slow_hot in both modes, the centring record
-(`make centring`, whose netlist edit still looks for trap 1's fixed CN and now stops with an error; it is to
-cover 5 fF on either trap and each LN 3 % either way), trap 2's own code sweep record (`make codesweep`; the
-model bench compares both traps' thresholds with the transistors' code sweeps at every corner), the headroom,
-load-kick, -44 dBm, tone and offset records, and the crossings. Their files in `doc/runs/` are of the one-trap
-design.
+Not run again on this design: the mismatch records at slow_hot and fast_cold (a run at slow_hot beside the other
+records was stopped when four of its rf runs reached signoff's 60 minute limit for a bench;
+`doc/runs/mismatch_fast_cold.txt` is of the earlier wide-mode offset, extracted qcell, and its deep mode's worst
+sample was 74.07 dB), the centring record at the other three corners, the trim rule against the earlier rule (`make trimrule`, of the one-trap design; the
+trims of CI's rf runs and of the records above are the same four), the headroom, load-kick, -44 dBm, tone and
+offset records, and the crossings. Their files in `doc/runs/`, and `doc/runs/mismatch_slow_hot.txt`, are of the
+one-trap design.
 
-Time: CI (`.ci/run` on a clean clone with an empty HOME) of 850c4b2 took 6246 s of wall time (104 min 6 s) and
-636 minutes of user CPU on 8 cores: 143 s on the build, tests and layout, 5459 s in the signoff spec check and
-642 s on the faults. A calibration transient took about 800 s on one thread with eight runs at once (480 s
-alone), and every rf run makes two, one per mode. The wide mode's whole run was then a bench of its own that
-started after the mismatch samples and ran its last 20 minutes alone; since then it runs beside the deep run in
-top at typ, which was checked with `signoff sim ... top --corner typ` and not yet in a whole CI. That is past the
-30 minute aim, which is listed in `signoff/pending`, and within the 120 minute limit.
+Time: CI (`.ci/run` on a clean clone with an empty HOME) of 63744f5 took 6482 s of wall time (108 min 2 s) and
+704 minutes of user CPU on 8 cores: 156 s on the build, tests and layout, 5586 s in the signoff spec check and
+740 s on the faults. Five rf runs of another record ran beside it for its first 20 minutes. A calibration
+transient takes about 800 s on one thread with eight runs at once (480 s alone), and every rf run makes two,
+one per mode, so the rf runs at the corners took about 50 minutes, against signoff's 60 minute limit for a
+bench. That is past the 30 minute aim, which is listed in `signoff/pending`, and within the 120 minute limit.
 
 ## Using it
 

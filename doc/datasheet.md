@@ -23,8 +23,12 @@ successive-approximation search over five trials finds c_osc, the lowest growing
 off to c_cal = round((c_osc + 6) 0.359) - 6, about 64 % less current than the oscillation needs, which lands
 at or next to the deepest notch. A last kick at c_cal must decay, and the code is then held. Trap 2's DAC holds
 code 0 during the search and takes c_cal on the lock edge (its threshold lies 1 to 2 codes below trap 1's at
-every corner, so it keeps a margin of at least 0.43 mS at c_cal + 2). On every error path both traps hold
-code 0 with cal_err high. After lock the logic stops its own clock and the comparator's.
+every corner, so it keeps a margin of at least 0.34 mS at c_cal + 2). Trap 2's own code sweep (`make codesweep`
+at the four corners, schematic) puts its best code 0 or 1 above the held one in deep mode: 4 against 3 at typ,
+5 and 5 at slow_hot, 5 against 4 at slow_cold and 2 and 2 at fast_cold, which costs at most 5.8 dB (slow_cold,
+89.3 against 95.1 dB). In wide mode trap 2 sits below the image, where its code moves the rejection at 7.3 GHz
+by at most 1.5 dB and its threshold rises to 21, 27, 26 and 17, so one search serves both traps in both modes.
+On every error path both traps hold code 0 with cal_err high. After lock the logic stops its own clock and the comparator's.
 
 The static pin `wide` chooses the mode. Low (deep mode, the default) puts both notches on the trimmed image
 frequency. High (wide mode) switches on an offset branch in trap 2's bank and off a small one in trap 1's, which
@@ -70,57 +74,55 @@ passives, 1.65 V and 1.32 V, -20 C).
 
 ## Performance
 
-Every figure comes from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 850c4b2 (both qcells from
-their extracted layout, every other block from its schematic), unless its source says otherwise. That run met
-every row and ended in SIGNOFF OPEN, because one planted fault that the two traps now absorb stays as a listed
-miss (design review R47). The locked
-rows read the deep mode (wide low); the wide mode's figures are the configuration's own rows.
+Every figure comes from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 63744f5 (both qcells from
+their extracted layout, every other block from its schematic), unless its source says otherwise. That run met every row and ended in SIGNOFF OPEN, because one planted fault
+that the two traps now absorb stays as a listed miss (design review R47). The
+locked rows read the deep mode (wide low); the wide mode's figures are the configuration's own rows.
 
 | Row | Limit | Typical | Worst corner | Source |
 |---|---|---|---|---|
-| Gain S21 at 5.8 GHz, deep / wide | at least 10 dB | 17.16 / 17.15 dB | 11.69 / 11.71 dB (slow_hot) | rf |
+| Gain S21 at 5.8 GHz, deep / wide | at least 10 dB | 17.30 / 18.09 dB | 11.87 / 12.98 dB (slow_hot) | rf |
 | S11 at 5.8 GHz, deep / wide | at most -10 dB | -22.9 / -22.9 dB | -14.8 / -14.8 dB (fast_cold) | rf |
-| Image rejection S21(5.8 GHz) - S21(7.3 GHz), deep | at least 30 dB | 76.8 dB | 76.8 dB (typ) | rf |
-| Image rejection at 7.3 GHz, wide | at least 30 dB | 50.9 dB | 49.5 dB (fast_cold) | rf |
-| Image rejection, 8 mismatch samples at typ, deep / wide | at least 30 dB | 76.1 to 86.0 / 49.8 to 52.9 dB | | rf |
-| Noise figure at 5.8 GHz, 290 K source, deep / wide | at most 5.0 dB | 2.72 / 2.71 dB | 4.32 / 4.27 dB (slow_hot) | rf .noise |
+| Image rejection S21(5.8 GHz) - S21(7.3 GHz), deep | at least 30 dB | 78.4 dB | 78.4 dB (typ) | rf |
+| Image rejection at 7.3 GHz, wide | at least 30 dB | 59.0 dB | 59.0 dB (typ) | rf |
+| Image rejection, 8 mismatch samples at typ, deep / wide | at least 30 dB | 77.1 to 88.8 / 55.2 to 62.0 dB | | rf |
+| Noise figure at 5.8 GHz, 290 K source, deep / wide | at most 5.0 dB | 2.70 / 2.73 dB | 4.30 / 4.44 dB (slow_hot) | rf .noise |
 | Least Edwards-Sinsky mu, 0.1 to 20 GHz, both modes | at least 1 | 1.017 | 1.012 (fast_cold) | rf |
 | Least mu from 1 to 20 GHz (printed) | | 1.97 | 1.81 (fast_cold) | rf |
-| 30 dB band around 7.3 GHz within 7.3 GHz plus or minus 1 GHz, wide | at least 600 MHz | 1316 MHz | 1288 MHz (fast_cold) | rf |
-| Lower edge of that band, wide / deep (printed) | | 6.984 / 7.001 GHz | 7.012 / 7.027 GHz (fast_cold) | rf |
-| 40 dB band, wide (printed) | | 1232 MHz | 1126 MHz (fast_cold) | rf |
-| Trap 1's net conductance at c_cal + 2, 5 to 9 GHz | at least 0 | 0.537 mS | 0.423 mS (slow_cold) | rf |
-| Trap 2's net conductance at its code + 2, both modes | at least 0 | 0.351 mS | 0.231 mS (slow_cold) | rf |
-| Both traps' net conductance at the safe code 0 | at least 0 | 0.892 mS | 0.857 mS (fast_cold) | rf |
-| Trap 2's ring-down by 40 dB after a kick at d, both modes | at most 100 ns | 3.53 ns | 4.02 ns (slow_cold) | rf |
-| c_osc against the small-signal threshold code | within one code | 0 | 1 (three corners, six typ samples) | rf |
+| 30 dB band around 7.3 GHz within 7.3 GHz plus or minus 1 GHz, wide | at least 600 MHz | 1515 MHz | 1474 MHz (fast_cold) | rf |
+| Lower edge of that band, wide / deep (printed) | | 6.785 / 7.000 GHz | 6.826 / 7.025 GHz (fast_cold) | rf |
+| 40 dB band, wide (printed) | | 1429 MHz | 900 MHz (fast_cold) | rf |
+| Trap 1's net conductance at c_cal + 2, 5 to 9 GHz | at least 0 | 0.533 mS | 0.463 mS (slow_hot) | rf |
+| Trap 2's net conductance at its code + 2, both modes | at least 0 | 0.437 mS | 0.339 mS (slow_hot) | rf |
+| Both traps' net conductance at the safe code 0 | at least 0 | 0.831 mS | 0.783 mS (slow_cold) | rf |
+| Trap 2's ring-down by 40 dB after a kick at d, both modes | at most 100 ns | 3.23 ns | 3.63 ns (slow_hot) | rf |
+| c_osc against the small-signal threshold code | within one code | 1 | 1 (typ and typ sample 4; 0 elsewhere) | rf |
 | Lock after supply-valid | at most 600 ns | 485.3 ns | 485.5 ns (slow corners) | top |
-| Ring-down by 40 dB after a kick at c_cal | at most 100 ns | 2.97 ns | 3.24 ns (slow_hot) | top |
-| Transient rejection, -50 dBm tones, self-calibrated, deep | at least 30 dB | 75.8 dB | 66.8 dB (fast_cold) | top |
-| Transient rejection, wide mode, at typical | at least 30 dB | 52.7 dB (code 4) | | top_wide |
+| Ring-down by 40 dB after a kick at c_cal | at most 100 ns | 2.99 ns | 3.23 ns (slow_hot) | top |
+| Transient rejection, -50 dBm tones, self-calibrated, deep | at least 30 dB | 73.7 dB | 67.0 dB (fast_cold) | top |
+| Transient rejection, wide mode, at typical | at least 30 dB | 58.2 dB (code 3) | | top |
 | Power of both rails after lock | at most 20 mW at typical | 15.72 mW | 18.18 mW (fast_cold, no limit) | top |
 | Edges of the logic's clock after lock | 0 | 0 | 0 | top |
 | Bias start-up, 10 ns and 10 us supply ramps | at most 80 ns | 30.4 ns | 44.4 ns (slow_cold) | bias deck |
-| Model rejection against the transistors | at most 3 dB at typical | 0.37 dB | 1.53 dB (slow_cold, no limit) | model bench |
-| Model's wide 30 dB band against the transistors' | at most 15 % | 0.10 % | 0.10 % (slow_cold) | model bench |
-| Model rejection with the threshold moved one code | at least 30 dB | 76.3 dB | 76.3 dB (typ) | model bench |
-| Codes with at least 30 dB at the model's trim | at least 4 | 32 | 25 (fast_cold) | model bench |
+| Model rejection against the transistors | at most 3 dB at typical | 0.46 dB | 3.82 dB (slow_cold, no limit) | model bench |
+| Model's wide 30 dB band against the transistors' | at most 15 % | 0.12 % | 0.14 % (slow_hot) | model bench |
+| Model rejection with the threshold moved one code | at least 30 dB | 78.8 dB | 78.8 dB (typ) | model bench |
+| Codes with at least 30 dB at the model's trim | at least 4 | 32 | 24 (fast_cold) | model bench |
 | Comparator offset towards "decays", 8 samples at every corner | 5 to 40 mV | | 8 to 28 mV | comparator deck |
-| IIP3 at 5.8 GHz (stretch) | at least -10 dBm | -22.93 dBm, unmet | | iip3 |
+| IIP3 at 5.8 GHz (stretch) | at least -10 dBm | -22.98 dBm, unmet | | iip3 |
 
-| Corner | Trim | Codes deep (trap 1 / 2) | Codes wide | Rejection deep / wide | Transient rejection | Gain | Noise figure | vdd_lv after lock | Power after lock |
+| Corner | Trim | Codes deep (trap 1 / 2) | Codes wide | Rejection deep / wide | Transient rejection | Gain deep / wide | Noise figure deep / wide | vdd_lv after lock | Power after lock |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 3 | 3 / 3 | 4 / 4 | 76.8 / 50.9 dB | 75.8 dB | 17.16 dB | 2.72 dB | 1.12 mA | 15.72 mW |
-| slow_hot | 1 | 5 / 5 | 6 / 6 | 88.1 / 52.2 dB | 67.0 dB | 11.69 dB | 4.32 dB | 1.08 mA | 13.26 mW |
-| slow_cold | 1 | 5 / 5 | 6 / 6 | 91.8 / 51.7 dB | 71.3 dB | 12.66 dB | 3.27 dB | 0.83 mA | 10.28 mW |
-| fast_cold | 6 | 2 / 2 | 3 / 3 | 79.6 / 49.5 dB | 66.8 dB | 22.12 dB | 1.84 dB | 1.13 mA | 18.18 mW |
+| typ | 3 | 3 / 3 | 3 / 3 | 78.4 / 59.0 dB | 73.7 dB | 17.30 / 18.09 dB | 2.70 / 2.73 dB | 1.12 mA | 15.72 mW |
+| slow_hot | 1 | 5 / 5 | 5 / 5 | 97.8 / 72.2 dB | 69.7 dB | 11.87 / 12.98 dB | 4.30 / 4.44 dB | 1.08 mA | 13.26 mW |
+| slow_cold | 1 | 4 / 4 | 4 / 4 | 112.5 / 75.1 dB | 73.4 dB | 12.69 / 13.77 dB | 3.26 / 3.35 dB | 0.83 mA | 10.28 mW |
+| fast_cold | 6 | 2 / 2 | 2 / 2 | 81.0 / 59.4 dB | 67.0 dB | 22.23 / 22.69 dB | 1.84 / 1.85 dB | 1.13 mA | 18.18 mW |
 
 The codes and S-parameter figures come from rf, and the transient figures and power from top, which calibrates
-on its own (at slow_cold it locked code 4 where rf locked 5). In wide mode the search finds one or two codes
-more, since trap 1 then sits lower, where its loss is higher. The wide mode moves the 30 dB band's lower edge by
-only 15 to 17 MHz against the deep mode and costs 26 to 40 dB at 7.3 GHz, because the two coincident notches
-already hold 30 dB over more than 1.2 GHz (design review R50, open). Above the notches the stages' loads roll
-the gain off, so the band runs past the 8.3 GHz end of its window at every corner in both modes. The noise
+on its own and locked the same codes. Trap 1 barely moves between the modes, so the search finds the same code
+in both. The wide mode's 30 dB band starts 200 to 230 MHz lower than the deep mode's, at a cost of 19 to 37 dB
+at 7.3 GHz, and keeps 59 dB and more there (design review R50). Above the notches the stages' loads roll the
+gain off, so the band runs past the 8.3 GHz end of its window at every corner in both modes. The noise
 figure comes from .noise with the codes held and is referred to a 290 K source: F = 1 + (F_T - 1) T / 290,
 where F_T is the factor against a source at the corner's temperature T. ngspice has no periodic noise
 analysis, so the noise of the clocked comparator and logic is left out; after lock both of their clocks stop.
@@ -146,8 +148,11 @@ c_osc within one code of the threshold; `make crossings`, schematic). There the 
 falls to 16.9 dB, Q1's current reaches 5.09 mA and the LNA's gain to A is 16.2 dB with bcs passives, short
 of the blocks' first-cut aims (20 dB, 3 to 5 mA and 18 dB); the project's pending list gives the attempts.
 The kick decays in 3.07 to 3.63 ns with rfout at 50 ohm, shorted and open at every corner (`make loadkick`).
-With 5 fF added across the trap, or taken off CN, the trimmed and calibrated rejection stays 32.7 to 36.4 dB
-at every corner (`make centring`, schematic).
+With one trap detuned at a time at fast_cold (5 fF added across it or taken off its CN, or its coil 3 % larger
+or smaller), the tester's trim rule and a calibration in each mode leave 73.0 to 81.4 dB in deep mode and 48.6
+to 64.1 dB in wide mode, with code 2 in both modes in every case (`make centring`, schematic). The worst case in
+both modes is trap 2's coil 3 % small, where the rule takes the bank's last trim, 7. The other corners were not
+run: each case calibrates once per mode.
 
 ## Calibration
 
@@ -199,22 +204,23 @@ traps' threshold codes and notches, the bands in both modes, and the rejection l
 one code of mismatch either way. The model bench then simulates the transistors at the model's trim and codes,
 including both traps' code sweeps and the wide-mode band.
 
-Figures of the model bench in CI's `signoff run` of 850c4b2 (extracted qcell); the transistor figures are the
+Figures of the model bench in CI's `signoff run` of 63744f5 (extracted qcell); the transistor figures are the
 whole core at the model's trim and codes.
 
 | Corner | Trim | Codes deep / wide | Rejection, model / transistors (error) | Trap 1 threshold, model / transistors | Trap 2 threshold, model / transistors | Noise figure, model / transistors | Wide band's lower edge error | Worst with the threshold moved one code | Codes with 30 dB |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 3 | 3 / 4 | 77.15 / 76.78 dB (0.37 dB) | 19.25 / 19.35 | 17.95 / 18.03 | 2.711 / 2.716 dB | 1.27 MHz | 76.3 dB | 32 |
-| slow_hot | 1 | 5 / 6 | 87.75 / 88.05 dB (0.30 dB) | 23.40 / 23.51 | 22.43 / 22.51 | 4.321 / 4.323 dB | 1.36 MHz | 84.4 dB | 32 |
-| slow_cold | 1 | 4 / 5 | 95.26 / 96.78 dB (1.53 dB) | 22.50 / 22.62 | 21.39 / 21.49 | 3.272 / 3.275 dB | 1.42 MHz | 91.6 dB | 32 |
-| fast_cold | 6 | 2 / 2 | 80.07 / 79.61 dB (0.46 dB) | 15.83 / 15.91 | 14.35 / 14.42 | 1.835 / 1.844 dB | 1.19 MHz | 80.1 dB | 25 |
+| typ | 3 | 3 / 3 | 78.80 / 78.35 dB (0.46 dB) | 18.86 / 18.96 | 17.69 / 17.77 | 2.698 / 2.702 dB | 1.75 MHz | 78.8 dB | 32 |
+| slow_hot | 1 | 4 / 4 | 91.80 / 92.63 dB (0.83 dB) | 22.99 / 23.10 | 21.56 / 21.65 | 4.304 / 4.306 dB | 2.23 MHz | 91.8 dB | 32 |
+| slow_cold | 1 | 4 / 4 | 108.7 / 112.5 dB (3.82 dB) | 22.08 / 22.20 | 20.73 / 20.83 | 3.252 / 3.255 dB | 2.18 MHz | 95.7 dB | 32 |
+| fast_cold | 6 | 2 / 2 | 81.58 / 81.00 dB (0.58 dB) | 15.46 / 15.54 | 14.33 / 14.40 | 1.828 / 1.838 dB | 1.43 MHz | 81.6 dB | 24 |
 
 The rejection error, the gated figure of the specification's model agreement row (at most 3 dB at typical), is
-0.37 dB at typical and 0.30 to 1.53 dB at the other corners; the largest comes where the notch is deepest
-(near 97 dB). Both traps' thresholds agree with the transistors' code sweeps within 0.12 code. Trap 2's
-threshold lies 0.9 to 1.5 codes below trap 1's, so trap 2 at trap 1's locked code keeps a positive margin two
-codes above it. The notches that the model prints (each trap's net admittance crossing zero with everything
-around it, near 6.5 GHz) differ from the S21 minimum near 7.3 GHz, which the two traps and the stages between
+0.46 dB at typical and 0.58 to 3.82 dB at the other corners; the largest comes where the notch is deepest
+(near 110 dB, slow_cold), where S21 at 7.3 GHz is smallest and moves most with any small difference. At
+slow_hot the model's search locks one code below rf's. Both traps' thresholds agree with the transistors' code
+sweeps within 0.12 code. Trap 2's threshold lies 1.1 to 1.4 codes below trap 1's in deep mode, so trap 2 at
+trap 1's locked code keeps a positive margin two codes above it. The notches that the model prints (each
+trap's net admittance crossing zero with everything around it, near 6.5 GHz) differ from the S21 minimum near 7.3 GHz, which the two traps and the stages between
 them set together. The model's records at every corner (`make model-records`, doc/runs/model_*.txt,
 schematic) give the trap by trim, code and mode and the search's residual over the code range.
 
@@ -268,16 +274,16 @@ timing script counts that port as unloaded (6 unloaded drivers in all).
 ![qcell layout](plots/qcell_layout.png)
 
 The S-parameter, noise, calibration and both modes' S21 plots are drawn by `make plots` (doc/plots/make_plots.py,
-given the rf runs at the four corners and the typical top run of CI's sign-off of 850c4b2), the rejection plot
-from the code sweep record at typ of the one-trap design (`make codesweep`), and the layout picture by
+given the rf runs at the four corners and the typical top run of CI's sign-off of 63744f5), the rejection plot
+from the code sweep record at typ (`make codesweep`, both traps at the same code), and the layout picture by
 doc/plots/layout_png.py.
 
 ## What was not run
 
-The rf bench runs mismatch at typical in CI, in both modes, and at fast_cold by `make mismatch` on the two-trap
-design (doc/runs/mismatch_fast_cold.txt). The mismatch record at slow_hot, the centring record (5 fF on either
-trap, each LN 3 % either way), trap 2's own code sweep record, the crossings, the load kick, the -44 dBm
-rejection, the DAC's headroom, the steady tones during calibration and the comparator offsets were not run on
+The rf bench runs mismatch at typical in CI, in both modes. The mismatch records at slow_hot and fast_cold were
+not made on this design (the fast_cold record is of the earlier wide-mode offset, extracted qcell), and the
+centring record was run at fast_cold only. The crossings, the load kick, the -44 dBm rejection, the DAC's headroom, the steady tones
+during calibration, the comparator offsets and the trim rule's comparison with the earlier rule were not run on
 the two-trap design; their records in doc/runs/ are of the one-trap design. The model bench compares both
 traps' thresholds with the transistors' code sweeps at every corner in CI. A steady input during calibration is
 limited as before (README, Ports), from records of an earlier design. Layout of any block but qcell is not part

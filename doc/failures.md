@@ -434,4 +434,4 @@ the rejection at 7.3 GHz to 46.5 dB. The cause was the offset's direction: above
 roll-off holds 30 dB past 8.3 GHz, so trap 2's move upwards was spent where nothing was missing. Trap 2's
 offset branch now moves it below the deep mode's 30 dB edge in wide mode and trap 1's lifts it a little. At typ
 the wide mode's 30 dB band then starts at 6.785 GHz against 7.000 GHz in deep mode, with 59.0 dB at 7.3 GHz
-(rf at typ, schematic).
+(rf in CI's run of 63744f5, extracted qcell).
