@@ -19,9 +19,9 @@ COIL_SHARE = 0.03
 LIMIT_DB = 30.0
 # each trap's tank instance in ratnotch_core, by its ends
 TRAPS = {1: "a b", 2: "c d"}
-# (name, capacitance moved in fF, coil's relative change)
-CASES = [("+5 fF", SHIFT_FF, 0.0), ("-5 fF", -SHIFT_FF, 0.0), ("LN +3%", 0.0, COIL_SHARE),
-         ("LN -3%", 0.0, -COIL_SHARE)]
+# (name, folder tag, capacitance moved in fF, coil's relative change)
+CASES = [("+5 fF", "plus5ff", SHIFT_FF, 0.0), ("-5 fF", "minus5ff", -SHIFT_FF, 0.0),
+         ("LN +3%", "coil_plus3", 0.0, COIL_SHARE), ("LN -3%", "coil_minus3", 0.0, -COIL_SHARE)]
 
 # the kit's typical MIM capacitance per area and per edge length, in fF/um2 and fF/um
 MIM_AREA = 1.5
@@ -75,8 +75,7 @@ def detuned_top(top, cells, trap, shift_ff, coil_share):
 
 
 def run(corner, trap, case):
-    label, shift_ff, coil_share = case
-    tag = {"+5 fF": "plus5ff", "-5 fF": "minus5ff", "LN +3%": "coil_plus3", "LN -3%": "coil_minus3"}[label]
+    label, tag, shift_ff, coil_share = case
     setup = Setup(f"centring_trap{trap}_{tag}", corner)
     top = setup.folder / "ratnotch_detuned.spice"
     top.write_text(detuned_top(setup.top.read_text(), setup.netlist.read_text(), trap, shift_ff, coil_share))

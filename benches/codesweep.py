@@ -44,24 +44,19 @@ def held_deck(setup, trim, title, sources, analysis, vectors, name, codes=CODES,
             + f"\n.control\n{control}\n.endc\n.end\n")
 
 
-def rejection_by_code(setup, trim, wide=False):
-    """S21(5.8 GHz) - S21(7.3 GHz) in dB by code, both traps at the same code."""
-    name = f"reject_trim{trim}" + ("_wide" if wide else "")
+def rejection_by_code(setup, trim, wide=False, traps=(1, 2), other=0):
+    """S21(5.8 GHz) - S21(7.3 GHz) in dB by code: of both traps at the same code, or of the one trap in traps with
+    the other held at code other."""
+    if traps == (1, 2):
+        name, title = f"reject_trim{trim}", f"rejection by code at trim {trim}"
+    else:
+        name = f"reject_trap{traps[0]}_trim{trim}_other{other}"
+        title = f"rejection by trap {traps[0]}'s code at trim {trim}"
+    name += "_wide" if wide else ""
     sources = "vin rfin_src 0 dc 0 ac 1\nrin rfin_src rfin 50\nrload rfout 0 50\n"
     analysis = f"ac lin 3 {trimming.SIGNAL} {2 * trimming.IMAGE - trimming.SIGNAL}"
-    setup.run(name, held_deck(setup, trim, f"rejection by code at trim {trim}", sources, analysis, "vm(rfout)", name,
-                              traps=(1, 2), wide=wide))
-    return {code: measure.db(table[0, 1] / table[1, 1])
-            for code, table in ((code, setup.table(f"{name}_{code}.txt")) for code in CODES)}
-
-
-def rejection_by_own_code(setup, trim, trap, other, wide=False):
-    """S21(5.8 GHz) - S21(7.3 GHz) in dB by the code of one trap, the other trap held at code other."""
-    name = f"reject_trap{trap}_trim{trim}_other{other}" + ("_wide" if wide else "")
-    sources = "vin rfin_src 0 dc 0 ac 1\nrin rfin_src rfin 50\nrload rfout 0 50\n"
-    analysis = f"ac lin 3 {trimming.SIGNAL} {2 * trimming.IMAGE - trimming.SIGNAL}"
-    setup.run(name, held_deck(setup, trim, f"rejection by trap {trap}'s code at trim {trim}", sources, analysis,
-                              "vm(rfout)", name, traps=(trap,), other=other, wide=wide))
+    setup.run(name, held_deck(setup, trim, title, sources, analysis, "vm(rfout)", name, traps=traps, other=other,
+                              wide=wide))
     return {code: measure.db(table[0, 1] / table[1, 1])
             for code, table in ((code, setup.table(f"{name}_{code}.txt")) for code in CODES)}
 
@@ -190,7 +185,7 @@ def main():
         code = held["code"]
         first = trap if not wide else trap_conductance(setup, trim, wide=True)
         second = trap_conductance(setup, trim, trap=2, other=code, wide=wide)
-        by_code_b = rejection_by_own_code(setup, trim, 2, code, wide)
+        by_code_b = rejection_by_code(setup, trim, wide, traps=(2,), other=code)
         print(f"\n{mode} mode, trim {trim}: trap 1 locked at {code} (c_osc {held['c_osc']}, cal_err "
               f"{int(held['error'])}), trap 2 held at {held['code_b']}")
         print("code  trap 1 mS (trap 2 at 0)  trap 2 mS (trap 1 locked)  rejection dB by trap 2's code")

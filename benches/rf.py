@@ -150,7 +150,8 @@ def mode_figures(setup, code, trim, wide, code_b):
                                              wide=wide) * 1e3
     figures["ring2_ns"] = trap2_ring(setup, code, trim, wide, code_b) * 1e9
     # trap 2's own best code, trap 1 at its locked code, against the code that the logic holds on it
-    figures["best_code_b"] = measure.deepest_setting(codesweep.rejection_by_own_code(setup, trim, 2, code, wide))
+    figures["best_code_b"] = measure.deepest_setting(codesweep.rejection_by_code(setup, trim, wide, traps=(2,),
+                                                                                 other=code))
     return figures
 
 
