@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -160,16 +161,20 @@ def main():
     parser.add_argument("--corner", default="typ")
     args = parser.parse_args()
     setup = Setup("rf", args.corner)
-    trim, calibration, _ = trimming.choose(setup)
+    trim, _, _ = trimming.choose(setup, recalibrate=False)
+
+    def mode(wide):
+        calibration = trimming.calibrate(setup, trim, wide=wide)
+        return calibration, mode_figures(setup, calibration["code"], trim, wide, calibration["code_b"])
+
+    # the two modes are independent runs, each led by its calibration transient, the bench's longest run
+    with ThreadPoolExecutor(2) as pool:
+        (calibration, deep), (wide_calibration, wide) = pool.map(mode, (False, True))
     code = calibration["code"]
     code_b = calibration["code_b"]
-    deep = mode_figures(setup, code, trim, False, code_b)
+    wide_code, wide_code_b = wide_calibration["code"], wide_calibration["code_b"]
     deep["trap_margin_ms"] = trap_margin(setup, min(code + MARGIN_CODES, 31), trim, code_b=code_b) * 1e3
     deep["safe_margin_ms"] = min(trap_margin(setup, SAFE_CODE, trim, trap=trap) for trap in (1, 2)) * 1e3
-
-    wide_calibration = trimming.calibrate(setup, trim, wide=True)
-    wide_code, wide_code_b = wide_calibration["code"], wide_calibration["code_b"]
-    wide = mode_figures(setup, wide_code, trim, True, wide_code_b)
 
     # trap 2's rows hold in both modes
     deep["trap2_margin_ms"] = min(deep["trap2_margin_ms"], wide["trap2_margin_ms"])
