@@ -176,7 +176,6 @@ def main():
     print(f"trials = {measure.trial_steps(calibration['trials'])}")
     print(f"c_osc_found = {calibration['c_osc']}")
     print(f"c_cal = {calibration['code']}")
-    print(f"band_30db_mhz_locked = {band_30db(setup, trim, calibration['code']):.0f}")
     print(f"rejection_locked_db = {rejection[calibration['code']]:.2f}")
 
     for wide in MODES:
