@@ -273,9 +273,10 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - ``make headroom`` (``doc/runs/headroom.txt``, 60 samples of the qcell deck with the bias block and the
        model's threshold, four corners): with the reference 3 sigma low the threshold reaches code 26.9 at worst
        (slow_hot), 4.1 codes below code 31, and the model keeps 5 codes of 30 dB at fast_cold. ``make mismatch``
-       at slow_hot and fast_cold on this design (``doc/runs/mismatch_slow_hot.txt`` and
-       ``mismatch_fast_cold.txt``, extracted qcell): every row met, 39.8 to 53.2 dB and 36.8 to 45.9 dB over the
-       samples, thresholds at codes 20 to 24 and 13 to 16.
+       at slow_hot and fast_cold on the one-trap design (extracted qcell): every row met, 39.8 to 53.2 dB and
+       36.8 to 45.9 dB over the samples, thresholds at codes 20 to 24 and 13 to 16. The records in ``doc/runs/``
+       are now of the two-trap design (``mismatch_slow_hot.txt`` and ``mismatch_fast_cold.txt``): every row met,
+       thresholds at codes 22 to 25 and 15 to 17.
    * - R32
      - The logic bench read PEDESTAL and KEEP_Q8 from the design, and its trap had no lag, so a late trial code
        passed.

@@ -26,7 +26,7 @@ The static pin `wide` chooses the mode:
 | wide | Mode | Notches | Use |
 |---|---|---|---|
 | low | deep (default) | both on the trimmed image frequency | the deepest rejection at 7.3 GHz; the locked rows are read here |
-| high | wide band | trap 2's tank about 440 MHz lower, trap 1's about 10 MHz higher | the 30 dB band reaches 200 to 230 MHz lower, with 59 dB and more kept at 7.3 GHz (55 dB in the worst mismatch sample at typical) |
+| high | wide band | trap 2's tank about 440 MHz lower, trap 1's about 10 MHz higher | the 30 dB band reaches 200 to 230 MHz lower, with 59 dB and more kept at 7.3 GHz (55.2 dB in the worst mismatch sample, typ sample 1 in CI) |
 
 The part calibrates in the mode that the pin holds at power-up, and the same trim serves both modes.
 
@@ -112,15 +112,19 @@ Records outside CI, in `doc/runs/`, on the two-trap design with the wide mode's 
 - the centring record at fast_cold (`make centring`): one trap at a time with 5 fF added or taken off, or its
   coil 3 % larger or smaller, then the trim rule and a calibration in each mode: 73.0 dB and more in deep mode
   and 48.6 dB and more in wide mode, no case missed;
-- the model's records at the four corners on both traps and both modes (`make model-records`).
+- the model's records at the four corners on both traps and both modes (`make model-records`);
+- the rf bench over 8 mismatch samples at slow_hot and at fast_cold in both modes (`make mismatch`, extracted
+  qcell, `doc/runs/mismatch_slow_hot.txt` and `mismatch_fast_cold.txt`): every row met in every sample. At 7.3 GHz
+  the samples keep 84.4 to 105.4 dB deep and 62.8 to 82.8 dB wide at slow_hot, and 75.8 to 85.3 dB deep and 55.6
+  to 67.7 dB wide at fast_cold; the worst are fast_cold sample 7 in deep mode and fast_cold sample 1 in wide mode.
+  c_osc is 0 or 1 code above the threshold in every sample, and trap 2's held code is within one code of its own
+  best in deep mode. Gain in the samples spans 11.20 dB (slow_hot, deep) to 23.64 dB (fast_cold, wide) and NF
+  reaches 4.65 dB (slow_hot sample 3, wide).
 
-Not run again on this design: the mismatch records at slow_hot and fast_cold (a run at slow_hot beside the other
-records was stopped when four of its rf runs reached signoff's 60 minute limit for a bench;
-`doc/runs/mismatch_fast_cold.txt` is of the earlier wide-mode offset, extracted qcell, and its deep mode's worst
-sample was 74.07 dB), the centring record at the other three corners, the trim rule against the earlier rule (`make trimrule`, of the one-trap design; the
-trims of CI's rf runs and of the records above are the same four), the headroom, load-kick, -44 dBm, tone and
-offset records, and the crossings. Their files in `doc/runs/`, and `doc/runs/mismatch_slow_hot.txt`, are of the
-one-trap design.
+Not run again on this design: the centring record at the other three corners, the trim rule against the earlier
+rule (`make trimrule`, of the one-trap design; the trims of CI's rf runs and of the records above are the same
+four, and every mismatch sample takes its corner's trim), the headroom, load-kick, -44 dBm, tone and offset
+records, and the crossings. Their files in `doc/runs/` are of the one-trap design.
 
 Time: CI (`.ci/run` on a clean clone with an empty HOME) of 63744f5 took 6482 s of wall time (108 min 2 s) and
 704 minutes of user CPU on 8 cores: 156 s on the build, tests and layout, 5586 s in the signoff spec check and

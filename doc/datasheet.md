@@ -26,7 +26,9 @@ code 0 during the search and takes c_cal on the lock edge (its threshold lies 1 
 every corner, so it keeps a margin of at least 0.34 mS at c_cal + 2). Trap 2's own code sweep (`make codesweep`
 at the four corners, schematic) puts its best code 0 or 1 above the held one in deep mode: 4 against 3 at typ,
 5 and 5 at slow_hot, 5 against 4 at slow_cold and 2 and 2 at fast_cold, which costs at most 5.8 dB (slow_cold,
-89.3 against 95.1 dB). In wide mode trap 2 sits below the image, where its code moves the rejection at 7.3 GHz
+89.3 against 95.1 dB). With two independent qcells, in the 16 mismatch samples of the records at slow_hot and
+fast_cold (`make mismatch`), the held code is within one code of trap 2's best in deep mode and every sample keeps
+75.8 dB and more. In wide mode trap 2 sits below the image, where its code moves the rejection at 7.3 GHz
 by at most 1.5 dB and its threshold rises to 21, 27, 26 and 17, so one search serves both traps in both modes.
 On every error path both traps hold code 0 with cal_err high. After lock the logic stops its own clock and the comparator's.
 
@@ -86,6 +88,7 @@ locked rows read the deep mode (wide low); the wide mode's figures are the confi
 | Image rejection S21(5.8 GHz) - S21(7.3 GHz), deep | at least 30 dB | 78.4 dB | 78.4 dB (typ) | rf |
 | Image rejection at 7.3 GHz, wide | at least 30 dB | 59.0 dB | 59.0 dB (typ) | rf |
 | Image rejection, 8 mismatch samples at typ, deep / wide | at least 30 dB | 77.1 to 88.8 / 55.2 to 62.0 dB | | rf |
+| Image rejection, 8 mismatch samples at slow_hot and at fast_cold, deep / wide (records) | at least 30 dB | | 75.8 / 55.6 dB (fast_cold samples 7 / 1); slow_hot 84.4 / 62.8 dB | rf, `make mismatch` |
 | Noise figure at 5.8 GHz, 290 K source, deep / wide | at most 5.0 dB | 2.70 / 2.73 dB | 4.30 / 4.44 dB (slow_hot) | rf .noise |
 | Least Edwards-Sinsky mu, 0.1 to 20 GHz, both modes | at least 1 | 1.017 | 1.012 (fast_cold) | rf |
 | Least mu from 1 to 20 GHz (printed) | | 1.97 | 1.81 (fast_cold) | rf |
@@ -280,8 +283,8 @@ doc/plots/layout_png.py.
 
 ## What was not run
 
-The rf bench runs mismatch at typical in CI, in both modes. The mismatch records at slow_hot and fast_cold were
-not made on this design (the fast_cold record is of the earlier wide-mode offset, extracted qcell), and the
+The rf bench runs mismatch at typical in CI, in both modes, and the mismatch records at slow_hot and fast_cold
+(`make mismatch`, extracted qcell) were run on this design outside CI; slow_cold has no mismatch record on it. The
 centring record was run at fast_cold only. The crossings, the load kick, the -44 dBm rejection, the DAC's headroom, the steady tones
 during calibration, the comparator offsets and the trim rule's comparison with the earlier rule were not run on
 the two-trap design; their records in doc/runs/ are of the one-trap design. The model bench compares both
