@@ -126,12 +126,13 @@ rule (`make trimrule`, of the one-trap design; the trims of CI's rf runs and of 
 four, and every mismatch sample takes its corner's trim), the headroom, load-kick, -44 dBm, tone and offset
 records, and the crossings. Their files in `doc/runs/` are of the one-trap design.
 
-Time: CI (`.ci/run` on a clean clone with an empty HOME) of 63744f5 took 6482 s of wall time (108 min 2 s) and
-704 minutes of user CPU on 8 cores: 156 s on the build, tests and layout, 5586 s in the signoff spec check and
-740 s on the faults. Five rf runs of another record ran beside it for its first 20 minutes. A calibration
-transient takes about 800 s on one thread with eight runs at once (480 s alone), and every rf run makes two,
-one per mode, so the rf runs at the corners took about 50 minutes, against signoff's 60 minute limit for a
-bench. That is past the 30 minute aim, which is listed in `signoff/pending`, and within the 120 minute limit.
+Time: CI (`.ci/run` on a clean clone with an empty HOME) of 8be2eab took 5340 s of wall time (89 min 0 s) and
+602 minutes of user CPU on 8 cores, with nothing else running: 136 s on the build, tests and layout, 4606 s in the
+signoff spec check and 598 s on the faults. The rows' figures are those of the run of 63744f5 (6482 s). Each rf
+run makes two calibration transients, one per mode, and now runs the two modes side by side, so the rf runs at the
+corners took 25 to 26 minutes and the typical mismatch samples, which ran beside them and the top runs, 31 to
+34 minutes, against signoff's 60 minute limit for a bench (about 50 minutes in the earlier run). That is past the
+30 minute aim, which is listed in `signoff/pending`, and within the 120 minute limit.
 
 ## Using it
 
