@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, with concrete cases worked through it. Findings
 R1 to R11 came from that round and R12 to R15 from a second reading of the plan. R16 to R21 were found while the
-corners were closed and the core drawn, and R22 to R25 while the model and the logic's testbench were built, R26 to R38 in a review of the finished design, and R39 to R43 in a review of those repairs. R44 to R49 were found while the second notch was built, and R50 to R53 in a review of it. Each row gives the failing
+corners were closed and the core drawn, and R22 to R25 while the model and the logic's testbench were built, R26 to R38 in a review of the finished design, and R39 to R43 in a review of those repairs. R44 to R49 were found while the second notch was built, R50 to R53 in a review of it, and R54 in the documents' account of the simulated top level. Each row gives the failing
 case, its severity, the fix, and the test or run that covers it with its result. Runs named here are commands of
 this repository at typical unless a corner is named. A run not made yet says so, with the reason.
 
@@ -446,3 +446,9 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - minor
      - Recorded with the IIP3 row in ``signoff/pending``.
      - Held-code transient at fast_cold, trim 6, code 2, schematic qcell.
+   * - R54
+     - Under d_cosim's default 1 ns delay the hold keeps the comparator's kickback and fast_cold ends in cal_err;
+       a clock started after rst_n never resets the logic.
+     - minor
+     - The datasheet and Ports tables state both.
+     - None; documents only.

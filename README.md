@@ -189,7 +189,7 @@ CI (`.ci/run`) installs what it uses, builds the logic, runs `make test`, builds
 | vdd | supply | 1.35 to 1.65 V | LNA, both traps and pairs, stage 2, buffer, bias |
 | vdd_lv | supply | 1.08 to 1.32 V | DAC, detector, comparator, kick, logic |
 | vss | ground | | |
-| clk | in | vdd_lv | 100 MHz calibration clock |
+| clk | in | vdd_lv | 100 MHz calibration clock. In simulation it must run while rst_n is low: the d_cosim view takes the logic's reset at a clock edge |
 | rst_n | in | vdd_lv | low until both rails are valid; its rising edge starts the calibration |
 | trim[2:0] | in | vdd_lv | static frequency trim of both traps |
 | wide | in | vdd_lv | static mode: low for the deep notch, high for the wide band. The banks follow it at once, and the calibration runs in the mode it holds, so it should change only with rst_n low |

@@ -66,7 +66,7 @@ passives, 1.65 V and 1.32 V, -20 C).
 | vdd | supply | 1.35 to 1.65 V | LNA, both traps and pairs, stage 2, buffer, bias |
 | vdd_lv | supply | 1.08 to 1.32 V | DAC, detector, comparator, kick, logic |
 | vss | ground | | |
-| clk | in | vdd_lv | 100 MHz calibration clock |
+| clk | in | vdd_lv | 100 MHz calibration clock. In simulation it must run while rst_n is low: the d_cosim view takes the logic's reset at a clock edge |
 | rst_n | in | vdd_lv | low until both rails are valid; its rising edge (supply-valid) starts the calibration |
 | trim[2:0] | in | vdd_lv | static frequency trim of both traps |
 | wide | in | vdd_lv | static mode: low for the deep notch, high for the wide band. The banks follow it at once, and the calibration runs in the mode it holds, so it should change only with rst_n low |
@@ -253,6 +253,12 @@ reset test checks every register and output for unknown bits from the assertion 
 | logic_clk_en | 1 | the logic's own clock gate, low from the lock edge; the gate is held open while rst_n is low |
 | clk_cmp_en, detector_en | 1 each | the comparator's clock gate and the detector's last stage |
 | kick, track, cal_done, cal_err | 1 each | as before |
+
+In the top level the logic runs in ngspice through d_cosim, on the Verilator build of cal_sar.sv. The deck
+supplies the model card, and every bench here gives it `delay=10p`, so the read bridge's 20 ps delay and the
+write bridge's 60 ps edges stand for the flip-flops' clock-to-output time. With d_cosim's default delay of
+1 ns the hold switch opens (track falls) late enough after the comparator's clock that the held sample keeps
+the comparator's kickback, so at fast_cold the search reads a quiet trap as growing and ends with cal_err high.
 
 The stock OpenROAD flow places and routes cal_sar on the kit's standard cells (flow/), with the slow
 (1.08 V) and fast (1.32 V) Liberty for repair, a 100 MHz clock, 25 % of the period for each port, and a 5 %
