@@ -134,6 +134,12 @@ corners took 25 to 26 minutes and the typical mismatch samples, which ran beside
 34 minutes, against signoff's 60 minute limit for a bench (about 50 minutes in the earlier run). That is past the
 30 minute aim, which is listed in `signoff/pending`, and within the 120 minute limit.
 
+CI of 8d110c5, whose change from 8be2eab is to documents alone, gave every row the same figure but took 8750 s of
+wall time (146 min) and 966 minutes of user CPU on an 8-core machine where the same work needed 1.6 times the CPU:
+211 s on the build, tests and layout, 7388 s in the spec check and 1150 s on the faults. The rf runs at the corners
+took about 41 to 43 minutes there and top at typ about 58 minutes, close to signoff's 60 minute limit for a bench.
+That run is past the 120 minute limit.
+
 ## Using it
 
 Two commands do all the set-up on a fresh machine and run the work:
