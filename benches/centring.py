@@ -82,9 +82,10 @@ def run(corner, trap, case):
     setup.top = top
     trim, _, _ = trimming.choose(setup, recalibrate=False)
     result = {"corner": corner, "trap": trap, "case": label, "trim": trim}
+    # one search serves both modes: it runs in the deep state, and the pin reaches the traps from cal_done on
+    calibration = trimming.calibrate(setup, trim)
     for wide in (False, True):
         mode = "wide" if wide else "deep"
-        calibration = trimming.calibrate(setup, trim, wide=wide)
         figures = rf.s_parameters(setup, calibration["code"], trim, f"sp_{mode}", code_b=calibration["code_b"],
                                   wide=wide)
         result[mode] = {"code": calibration["code"], "code_b": calibration["code_b"],

@@ -6,7 +6,6 @@ code against the code that the logic holds on it."""
 
 import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -170,9 +169,9 @@ def main():
     print(f"codes_30db = {sum(value >= 30 for value in rejection.values())}")
     print(f"band_30db_mhz_deepest = {band_30db(setup, trim, deepest):.0f}")
 
-    with ThreadPoolExecutor(2) as pool:
-        calibrations = dict(zip(MODES, pool.map(lambda wide: trimming.calibrate(setup, trim, wide=wide), MODES)))
-    calibration = calibrations[False]
+    # one search serves both modes: it runs in the deep state, and the pin reaches the traps from cal_done on
+    calibration = trimming.calibrate(setup, trim)
+    calibrations = {wide: calibration for wide in MODES}
     print(f"trials = {measure.trial_steps(calibration['trials'])}")
     print(f"c_osc_found = {calibration['c_osc']}")
     print(f"c_cal = {calibration['code']}")

@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
-"""Small-signal figures at the calibrated code in both modes: trim by the tester's rule, S-parameters and noise."""
+"""Small-signal figures at the calibrated code in both modes: trim by the tester's rule, one calibration, then
+S-parameters and noise at the locked codes with the mode pin low and high.
+
+The search runs in the deep state whatever the pin holds, and the pin reaches the traps' mode lines only from
+cal_done on, so one calibration gives both modes' codes."""
 
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -150,9 +155,6 @@ def mode_figures(setup, code, trim, wide, code_b):
     figures["trap2_margin_ms"] = trap_margin(setup, code, trim, code_b=min(code_b + MARGIN_CODES, 31), trap=2,
                                              wide=wide) * 1e3
     figures["ring2_ns"] = trap2_ring(setup, code, trim, wide, code_b) * 1e9
-    # trap 2's own best code, trap 1 at its locked code, against the code that the logic holds on it
-    figures["best_code_b"] = measure.deepest_setting(codesweep.rejection_by_code(setup, trim, wide, traps=(2,),
-                                                                                 other=code))
     return figures
 
 
@@ -162,18 +164,17 @@ def main():
     args = parser.parse_args()
     setup = Setup("rf", args.corner)
     trim, _, _ = trimming.choose(setup, recalibrate=False)
+    # the search runs in the deep state whatever the pin holds; top.py raises the pin after lock in its own run
+    calibration = trimming.calibrate(setup, trim)
+    code, code_b = calibration["code"], calibration["code_b"]
 
-    def mode(wide):
-        calibration = trimming.calibrate(setup, trim, wide=wide)
-        return calibration, mode_figures(setup, calibration["code"], trim, wide, calibration["code_b"])
-
-    # the two modes are independent runs, each led by its calibration transient, the bench's longest run
-    with ThreadPoolExecutor(2) as pool:
-        (calibration, deep), (wide_calibration, wide) = pool.map(mode, (False, True))
-    code = calibration["code"]
-    code_b = calibration["code_b"]
-    wide_code, wide_code_b = wide_calibration["code"], wide_calibration["code_b"]
-    deep["trap_margin_ms"] = trap_margin(setup, min(code + MARGIN_CODES, 31), trim, code_b=code_b) * 1e3
+    # the two modes' figures at the same held codes, side by side where the cores allow
+    workers = min(2, len(os.sched_getaffinity(0)))
+    with ThreadPoolExecutor(workers) as pool:
+        deep, wide = pool.map(lambda wide_pin: mode_figures(setup, code, trim, wide_pin, code_b), (False, True))
+    # trap 1's margin, as trap 2's, takes the worse of the two modes
+    deep["trap_margin_ms"] = min(trap_margin(setup, min(code + MARGIN_CODES, 31), trim, code_b=code_b, wide=wide_pin)
+                                 for wide_pin in (False, True)) * 1e3
     deep["safe_margin_ms"] = min(trap_margin(setup, SAFE_CODE, trim, trap=trap) for trap in (1, 2)) * 1e3
 
     # trap 2's rows hold in both modes
@@ -183,17 +184,11 @@ def main():
     print(f"trim = {trim}")
     print(f"code = {code}")
     print(f"code_b = {code_b}")
-    print(f"best_code_b = {deep['best_code_b']}")
     print(f"c_osc = {calibration['c_osc']}")
     threshold = codesweep.threshold(codesweep.trap_conductance(setup, trim))
     print(f"threshold_code = {threshold}")
     print(f"search_error_codes = {calibration['c_osc'] - threshold}")
     print(f"cal_err = {int(calibration['error'])}")
-    print(f"code_wide = {wide_code}")
-    print(f"code_b_wide = {wide_code_b}")
-    print(f"best_code_b_wide = {wide['best_code_b']}")
-    print(f"c_osc_wide = {wide_calibration['c_osc']}")
-    print(f"cal_err_wide = {int(wide_calibration['error'])}")
     for name in ("s21_db", "s11_db", "s22_db", "ir_db", "mu_min", "notch_offset_mhz", "nf_db", "mu_min_plus1",
                  "mu_min_plus2", "mu_min_rf", "trap_margin_ms", "trap2_margin_ms", "safe_margin_ms", "ring2_ns"):
         if name in deep:

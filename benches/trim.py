@@ -28,6 +28,9 @@ IMAGE = 7.3e9
 # envelope over the held sample differed by 1.4 mV at most, against the comparator's offset of about 15 mV. It
 # takes about 30 % less CPU. The tones that top.py measures after lock need 1e-4.
 CALIBRATION = {"method": "trap", "reltol": 1e-3}
+# The step limit stays at 10 ps: at 20 ps the same ten cases took 0.63 to 0.79 of the CPU, but one mismatch
+# sample read trial 19 as decaying where 10 ps read it as growing (make steplimit, doc/runs/steplimit_20ps.txt).
+STEP_PS = 10
 
 
 def bits(value):
@@ -48,8 +51,9 @@ def trim_sources(trim, name="trim"):
                      for bit, level in zip((2, 1, 0), bits(trim)))
 
 
-def calibration_circuit(setup, trim, extra="", wide=False):
-    """The whole IP from a cold start: supplies ramp, clock, rst_n at supply-valid, quiet input, mode pin held."""
+def calibration_circuit(setup, trim, extra="", wide=False, pin=None):
+    """The whole IP from a cold start: supplies ramp, clock, rst_n at supply-valid, quiet input, mode pin held
+    (or driven by `pin`, the lines of its own source)."""
     return "\n".join([
         f'.model cal_sar_logic d_cosim simulation="{COSIM}" delay=10p',
         supplies(setup),
@@ -58,7 +62,7 @@ def calibration_circuit(setup, trim, extra="", wide=False):
         f"vreset rst_src 0 pwl(0 0 {VALID_NS}n 0 {VALID_NS + 0.1}n {{vdd_lv}})",
         "rreset rst_src rst_n 200",
         trim_sources(trim),
-        mode_source(wide, ramp_ns=RAMP_NS),
+        pin or mode_source(wide, ramp_ns=RAMP_NS),
         extra or "vin rfin_src 0 0\nrin rfin_src rfin 50",
         "rload rfout 0 50",
         "xip rfin rfout clk rst_n trim2 trim1 trim0 wide cal_done cal_err code4 code3 code2 code1 code0"
@@ -96,7 +100,7 @@ def calibrate(setup, trim, name=None, wide=False):
     return result
 
 
-def calibrate_deck(setup, circuit, name):
+def calibrate_deck(setup, circuit, name, step_ps=STEP_PS):
     """Run a calibration circuit to CAL_STOP_NS and read its trials, both traps' codes, flags and lock time."""
     if not COSIM.is_file():
         raise SimulationError(f"missing {COSIM}: run make rtl")
@@ -105,7 +109,7 @@ def calibrate_deck(setup, circuit, name):
 .control
 save v(cal_done) v(cal_err) v(code4) v(code3) v(code2) v(code1) v(code0) v(xip.grows) v(xip.setb4) v(xip.setb3) v(xip.setb2) v(xip.setb1) v(xip.setb0)
 stop when v(cal_done) > {0.5 * setup.vdd_lv}
-tran 10p {CAL_STOP_NS}n 0 10p
+tran {step_ps}p {CAL_STOP_NS}n 0 {step_ps}p
 let paused = time[length(time) - 1]
 if paused < {(CAL_STOP_NS - LOCK_TAIL_NS) * 1e-9}
   let tail_end = paused + {LOCK_TAIL_NS * 1e-9}

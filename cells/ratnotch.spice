@@ -127,13 +127,21 @@ xw_ib_dac2 ib_dac2 vss cap_cmim w=5u l=5u
 * whole IP: the core and the logic; the model cal_sar_logic (d_cosim on the built search) comes with the deck
 .subckt ratnotch rfin rfout clk rst_n trim2 trim1 trim0 wide cal_done cal_err code4 code3 code2 code1 code0
 + vdd vdd_lv vss
-xcore rfin rfout a b trim2 trim1 trim0 wide_in set4 set3 set2 set1 set0 setb4 setb3 setb2 setb1 setb0 set_kick
-+ set_track clk_logic set_clk_en set_detector_en grows vdd vdd_lv vss ratnotch_core
+xcore rfin rfout a b trim2 trim1 trim0 wide_locked set4 set3 set2 set1 set0 setb4 setb3 setb2 setb1 setb0
++ set_kick set_track clk_logic set_clk_en set_detector_en grows vdd vdd_lv vss ratnotch_core
 
 * pad-side receivers
 xclk_in clk_pad clk vdd_lv vss sg13g2_buf_2
 xrst_in rst_sync rst_n vdd_lv vss sg13g2_buf_1
 xwide_in wide_in wide vdd_lv vss sg13g2_buf_1
+
+* The traps' mode lines follow the pin only from cal_done on, so the search always runs in the deep state and
+* the pin may change at any time after lock with no new search. The gate is combinational: the logic's clock
+* stops at lock, so a line that the logic registered would not follow a later change. cal_done falls with
+* rst_n, so a new search again starts in the deep state.
+xmode_gate wide_locked wide_in done_int vdd_lv vss sg13g2_and2_1
+* cal_done from the logic to the gate beside the pad receivers, about 100 um (10 fF)
+xw_done_int done_int vss cap_cmim w=2.53u l=2.53u
 
 * the logic's own clock, gated by the logic once locked; the comparator's gate takes the same clock
 * The gate is held open while rst_n is low. The logic's enable leaves d_cosim low until the logic has seen a
@@ -145,6 +153,8 @@ xw_clk_logic clk_logic vss cap_cmim w=1.77u l=1.77u
 xw_clk_logic_en clk_logic_en vss cap_cmim w=1.1u l=1.1u
 
 * logic boundary; bridge delays stand for the flip-flops' clock-to-output time
+* The logic reads the pin only at lock, for trap 2's offset; the two offsets are equal, so trap 2's code is
+* the same in both modes and a later change of the pin needs none.
 aread [wide_in grows rst_sync clk_logic] [d_wide d_grows d_rst d_clk] read_logic
 .model read_logic adc_bridge in_low={0.5*vdd_lv} in_high={0.5*vdd_lv} rise_delay=20p fall_delay=20p
 alogic [d_wide d_grows d_rst d_clk]

@@ -130,9 +130,10 @@ class Calibration:
 
 
 def calibrate(parameters, trim, logic, wide=False):
-    """The model's calibration at one trim and mode, from trap 1's net conductance at every code while trap 2
-    holds code 0, as it does during the search."""
-    trap = {code: network.trap_conductance(parameters, network.State(trim, code, 0, wide)) for code in decks.CODES}
+    """The model's calibration at one trim for the mode that the pin selects after lock, from trap 1's net
+    conductance at every code while trap 2 holds code 0 and the mode lines hold the deep state, as they do during
+    the search whatever the pin holds."""
+    trap = {code: network.trap_conductance(parameters, network.State(trim, code, 0, False)) for code in decks.CODES}
     return Calibration(trim, threshold([trap[code][1] for code in decks.CODES]), logic, wide, trap)
 
 

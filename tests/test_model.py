@@ -495,6 +495,18 @@ def test_threshold_of_each_trap_from_its_own_nodes():
     assert trap_2[0][0] == pytest.approx(7.3e9, rel=1e-6)
 
 
+def test_search_reads_the_deep_state_whatever_the_pin():
+    # trap 1's wide tank has 4 mS where the deep one has 2 mS, which would move the threshold from 25 to 45
+    # codes; the mode lines hold the deep state until cal_done, so both pins give the deep threshold
+    chain = resonant_chain()
+    chain.tanks.update({(1, True, trim): lc_tank(7.0e9, 4e-3) for trim in decks.TRIMS})
+    model = search.Model(chain, LOGIC)
+    deep, wide = model.calibrate(0), model.calibrate(0, wide=True)
+    assert deep.threshold == pytest.approx(25.0, abs=1e-6)
+    assert wide.threshold == pytest.approx(25.0, abs=1e-6)
+    assert (wide.code, wide.wide) == (deep.code, True)
+
+
 @pytest.mark.parametrize("wide, notches", [(False, (7.3e9, 7.3e9)), (True, (7.0e9, 7.6e9))])
 def test_notches_of_both_traps_by_mode(wide, notches):
     model = search.Model(resonant_chain(), LOGIC)

@@ -27,17 +27,34 @@ def clock(time, stop):
     return np.where(time < stop, wave, 0.0)
 
 
+CHANGE = TONES + 30e-9                 # the mode pin rises 10 ns after the deep window
+WIDE_TONES = CHANGE + 40e-9
+
+
 def whole_run(tones=TONES, signal=0.1, image=0.001, tau=1e-9, code=3, lv_ma=1 / 1.2, clock_stop=LOCK - 10e-9,
-              code_after=None, logic_stop=LOCK, code_b=5):
-    """A run with known figures: lock, a ring of time constant tau, 10 mW idle, and two tones at rfout."""
-    time = np.arange(0, tones + 51e-9, 2e-12)
-    on = time >= tones
+              code_after=None, logic_stop=LOCK, code_b=5, wide_image=None, tau_1=1e-9, tau_2=2e-9):
+    """A run with known figures: lock, a ring of time constant tau, 10 mW idle, and two tones at rfout.
+
+    With wide_image, the tones stop after the deep window, both traps ring from the pin's change at CHANGE with
+    time constants tau_1 and tau_2, and the tones start again at WIDE_TONES with that image amplitude."""
+    time = np.arange(0, (WIDE_TONES if wide_image is not None else tones) + 51e-9, 2e-12)
+    on = (time >= tones) if wide_image is None else ((time >= tones) & (time < tones + 20e-9))
     rfout = on * (signal * np.sin(2 * np.pi * 5.8e9 * (time - tones))
                   + image * np.sin(2 * np.pi * 7.3e9 * (time - tones)))
+    trap_2 = np.zeros_like(time)
     done = np.where(time >= LOCK, 1.2, 0.0)
     error = np.zeros_like(time)
     ringing = time >= KICK
     trap = ringing * 8e-3 * np.exp(-(time - KICK) / tau) * np.sin(2 * np.pi * 7.3e9 * (time - KICK))
+    if wide_image is not None:
+        wide_on = time >= WIDE_TONES
+        rfout = rfout + wide_on * (signal * np.sin(2 * np.pi * 5.8e9 * (time - WIDE_TONES))
+                                   + wide_image * np.sin(2 * np.pi * 7.3e9 * (time - WIDE_TONES)))
+        changed = time >= CHANGE
+        ring = lambda decay: changed * 2e-3 * np.exp(-(time - CHANGE) / decay) * np.sin(
+            2 * np.pi * 7.3e9 * (time - CHANGE))
+        trap = trap + ring(tau_1)
+        trap_2 = ring(tau_2)
     kick = np.where((time > KICK - 10e-9) & (time < KICK), 1.2, 0.0)
     i_vdd = np.full_like(time, -6e-3)    # 9 mW from 1.5 V
     i_lv = np.full_like(time, -lv_ma * 1e-3)  # 1 mW from 1.2 V unless told
@@ -47,7 +64,7 @@ def whole_run(tones=TONES, signal=0.1, image=0.001, tau=1e-9, code=3, lv_ma=1 / 
     # trap 2 holds code 0 until lock
     bits_b = [np.where(time < LOCK, 0.0, 1.2 * ((code_b >> shift) & 1)) for shift in (4, 3, 2, 1, 0)]
     return np.column_stack([time, rfout, done, error, trap, kick, i_vdd, i_lv, *bits, clock(time, clock_stop),
-                            clock(time, logic_stop), *bits_b])
+                            clock(time, logic_stop), *bits_b, trap_2])
 
 
 def test_known_run():
@@ -64,6 +81,27 @@ def test_known_run():
     assert figures["code_b"] == 5
     assert figures["code_b_changes_after_lock"] == 0
     assert figures["idle_lv_ma"] == pytest.approx(1 / 1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau_1, tau_2", [(1e-9, 2e-9), (2e-9, 1e-9)])
+def test_known_run_with_a_mode_change(tau_1, tau_2):
+    # the deep window keeps 40 dB, the wide one 20 dB; the slower trap's 40 dB fall, 2 ns ln(100), is the figure
+    # whichever trap it is
+    figures = top.analyse(Setup, whole_run(wide_image=0.01, tau_1=tau_1, tau_2=tau_2), TONES, change=(CHANGE,
+                                                                                                    WIDE_TONES))
+    assert figures["tran_ir_db"] == pytest.approx(40.0, abs=0.1)
+    assert figures["wide_tran_ir_db"] == pytest.approx(20.0, abs=0.1)
+    assert figures["wide_tran_gain_db"] == pytest.approx(figures["tran_gain_db"], abs=0.05)
+    assert figures["mode_ring_ns"] == pytest.approx(2 * np.log(100), abs=0.3)
+
+
+def test_a_mode_change_before_the_deep_window_ends_fails():
+    with pytest.raises(measure.MeasureError):
+        top.analyse(Setup, whole_run(wide_image=0.01), TONES, change=(TONES + 10e-9, WIDE_TONES))
+
+
+def test_a_one_mode_run_has_no_wide_figures():
+    assert not any(name.startswith(("wide_", "mode_")) for name in top.analyse(Setup, whole_run(), TONES))
 
 
 def test_idle_current_of_the_low_rail():
@@ -118,6 +156,11 @@ def test_a_table_without_trap_2_code_fails():
         top.analyse(Setup, whole_run()[:, :19], TONES)
 
 
+def test_a_table_without_trap_2_fails():
+    with pytest.raises(measure.MeasureError):
+        top.analyse(Setup, whole_run()[:, :20], TONES)
+
+
 def test_image_above_signal_reads_negative():
     figures = top.analyse(Setup, whole_run(signal=0.001, image=0.1), TONES)
     assert figures["tran_ir_db"] == pytest.approx(-40.0, abs=0.1)
@@ -138,6 +181,19 @@ def test_missing_twice_or_garbled_start_fails(log):
         top.tone_start(log)
 
 
+def test_the_change_is_read_apart_from_the_tones():
+    log = "tones = 5.5e-07\nchange = 5.8e-07\nwide_tones = 6.2e-07\n"
+    assert top.printed(log, "change") == pytest.approx(5.8e-7)
+    assert top.printed(log, "wide_tones") == pytest.approx(6.2e-7)
+    assert top.tone_start(log) == pytest.approx(5.5e-7)
+
+
+@pytest.mark.parametrize("log", ["tones = 5.5e-07\n", "change = soon\n", "change = 1e-7\nchange = 2e-7\n"])
+def test_missing_garbled_or_twice_printed_change_fails(log):
+    with pytest.raises(measure.MeasureError):
+        top.printed(log, "change")
+
+
 class FakeSetup:
     def __init__(self, name, corner):
         self.corner = corner
@@ -146,25 +202,25 @@ class FakeSetup:
 def run_main(monkeypatch, capsys, argv):
     calls = []
 
-    def fake_run(setup, trim, dbm, wide, name):
-        calls.append((wide, name))
-        return {"tran_ir_db": 50.0 if wide else 70.0}
+    def fake_run(setup, trim, dbm, wide, name, change):
+        calls.append((wide, name, change))
+        return {"tran_ir_db": 70.0} | ({"wide_tran_ir_db": 50.0} if change else {})
 
     monkeypatch.setattr(top, "Setup", FakeSetup)
     monkeypatch.setattr(top.trimming, "choose", lambda setup, recalibrate: (3, None, {}))
     monkeypatch.setattr(top, "whole_run", fake_run)
     monkeypatch.setattr(sys, "argv", ["top.py", *argv])
     top.main()
-    return sorted(calls), capsys.readouterr().out
+    return calls, capsys.readouterr().out
 
 
-def test_the_wide_run_goes_beside_the_deep_one_at_its_corner(monkeypatch, capsys):
+def test_one_run_changes_the_pin_at_its_corner(monkeypatch, capsys):
     calls, out = run_main(monkeypatch, capsys, ["--corner", "typ", "--wide-at", "typ"])
-    assert calls == [(False, "top"), (True, "top_wide")]
+    assert calls == [(False, "top", True)]
     assert "tran_ir_db = 70\n" in out and "wide_tran_ir_db = 50\n" in out
 
 
-def test_no_wide_run_at_other_corners(monkeypatch, capsys):
+def test_no_pin_change_at_other_corners(monkeypatch, capsys):
     calls, out = run_main(monkeypatch, capsys, ["--corner", "slow_hot", "--wide-at", "typ"])
-    assert calls == [(False, "top")]
+    assert calls == [(False, "top", False)]
     assert "wide_" not in out

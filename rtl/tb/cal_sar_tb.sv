@@ -7,7 +7,7 @@ module cal_sar_tb;
   localparam real LOCK_LIMIT_NS  = 600.0;
   localparam int  END_CYCLES     = 100;
   localparam int  HOLD_CYCLES    = 200;
-  localparam int  CASES          = 48;
+  localparam int  CASES          = 49;
 
   // The back-off as designed, kept here rather than read from the design: the pedestal is qcell's six
   // always-on units, and 1 - k = 92/256 (k = 0.64) comes from the model's deepest-notch code.
@@ -77,6 +77,10 @@ module cal_sar_tb;
   bit         quiet;
   bit         early_code_b;
   int         late_edges;
+
+  // the mode pin toggling every 3.3 ns, off the clock's grid, while wide_toggles is set
+  bit         wide_toggles;
+  always #3.3 if (wide_toggles) wide = ~wide;
 
   // the logic's clock edges once it has ended, none expected
   always @(posedge logic_clk)
@@ -332,6 +336,15 @@ module cal_sar_tb;
     prepare(20, HALF_PERIOD_NS);
     calibrate();
     expect_lock("relock_reset_clock_low", backed_off(20), 0);
+
+    // The pin toggles through the search and through the idle after lock, with the logic's clock stopped
+    // there: no trial moves (the same lock time as the quiet lock), and no output moves once ended.
+    prepare(20);
+    wide_toggles = 1'b1;
+    calibrate();
+    wide_toggles = 1'b0;
+    wide = 1'b0;
+    expect_lock("wide_toggling", backed_off(20), 0);
 
     if (cases_run != CASES) $display("ran %0d cases of %0d", cases_run, CASES);
     $display("failures = %0d", failures);

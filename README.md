@@ -17,7 +17,7 @@ rfin -> lna --a--[ trap 1 + qcell ]--b--> stage 2 --c--[ trap 2 + qcell ]--d--> 
                   |        |                                   |
                   +--> detector (a-b) -> hold -> comparator --> cal_sar (d_cosim) <-- clk, rst_n, wide
                        kick -> b <-- kick, track --'           | its own clock gated off after lock
-trim[2:0] -> both banks; wide -> trap 2's offset branch on, trap 1's off
+trim[2:0] -> both banks; wide AND cal_done -> trap 2's offset branch on, trap 1's off
 bias (PTAT with start-up) -> lna, stage 2, buffer, both DACs, detector, kick
 ```
 
@@ -28,7 +28,9 @@ The static pin `wide` chooses the mode:
 | low | deep (default) | both on the trimmed image frequency | the deepest rejection at 7.3 GHz; the locked rows are read here |
 | high | wide band | trap 2's tank about 440 MHz lower, trap 1's about 10 MHz higher | the 30 dB band reaches 200 to 230 MHz lower, with 59 dB and more kept at 7.3 GHz (55.2 dB in the worst mismatch sample, typ sample 1 in CI) |
 
-The part calibrates in the mode that the pin holds at power-up, and the same trim serves both modes.
+The search runs with the banks in the deep state whatever the pin holds, and a kit gate passes the pin to
+the banks only from cal_done on, so one calibration and one trim serve both modes and the pin may change
+at any time after lock. rst_n low returns the banks to the deep state for the next search.
 
 Every block is a transistor-level schematic except the drawn core, qcell (the pair, its cascode and the
 5-bit DAC), which is drawn in Magic by `layout/qcell.tcl`, checked with KLayout DRC and netgen LVS in
@@ -198,7 +200,7 @@ CI (`.ci/run`) installs what it uses, builds the logic, runs `make test`, builds
 | clk | in | vdd_lv | 100 MHz calibration clock. In simulation it must run while rst_n is low: the d_cosim view takes the logic's reset at a clock edge |
 | rst_n | in | vdd_lv | low until both rails are valid; its rising edge starts the calibration |
 | trim[2:0] | in | vdd_lv | static frequency trim of both traps |
-| wide | in | vdd_lv | static mode: low for the deep notch, high for the wide band. The banks follow it at once, and the calibration runs in the mode it holds, so it should change only with rst_n low |
+| wide | in | vdd_lv | mode: low for the deep notch, high for the wide band. The banks follow it from cal_done on, through a gate; the search runs in the deep state whatever it holds, so it may change at any time after lock, with no new search |
 | cal_done, cal_err | out | vdd_lv | lock and failure flags |
 | code[4:0] | out | vdd_lv | locked DAC code, for test |
 

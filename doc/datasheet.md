@@ -36,8 +36,13 @@ The static pin `wide` chooses the mode. Low (deep mode, the default) puts both n
 frequency. High (wide mode) switches on an offset branch in trap 2's bank and off a small one in trap 1's, which
 moves trap 2's tank down by about 440 MHz and trap 1's up by about 10 MHz (the tanks fitted alone at trim 3 in
 the model records at typ). Above the
-image the stages' roll-off already holds 30 dB, so the offset goes below it, where the deep mode's band ends. The
-part calibrates in the mode that the pin holds at power-up.
+image the stages' roll-off already holds 30 dB, so the offset goes below it, where the deep mode's band ends.
+The search always runs with both banks in the deep state: a kit AND gate passes the pin to the banks' mode
+lines only once cal_done is high (after lock or an error), and cal_done falls with rst_n. The gate is
+combinational, because the logic's clock stops at lock and a line that it registered would not follow a
+later change. So one calibration serves both modes, and the pin may change at any time after lock with no
+new search; a change during the search takes effect at lock. A change of mode kicks both traps through
+their offset switches.
 
 The Q-enhancement cell with its DAC (qcell) is drawn in Magic and extracted; every other block is a
 transistor-level schematic on the kit's devices. Coils are lumped models outside the core.
@@ -69,7 +74,7 @@ passives, 1.65 V and 1.32 V, -20 C).
 | clk | in | vdd_lv | 100 MHz calibration clock. In simulation it must run while rst_n is low: the d_cosim view takes the logic's reset at a clock edge |
 | rst_n | in | vdd_lv | low until both rails are valid; its rising edge (supply-valid) starts the calibration |
 | trim[2:0] | in | vdd_lv | static frequency trim of both traps |
-| wide | in | vdd_lv | static mode: low for the deep notch, high for the wide band. The banks follow it at once, and the calibration runs in the mode it holds, so it should change only with rst_n low |
+| wide | in | vdd_lv | mode: low for the deep notch, high for the wide band. The banks follow it from cal_done on, through a gate; the search runs in the deep state whatever it holds, so it may change at any time after lock, with no new search |
 | cal_done | out | vdd_lv | high once the code is held |
 | cal_err | out | vdd_lv | the search could not trust a reading, found no growing code, or the verify kick grew |
 | code[4:0] | out | vdd_lv | the held DAC code, for test |

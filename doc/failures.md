@@ -435,3 +435,10 @@ roll-off holds 30 dB past 8.3 GHz, so trap 2's move upwards was spent where noth
 offset branch now moves it below the deep mode's 30 dB edge in wide mode and trap 1's lifts it a little. At typ
 the wide mode's 30 dB band then starts at 6.785 GHz against 7.000 GHz in deep mode, with 59.0 dB at 7.3 GHz
 (rf in CI's run of 63744f5, extracted qcell).
+
+## CI ran past its 120 minutes, with one search per mode
+CI of 8d110c5 took 8750 s and 966 min of CPU on an 8-core machine that needed 1.6 times the CPU of the one
+before. The calibration transients were most of it, and rf made two in every one of its 12 runs, because the
+search ran in the mode that the pin held and each mode needed its own. The traps' mode lines now follow the pin
+only from cal_done on, through a kit AND gate, so the search always runs in the deep state and one calibration
+serves both modes; rf calibrates once and takes both modes' figures at that code.
