@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, with concrete cases worked through it. Findings
 R1 to R11 came from that round and R12 to R15 from a second reading of the plan. R16 to R21 were found while the
-corners were closed and the core drawn, and R22 to R25 while the model and the logic's testbench were built, R26 to R38 in a review of the finished design, and R39 to R43 in a review of those repairs. R44 to R49 were found while the second notch was built, R50 to R53 in a review of it, and R54 in the documents' account of the simulated top level. Each row gives the failing
+corners were closed and the core drawn, and R22 to R25 while the model and the logic's testbench were built, R26 to R38 in a review of the finished design, and R39 to R43 in a review of those repairs. R44 to R49 were found while the second notch was built, R50 to R53 in a review of it, R54 in the documents' account of the simulated top level, and R55 and R56 from
+findings S2 and S1 of the review of the strong-signal plan (Design review of the ratnotch plan, Review of the
+strong-signal plan). Each row gives the failing
 case, its severity, the fix, and the test or run that covers it with its result. Runs named here are commands of
 this repository at typical unless a corner is named. A run not made yet says so, with the reason.
 
@@ -421,7 +423,8 @@ this repository at typical unless a corner is named. A run not made yet says so,
        where nothing was missing. Trap 2's offset branch (7 um, on in wide mode only) now moves it below the deep
        mode's 30 dB edge, and trap 1's (1.5 um, on in deep mode) lifts it a little, so the notches still sit either
        side of the image. Trap 1's CN (11.35 um) and trap 2's (11.41 um) keep both deep notches together and every
-       corner's trim. Trap 1 barely moves, so the search finds the same code in both modes.
+       corner's trim. Trap 1 barely moves, so the search found the same code in both modes; it now runs in the
+       deep state whatever the pin holds (R55).
      - rf in CI's run of 63744f5 (extracted qcell): the wide mode's 30 dB band starts at 6.785, 6.705, 6.714 and
        6.826 GHz against 7.000, 6.931, 6.942 and 7.025 GHz in deep mode (typ, slow_hot, slow_cold, fast_cold), with
        59.0 to 75.1 dB at 7.3 GHz (49.5 to 52.2 dB before), the same trims and the same code in both modes. Its
@@ -452,3 +455,29 @@ this repository at typical unless a corner is named. A run not made yet says so,
      - minor
      - The datasheet and Ports tables state both.
      - None; documents only.
+   * - R55
+     - The search ran in the mode that the wide pin held, so a pin changed after lock left a code searched in the
+       other mode, and each mode needed a calibration of its own. A mode line that the logic registered would not
+       follow a later change at all, since the logic's clock stops at lock.
+     - major
+     - A kit AND gate drives the banks' mode lines from the pin and cal_done, so the search always runs in the
+       deep state and the pin takes effect from cal_done on, at any time after lock. Trap 2's code is the same in
+       both modes (both offsets 0), so a change needs no new code.
+     - The logic bench's case ``wide_toggling``: the pin toggling every 3.3 ns through the search and the idle
+       after lock moves no trial (lock at 485.0 ns, as the undisturbed search) and no output. top at typ raises
+       the pin after the deep tones in the same run (own row ``mode_change_ring_down``): in CI's run of
+       44a24d0 (extracted qcell), 72.7 dB deep and 58.1 dB wide, both traps 40 dB down 3.60 ns after the change, and no code pin moved. Not built: an
+       own row on the extent of the wide band below 7.3 GHz, which the pin moves (R50).
+   * - R56
+     - The locked rows need about 17 calibration transients, but every rf run calibrated once per mode and top
+       at typ made two whole runs. CI of 8d110c5 took 8750 s and 966 minutes of CPU on 8 cores, past the 120
+       minute limit.
+     - major
+     - One calibration per bench run: rf takes both modes' figures at one code, and top at typ changes the mode
+       within its one run. A 20 ps step limit took 0.63 to 0.79 of the CPU but moved a trial in one mismatch
+       sample, so it is left out (``make steplimit``, ``doc/runs/steplimit_20ps.txt``). top's search stays at
+       the tones' reltol, since ngspice takes no changed reltol on resume. The sweeps' pools take their size
+       from ``nproc``.
+     - CI of 44a24d0 on 8 cores: 5382 s and 571 minutes of CPU (966 minutes on 8d110c5 on the same machine),
+       38 of 38 spec items met. Past the 30 minute aim and the 250 minute CPU budget (``signoff/pending``).
+       Not run: CI pinned to two cores.

@@ -44,9 +44,9 @@ listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Figures from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 63744f5 (typ: tt, vdd 1.5 V, vdd_lv
+Figures from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 44a24d0 (typ: tt, vdd 1.5 V, vdd_lv
 1.2 V, 27 C; slow_hot and slow_cold: ss with wcs passives, vdd 1.35 V, vdd_lv 1.08 V, 85 C and -20 C;
-fast_cold: ff with bcs passives, vdd 1.65 V, vdd_lv 1.32 V, -20 C), which ended in SIGNOFF OPEN ratnotch: all 37 spec items met, and 5 of the 6 planted faults caught, the sixth being the listed miss of `signoff/pending` (design review R47).
+fast_cold: ff with bcs passives, vdd 1.65 V, vdd_lv 1.32 V, -20 C), which ended in SIGNOFF OPEN ratnotch: all 38 spec items met, and 5 of the 6 planted faults caught, the sixth being the listed miss of `signoff/pending` (design review R47).
 SIGNOFF PASS qcell came before it. OPEN is not a sign-off. qcell is simulated from its extracted layout in both
 traps and every other block from its schematic. The locked rows read the deep mode. The datasheet has the rest.
 
@@ -60,8 +60,9 @@ traps and every other block from its schematic. The locked rows read the deep mo
 | Least mu, 0.1 to 20 GHz, at the locked codes, + 1 and + 2 | at least 1 | 1.017 | 1.012 (fast_cold) | extracted qcell |
 | Lock after supply-valid | at most 600 ns | 485.3 ns | 485.5 ns (slow corners) | extracted qcell |
 | Ring-down by 40 dB after the verify kick | at most 100 ns | 2.99 ns | 3.23 ns (slow_hot) | extracted qcell |
-| Transient image rejection, -50 dBm tones, self-calibrated | at least 30 dB | 73.7 dB | 67.0 dB (fast_cold) | extracted qcell |
-| Transient image rejection in wide mode, at typical | at least 30 dB | 58.2 dB (code 3, lock 485.3 ns, 15.7 mW) | | extracted qcell |
+| Transient image rejection, -50 dBm tones, self-calibrated | at least 30 dB | 72.7 dB | 66.8 dB (fast_cold) | extracted qcell |
+| Transient image rejection in wide mode, at typical, after the pin's change in the same run | at least 30 dB | 58.1 dB (code 3 held through the change) | | extracted qcell |
+| Both traps' ring-down by 40 dB after the mode pin rises, at typical | at most 30 ns | 3.60 ns | | extracted qcell |
 | Power of both rails after lock | at most 20 mW | 15.7 mW | 18.2 mW (fast_cold, no limit) | extracted qcell |
 | Bias start-up, 10 ns and 10 us ramps | at most 80 ns | 30.4 ns | 44.4 ns (slow_cold) | schematic |
 | Model rejection against the transistors | at most 3 dB | 0.46 dB | 3.82 dB (slow_cold, no limit) | model, extracted qcell |
@@ -81,22 +82,23 @@ Rows of the second notch (own rows, every corner unless named), same run:
 
 The project's other own rows hold too: the comparator's offset over 8 mismatch samples at every corner is
 8 to 28 mV (5 to 40 mV); c_osc is 0 or 1 code above the small-signal threshold code at every corner and in every
-mismatch sample at typical; trap 1's margin at c_cal + 2 is at least 0.463 mS (slow_hot); the model's
+mismatch sample at typical; trap 1's margin at c_cal + 2, the worse of the two modes, is at least 0.459 mS (slow_hot); the model's
 rejection with the threshold moved one code either way is at least 78.8 dB (typ) (at least 30 dB), with
 24 (fast_cold) to 32 codes of 30 dB (at least 4); a search restarted by rst_n relocks at the undisturbed code; and
 `signoff/qcell.toml` holds the DAC step from 15 to 16 against the mean step (0.997 to 0.998).
 
 | Corner | Trim | Trap 1 / trap 2 code, deep | Same, wide | c_osc, threshold code | Rejection deep / wide (S-parameters) | Transient rejection | 30 dB band's lower edge, wide / deep | Gain deep / wide | NF deep / wide | Power after lock | Lock |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 3 | 3 / 3 | 3 / 3 | 20, 19 | 78.4 / 59.0 dB | 73.7 dB | 6.785 / 7.000 GHz | 17.30 / 18.09 dB | 2.70 / 2.73 dB | 15.7 mW | 485.3 ns |
-| slow_hot | 1 | 5 / 5 | 5 / 5 | 24, 24 | 97.8 / 72.2 dB | 69.7 dB | 6.705 / 6.931 GHz | 11.87 / 12.98 dB | 4.30 / 4.44 dB | 13.3 mW | 485.5 ns |
-| slow_cold | 1 | 4 / 4 | 4 / 4 | 23, 23 | 112.5 / 75.1 dB | 73.4 dB | 6.714 / 6.942 GHz | 12.69 / 13.77 dB | 3.26 / 3.35 dB | 10.3 mW | 485.5 ns |
-| fast_cold | 6 | 2 / 2 | 2 / 2 | 16, 16 | 81.0 / 59.4 dB | 67.0 dB | 6.826 / 7.025 GHz | 22.23 / 22.69 dB | 1.84 / 1.85 dB | 18.2 mW | 485.3 ns |
+| typ | 3 | 3 / 3 | 3 / 3 | 20, 19 | 78.4 / 59.0 dB | 72.7 dB | 6.785 / 7.000 GHz | 17.30 / 18.09 dB | 2.70 / 2.73 dB | 15.7 mW | 485.3 ns |
+| slow_hot | 1 | 5 / 5 | 5 / 5 | 24, 24 | 97.8 / 72.2 dB | 69.6 dB | 6.705 / 6.931 GHz | 11.87 / 12.98 dB | 4.30 / 4.44 dB | 13.3 mW | 485.5 ns |
+| slow_cold | 1 | 4 / 4 | 4 / 4 | 23, 23 | 112.5 / 75.1 dB | 72.8 dB | 6.714 / 6.942 GHz | 12.69 / 13.77 dB | 3.26 / 3.35 dB | 10.3 mW | 485.5 ns |
+| fast_cold | 6 | 2 / 2 | 2 / 2 | 16, 16 | 81.0 / 59.4 dB | 66.8 dB | 6.826 / 7.025 GHz | 22.23 / 22.69 dB | 1.84 / 1.85 dB | 18.2 mW | 485.3 ns |
 
 The codes, rejection, bands, gain and noise come from the rf bench, and the transient rejection, power and lock
-from the top bench, whose own calibrations locked the same codes. Trap 2's own best code, with trap 1 at its
-locked code, is the held one at every corner in deep mode; in wide mode it is 10, 22, 20 and 5, where the
-rejection at 7.3 GHz hardly depends on it (at most 1.5 dB in `make codesweep`). The wide mode's offset now goes
+from the top bench, whose own calibrations locked the same codes. In the code sweep records (`make codesweep`,
+schematic), trap 2's own best code with trap 1 at its locked code is 4, 5, 5 and 2 in deep mode, against the
+held 3, 5, 4 and 2; in wide mode it is 10, 21, 19 and 5, where the
+rejection at 7.3 GHz hardly depends on it (at most 1.5 dB). The wide mode's offset now goes
 below the image (design review R50): its 30 dB band starts 200 to 230 MHz lower than the deep mode's, and it
 keeps 59 dB and more at 7.3 GHz. After lock the top bench sees no edge of the comparator's clock or the logic's
 clock and no code change on either trap at any corner. The noise figure comes from .noise with the codes held
@@ -128,19 +130,17 @@ rule (`make trimrule`, of the one-trap design; the trims of CI's rf runs and of 
 four, and every mismatch sample takes its corner's trim), the headroom, load-kick, -44 dBm, tone and offset
 records, and the crossings. Their files in `doc/runs/` are of the one-trap design.
 
-Time: CI (`.ci/run` on a clean clone with an empty HOME) of 8be2eab took 5340 s of wall time (89 min 0 s) and
-602 minutes of user CPU on 8 cores, with nothing else running: 136 s on the build, tests and layout, 4606 s in the
-signoff spec check and 598 s on the faults. The rows' figures are those of the run of 63744f5 (6482 s). Each rf
-run makes two calibration transients, one per mode, and now runs the two modes side by side, so the rf runs at the
-corners took 25 to 26 minutes and the typical mismatch samples, which ran beside them and the top runs, 31 to
-34 minutes, against signoff's 60 minute limit for a bench (about 50 minutes in the earlier run). That is past the
-30 minute aim, which is listed in `signoff/pending`, and within the 120 minute limit.
-
-CI of 8d110c5, whose change from 8be2eab is to documents alone, gave every row the same figure but took 8750 s of
-wall time (146 min) and 966 minutes of user CPU on an 8-core machine where the same work needed 1.6 times the CPU:
-211 s on the build, tests and layout, 7388 s in the spec check and 1150 s on the faults. The rf runs at the corners
-took about 41 to 43 minutes there and top at typ about 58 minutes, close to signoff's 60 minute limit for a bench.
-That run is past the 120 minute limit.
+Time: CI (`.ci/run` on a clean clone with an empty HOME) of 44a24d0 took 5382 s of wall time (89 min 42 s) and
+571 minutes of user CPU on 8 cores, with nothing else running: 156 s on the build, tests and layout, 4333 s in the
+signoff spec check and 893 s on the faults. Each bench run makes one calibration transient: rf takes both
+modes' figures at one code, and top at typ changes the mode within its one run. The rf runs at the corners took
+23 to 24 minutes and the typical mismatch samples 24 to 31 minutes, top at typ 36 minutes and at the other
+corners 27 to 32 minutes, against signoff's 60 minute limit for a bench; iip3 (24 minutes) started after the
+first samples and ended the spec check. On the same machine CI of 8d110c5, with two calibrations in every rf run
+and two whole runs of top at typ, took 8750 s and 966 minutes of CPU. The run is within the 120 minute limit
+on 8 cores, but past the 30 minute aim and past the CPU budget of 250 minutes (on 2 cores this work would take about
+290 minutes); both are listed in `signoff/pending`. A 20 ps step limit for the calibration
+transients was tried and left out (design review R56).
 
 ## Using it
 
@@ -161,8 +161,9 @@ open), `make model` (the model and the transistors at its trim and code, at one 
 headroom with its reference 3 sigma low, at every corner), `make model-records` (the
 model's records at every corner: the trap by trim and code, the search's residual over the code range, the
 rejection band), `make rtlbench` (the logic's testbench and reset test), `make flow` (cal_sar through the stock
-OpenROAD flow), `make plots` (the datasheet's curves), `make signoff`. Each takes `CORNER=slow_cold` and the like; `JOBS=N` sets how many ngspice runs the
-sweeps start at once. The benches outside `signoff` (`make rf`, `make top` and the sweeps) simulate the
+OpenROAD flow), `make steplimit` (the calibration transient at a longer step limit, `STEP_PS=20`, against 10 ps),
+`make plots` (the datasheet's curves), `make signoff`. Each takes `CORNER=slow_cold` and the like; `JOBS=N` sets how many ngspice runs the
+sweeps start at once, by default the cores that the run may use (`nproc`). The benches outside `signoff` (`make rf`, `make top` and the sweeps) simulate the
 schematic of qcell; `signoff` simulates its extracted layout.
 
 The trim is chosen as a production tester would read it off a sweep: hold code 0, which cannot ring, keep the

@@ -42,7 +42,9 @@ lines only once cal_done is high (after lock or an error), and cal_done falls wi
 combinational, because the logic's clock stops at lock and a line that it registered would not follow a
 later change. So one calibration serves both modes, and the pin may change at any time after lock with no
 new search; a change during the search takes effect at lock. A change of mode kicks both traps through
-their offset switches.
+their offset switches: in the top bench at typ, which raises the pin after the deep tones with the tones
+off, both traps' envelopes fall 40 dB below their peak within 3.60 ns, no code pin moves, and the tones
+read 58.1 dB in wide mode (CI's run of 44a24d0, extracted qcell).
 
 The Q-enhancement cell with its DAC (qcell) is drawn in Magic and extracted; every other block is a
 transistor-level schematic on the kit's devices. Coils are lumped models outside the core.
@@ -81,7 +83,7 @@ passives, 1.65 V and 1.32 V, -20 C).
 
 ## Performance
 
-Every figure comes from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 63744f5 (both qcells from
+Every figure comes from CI's `signoff run signoff/ratnotch.toml` on a clean clone of 44a24d0 (both qcells from
 their extracted layout, every other block from its schematic), unless its source says otherwise. That run met every row and ended in SIGNOFF OPEN, because one planted fault
 that the two traps now absorb stays as a listed miss (design review R47). The
 locked rows read the deep mode (wide low); the wide mode's figures are the configuration's own rows.
@@ -100,15 +102,16 @@ locked rows read the deep mode (wide low); the wide mode's figures are the confi
 | 30 dB band around 7.3 GHz within 7.3 GHz plus or minus 1 GHz, wide | at least 600 MHz | 1515 MHz | 1474 MHz (fast_cold) | rf |
 | Lower edge of that band, wide / deep (printed) | | 6.785 / 7.000 GHz | 6.826 / 7.025 GHz (fast_cold) | rf |
 | 40 dB band, wide (printed) | | 1429 MHz | 900 MHz (fast_cold) | rf |
-| Trap 1's net conductance at c_cal + 2, 5 to 9 GHz | at least 0 | 0.533 mS | 0.463 mS (slow_hot) | rf |
+| Trap 1's net conductance at c_cal + 2, 5 to 9 GHz, both modes | at least 0 | 0.531 mS | 0.459 mS (slow_hot) | rf |
 | Trap 2's net conductance at its code + 2, both modes | at least 0 | 0.437 mS | 0.339 mS (slow_hot) | rf |
 | Both traps' net conductance at the safe code 0 | at least 0 | 0.831 mS | 0.783 mS (slow_cold) | rf |
 | Trap 2's ring-down by 40 dB after a kick at d, both modes | at most 100 ns | 3.23 ns | 3.63 ns (slow_hot) | rf |
 | c_osc against the small-signal threshold code | within one code | 1 | 1 (typ and typ sample 4; 0 elsewhere) | rf |
 | Lock after supply-valid | at most 600 ns | 485.3 ns | 485.5 ns (slow corners) | top |
 | Ring-down by 40 dB after a kick at c_cal | at most 100 ns | 2.99 ns | 3.23 ns (slow_hot) | top |
-| Transient rejection, -50 dBm tones, self-calibrated, deep | at least 30 dB | 73.7 dB | 67.0 dB (fast_cold) | top |
-| Transient rejection, wide mode, at typical | at least 30 dB | 58.2 dB (code 3) | | top |
+| Transient rejection, -50 dBm tones, self-calibrated, deep | at least 30 dB | 72.7 dB | 66.8 dB (fast_cold) | top |
+| Transient rejection, wide mode, at typical, after the pin's change in the same run | at least 30 dB | 58.1 dB (code 3) | | top |
+| Both traps' ring-down by 40 dB after the mode pin rises, tones off, at typical | at most 30 ns | 3.60 ns | | top |
 | Power of both rails after lock | at most 20 mW at typical | 15.72 mW | 18.18 mW (fast_cold, no limit) | top |
 | Edges of the logic's clock after lock | 0 | 0 | 0 | top |
 | Bias start-up, 10 ns and 10 us supply ramps | at most 80 ns | 30.4 ns | 44.4 ns (slow_cold) | bias deck |
@@ -121,14 +124,14 @@ locked rows read the deep mode (wide low); the wide mode's figures are the confi
 
 | Corner | Trim | Codes deep (trap 1 / 2) | Codes wide | Rejection deep / wide | Transient rejection | Gain deep / wide | Noise figure deep / wide | vdd_lv after lock | Power after lock |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 3 | 3 / 3 | 3 / 3 | 78.4 / 59.0 dB | 73.7 dB | 17.30 / 18.09 dB | 2.70 / 2.73 dB | 1.12 mA | 15.72 mW |
-| slow_hot | 1 | 5 / 5 | 5 / 5 | 97.8 / 72.2 dB | 69.7 dB | 11.87 / 12.98 dB | 4.30 / 4.44 dB | 1.08 mA | 13.26 mW |
-| slow_cold | 1 | 4 / 4 | 4 / 4 | 112.5 / 75.1 dB | 73.4 dB | 12.69 / 13.77 dB | 3.26 / 3.35 dB | 0.83 mA | 10.28 mW |
-| fast_cold | 6 | 2 / 2 | 2 / 2 | 81.0 / 59.4 dB | 67.0 dB | 22.23 / 22.69 dB | 1.84 / 1.85 dB | 1.13 mA | 18.18 mW |
+| typ | 3 | 3 / 3 | 3 / 3 | 78.4 / 59.0 dB | 72.7 dB | 17.30 / 18.09 dB | 2.70 / 2.73 dB | 1.12 mA | 15.72 mW |
+| slow_hot | 1 | 5 / 5 | 5 / 5 | 97.8 / 72.2 dB | 69.6 dB | 11.87 / 12.98 dB | 4.30 / 4.44 dB | 1.08 mA | 13.26 mW |
+| slow_cold | 1 | 4 / 4 | 4 / 4 | 112.5 / 75.1 dB | 72.8 dB | 12.69 / 13.77 dB | 3.26 / 3.35 dB | 0.83 mA | 10.28 mW |
+| fast_cold | 6 | 2 / 2 | 2 / 2 | 81.0 / 59.4 dB | 66.8 dB | 22.23 / 22.69 dB | 1.84 / 1.85 dB | 1.13 mA | 18.18 mW |
 
 The codes and S-parameter figures come from rf, and the transient figures and power from top, which calibrates
-on its own and locked the same codes. Trap 1 barely moves between the modes, so the search finds the same code
-in both. The wide mode's 30 dB band starts 200 to 230 MHz lower than the deep mode's, at a cost of 19 to 37 dB
+on its own and locked the same codes. The search runs in the deep state whatever the pin holds, so both modes
+hold the same codes by design. The wide mode's 30 dB band starts 200 to 230 MHz lower than the deep mode's, at a cost of 19 to 37 dB
 at 7.3 GHz, and keeps 59 dB and more there (design review R50). Above the notches the stages' loads roll the
 gain off, so the band runs past the 8.3 GHz end of its window at every corner in both modes. The noise
 figure comes from .noise with the codes held and is referred to a 290 K source: F = 1 + (F_T - 1) T / 290,
