@@ -171,7 +171,6 @@ def main():
 
     # one search serves both modes: it runs in the deep state, and the pin reaches the traps from cal_done on
     calibration = trimming.calibrate(setup, trim)
-    calibrations = {wide: calibration for wide in MODES}
     print(f"trials = {measure.trial_steps(calibration['trials'])}")
     print(f"c_osc_found = {calibration['c_osc']}")
     print(f"c_cal = {calibration['code']}")
@@ -179,13 +178,12 @@ def main():
 
     for wide in MODES:
         mode = "wide" if wide else "deep"
-        held = calibrations[wide]
-        code = held["code"]
+        code = calibration["code"]
         first = trap if not wide else trap_conductance(setup, trim, wide=True)
         second = trap_conductance(setup, trim, trap=2, other=code, wide=wide)
         by_code_b = rejection_by_code(setup, trim, wide, traps=(2,), other=code)
-        print(f"\n{mode} mode, trim {trim}: trap 1 locked at {code} (c_osc {held['c_osc']}, cal_err "
-              f"{int(held['error'])}), trap 2 held at {held['code_b']}")
+        print(f"\n{mode} mode, trim {trim}: trap 1 locked at {code} (c_osc {calibration['c_osc']}, cal_err "
+              f"{int(calibration['error'])}), trap 2 held at {calibration['code_b']}")
         print("code  trap 1 mS (trap 2 at 0)  trap 2 mS (trap 1 locked)  rejection dB by trap 2's code")
         for step in CODES:
             print(f"{step:4d} {first[step][1] * 1e3:12.3f} {second[step][1] * 1e3:22.3f} {by_code_b[step]:24.1f}")
@@ -193,9 +191,9 @@ def main():
         print(f"threshold_code{suffix} = {threshold(first)}")
         print(f"threshold2_code{suffix} = {threshold(second)}")
         print(f"code{suffix} = {code}")
-        print(f"code_b{suffix} = {held['code_b']}")
+        print(f"code_b{suffix} = {calibration['code_b']}")
         print(f"best_code_b{suffix} = {measure.deepest_setting(by_code_b)}")
-        print(f"band_30db_mhz_locked{suffix} = {band_30db(setup, trim, code, held['code_b'], wide):.0f}")
+        print(f"band_30db_mhz_locked{suffix} = {band_30db(setup, trim, code, calibration['code_b'], wide):.0f}")
 
 
 if __name__ == "__main__":

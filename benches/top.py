@@ -55,9 +55,8 @@ def whole_run(setup, trim, dbm=TONE_DBM, wide=False, name="top", change=False):
     # the pin's edge waits past the run's end until the deck moves it
     pin = (f"vwide wide_src 0 pulse(0 {{vdd_lv}} {stop + 10}n {PIN_EDGE_NS}n {PIN_EDGE_NS}n 1 2)\n"
            "rwide wide_src wide 200") if change else None
+    # the sources' new delay holds the tones off from the pause until the wide window's start
     then = "" if not change else f"""
-  alter @vsignal[sin] = [ 0 0 {trimming.SIGNAL} 0 ]
-  alter @vimage[sin] = [ 0 0 {trimming.IMAGE} 0 ]
   let change = tail_end + {QUIET_NS * 1e-9}
   set change_at = $&change
   echo "change = $change_at"
