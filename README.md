@@ -21,7 +21,7 @@ trim[2:0] -> both banks; wide AND cal_done -> trap 2's offset branch on, trap 1'
 bias (PTAT with start-up) -> lna, stage 2, buffer, both DACs, detector, kick
 ```
 
-The static pin `wide` chooses the mode:
+The pin `wide` chooses the mode:
 
 | wide | Mode | Notches | Use |
 |---|---|---|---|

@@ -32,7 +32,7 @@ fast_cold (`make mismatch`), the held code is within one code of trap 2's best i
 by at most 1.5 dB and its threshold rises to 21, 27, 26 and 17, so one search serves both traps in both modes.
 On every error path both traps hold code 0 with cal_err high. After lock the logic stops its own clock and the comparator's.
 
-The static pin `wide` chooses the mode. Low (deep mode, the default) puts both notches on the trimmed image
+The pin `wide` chooses the mode. Low (deep mode, the default) puts both notches on the trimmed image
 frequency. High (wide mode) switches on an offset branch in trap 2's bank and off a small one in trap 1's, which
 moves trap 2's tank down by about 440 MHz and trap 1's up by about 10 MHz (the tanks fitted alone at trim 3 in
 the model records at typ). Above the
